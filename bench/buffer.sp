@@ -1,0 +1,25 @@
+buffer: differential output into 50 fF a side, low-power mode, at the two tuning extremes
+
+.param vt=0.15 code=0 rng=0 en0=1 ten=5n irefv=50u
+.include harness.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* code 0 at Vtune 0.15 V, the top of the range
+save v(outp) v(outn)
+tran 2p 250n 200n 5p
+let vout = v(outp) - v(outn)
+wrdata buffer_top.txt vout
+destroy all
+
+* code 7 at Vtune 1.05 V, the bottom of the range
+alterparam code = 7
+alterparam vt = 1.05
+reset
+save v(outp) v(outn)
+tran 2p 250n 200n 5p
+let vout = v(outp) - v(outn)
+wrdata buffer_bottom.txt vout
+.endc

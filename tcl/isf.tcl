@@ -1,0 +1,132 @@
+# phase-noise estimate from an impulse sensitivity function and phase-sampled noise
+# every figure built here is an estimate: ngspice has no periodic noise analysis
+
+namespace eval isf {
+    namespace export *
+    variable pi [expr {acos(-1)}]
+}
+
+# phase shift of each injection, from the rising crossings of a run with injections and one without
+# windows: the start times of the windows, one injection in each; the shift is read over the
+# last cycles of each window, after the amplitude has recovered
+proc isf::shifts {reference injected windows period {cycles 4}} {
+    variable pi
+    if {[llength $reference] < 2 || [llength $injected] < 2} {
+        error "isf: too few crossings"
+    }
+    set ends [concat [lrange $windows 1 end] [list [expr {[lindex $windows end] + [lindex $windows end] - [lindex $windows end-1]}]]]
+    set shifts {}
+    set before 0.0
+    foreach end $ends {
+        set sum 0.0
+        set count 0
+        foreach time $reference {
+            if {$time < $end && $time >= $end - ($cycles + 0.5) * $period} {
+                set other [nearest $injected $time $period]
+                set sum [expr {$sum + $time - $other}]
+                incr count
+            }
+        }
+        if {$count < $cycles} {
+            error "isf: $count crossings before [format %.4g $end] s, too few"
+        }
+        set advance [expr {2 * $pi * ($sum / $count) / $period}]
+        lappend shifts [expr {$advance - $before}]
+        set before $advance
+    }
+    return $shifts
+}
+
+# the crossing in times nearest to time, which must lie within a quarter period
+proc isf::nearest {times time period} {
+    set best {}
+    foreach candidate $times {
+        if {$best eq {} || abs($candidate - $time) < abs($best - $time)} {
+            set best $candidate
+        }
+    }
+    if {abs($best - $time) > $period / 4} {
+        error "isf: no crossing within a quarter period of [format %.6g $time] s"
+    }
+    return $best
+}
+
+# values of a periodic function, given at equally spaced phases from 0, at count phases from offset (radians)
+proc isf::resample {values count {offset 0.0}} {
+    variable pi
+    set size [llength $values]
+    if {$size < 4} {
+        error "isf: $size points are too few to interpolate"
+    }
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set phase [expr {$offset + 2 * $pi * $index / $count}]
+        set sum 0.0
+        set sample 0
+        foreach value $values {
+            set sum [expr {$sum + $value * [kernel $size [expr {$phase - 2 * $pi * $sample / $size}]]}]
+            incr sample
+        }
+        lappend result $sum
+    }
+    return $result
+}
+
+# trigonometric interpolation kernel for size equally spaced points (Dirichlet kernel, even size halved at Nyquist)
+proc isf::kernel {size angle} {
+    set half [expr {$size / 2}]
+    set sum 0.5
+    for {set harmonic 1} {$harmonic < $half} {incr harmonic} {
+        set sum [expr {$sum + cos($harmonic * $angle)}]
+    }
+    if {$size % 2 == 0} {
+        set sum [expr {$sum + 0.5 * cos($half * $angle)}]
+    } else {
+        set sum [expr {$sum + cos($half * $angle)}]
+    }
+    return [expr {2.0 * $sum / $size}]
+}
+
+# phase noise (dBc/Hz) at offset (Hz) from white noise: sensitivity in rad/C and noise current in A2/Hz
+# at the same equally spaced phases; L = mean(h^2 S) / (2 (2 pi offset)^2)
+proc isf::tank_term {sensitivity noise offset} {
+    variable pi
+    if {[llength $sensitivity] != [llength $noise] || [llength $noise] == 0} {
+        error "isf: [llength $sensitivity] sensitivities for [llength $noise] noise points"
+    }
+    set sum 0.0
+    foreach h $sensitivity density $noise {
+        if {$density < 0} {
+            error "isf: negative noise density $density"
+        }
+        set sum [expr {$sum + $h * $h * $density}]
+    }
+    set mean [expr {$sum / [llength $noise]}]
+    return [expr {10 * log10($mean / (2 * pow(2 * $pi * $offset, 2)))}]
+}
+
+# phase noise (dBc/Hz) at offset from a current noise (A2/Hz) that moves the frequency by pushing (Hz/A)
+proc isf::push_term {pushing noise offset} {
+    if {$noise <= 0} {
+        error "isf: the core-current noise must be positive, not $noise"
+    }
+    return [expr {10 * log10($pushing * $pushing * $noise / (2.0 * $offset * $offset))}]
+}
+
+# sum of terms given in dB
+proc isf::sum_db {args} {
+    set power 0.0
+    foreach term $args {
+        set power [expr {$power + pow(10, $term / 10.0)}]
+    }
+    return [expr {10 * log10($power)}]
+}
+
+# rms of a list
+proc isf::rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}

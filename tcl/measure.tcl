@@ -1,0 +1,291 @@
+# waveform and tuning measurements shared by the benches
+
+namespace eval measure {
+    namespace export *
+}
+
+# columns of an ngspice wrdata file (with wr_singlescale and wr_vecnames)
+proc measure::read_columns {path {least 2}} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    set columns [lrepeat $width {}]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $width} {
+            error "measure: $path line $row has [llength $words] fields, not $width"
+        }
+        set index 0
+        foreach word $words {
+            if {![regexp $number $word]} {
+                error "measure: $path line $row: '$word' is not a number"
+            }
+            lset columns $index end+1 [expr {double($word)}]
+            incr index
+        }
+    }
+    if {[llength [lindex $columns 0]] < $least} {
+        error "measure: $path has fewer than $least rows"
+    }
+    return [list $names $columns]
+}
+
+# times at which values cross level, interpolated; edge is rise, fall or both
+proc measure::crossings {times values level {edge rise}} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: times and values differ in length"
+    }
+    set found {}
+    set lastTime [lindex $times 0]
+    set lastValue [expr {[lindex $values 0] - $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set value [expr {$value - $level}]
+        set rising [expr {$lastValue < 0 && $value >= 0}]
+        set falling [expr {$lastValue > 0 && $value <= 0}]
+        if {($rising && $edge ne "fall") || ($falling && $edge ne "rise")} {
+            set share [expr {double($lastValue) / ($lastValue - $value)}]
+            lappend found [expr {$lastTime + $share * ($time - $lastTime)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return $found
+}
+
+# the part of a waveform from time start on
+proc measure::window {times values start {stop Inf}} {
+    set keptTimes {}
+    set keptValues {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            lappend keptTimes $time
+            lappend keptValues $value
+        }
+    }
+    return [list $keptTimes $keptValues]
+}
+
+# mean frequency from rising zero crossings after start
+proc measure::frequency {times values {start 0}} {
+    lassign [window $times $values $start] times values
+    set edges [crossings $times $values 0 rise]
+    if {[llength $edges] < 3} {
+        error "measure: [llength $edges] rising crossings after $start s, too few for a frequency"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# peak-to-peak value of each whole cycle, as {centre time, pp} pairs
+proc measure::cycle_amplitudes {times values} {
+    set edges [crossings $times $values 0 rise]
+    set cycles {}
+    set index 0
+    set count [llength $times]
+    foreach begin [lrange $edges 0 end-1] end [lrange $edges 1 end] {
+        set high -Inf
+        set low Inf
+        while {$index < $count && [lindex $times $index] < $begin} {
+            incr index
+        }
+        while {$index < $count && [lindex $times $index] <= $end} {
+            set value [lindex $values $index]
+            if {$value > $high} {set high $value}
+            if {$value < $low} {set low $value}
+            incr index
+        }
+        if {$high > $low} {
+            lappend cycles [list [expr {($begin + $end) / 2.0}] [expr {$high - $low}]]
+        }
+    }
+    return $cycles
+}
+
+# mean peak-to-peak value of the whole cycles after start
+proc measure::amplitude {times values {start 0}} {
+    lassign [window $times $values $start] times values
+    set cycles [cycle_amplitudes $times $values]
+    if {[llength $cycles] < 3} {
+        error "measure: [llength $cycles] whole cycles after $start s, too few for an amplitude"
+    }
+    set sum 0.0
+    foreach cycle $cycles {
+        set sum [expr {$sum + [lindex $cycle 1]}]
+    }
+    return [expr {$sum / [llength $cycles]}]
+}
+
+# time from start until the cycle amplitude first reaches share of its final value
+# the final value is the mean of the last cycles, which must agree within tolerance
+proc measure::settle_time {times values start {share 0.9} {last 20} {tolerance 0.02}} {
+    set cycles [cycle_amplitudes $times $values]
+    if {[llength $cycles] < 2 * $last} {
+        error "measure: [llength $cycles] cycles, too few to judge the final amplitude"
+    }
+    set tail {}
+    foreach cycle [lrange $cycles end-[expr {$last - 1}] end] {
+        lappend tail [lindex $cycle 1]
+    }
+    set final [expr {[tcl::mathop::+ {*}$tail] / double($last)}]
+    set spread [expr {([tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]) / $final}]
+    if {$spread > $tolerance} {
+        error "measure: the amplitude has not settled (last $last cycles spread [format %.1f [expr {100 * $spread}]]%)"
+    }
+    foreach cycle $cycles {
+        lassign $cycle time pp
+        if {$time > $start && $pp >= $share * $final} {
+            return [expr {$time - $start}]
+        }
+    }
+    error "measure: the amplitude never reaches [expr {100 * $share}]% of its final value"
+}
+
+# coverage of the channel band by the best code: bands is a dict code -> {low high} in Hz
+proc measure::coverage {bands bottom top} {
+    if {[dict size $bands] == 0} {
+        error "measure: no bands to judge"
+    }
+    set best -Inf
+    set bestCode {}
+    dict for {code band} $bands {
+        lassign [bandEdges $code $band] low high
+        set margin [expr {min($bottom - $low, $high - $top)}]
+        if {$margin > $best} {
+            set best $margin
+            set bestCode $code
+        }
+    }
+    return [list $best $bestCode]
+}
+
+# least overlap of adjacent codes, as a share of the wider of the two bands
+proc measure::overlap {bands} {
+    set codes [lsort -integer [dict keys $bands]]
+    if {[llength $codes] < 2} {
+        error "measure: fewer than two bands to overlap"
+    }
+    set least Inf
+    set where {}
+    foreach upper [lrange $codes 0 end-1] lower [lrange $codes 1 end] {
+        if {$lower != $upper + 1} {
+            error "measure: band code [expr {$upper + 1}] is missing"
+        }
+        lassign [bandEdges $upper [dict get $bands $upper]] upperLow upperHigh
+        lassign [bandEdges $lower [dict get $bands $lower]] lowerLow lowerHigh
+        set wider [expr {max($upperHigh - $upperLow, $lowerHigh - $lowerLow)}]
+        set share [expr {($lowerHigh - $upperLow) / $wider}]
+        if {$share < $least} {
+            set least $share
+            set where [list $upper $lower]
+        }
+    }
+    return [list $least $where]
+}
+
+proc measure::bandEdges {code band} {
+    if {[llength $band] != 2 || ![string is double -strict [lindex $band 0]] || ![string is double -strict [lindex $band 1]]} {
+        error "measure: band $code is not a pair of frequencies: $band"
+    }
+    lassign $band low high
+    if {$low >= $high} {
+        error "measure: band $code runs from $low to $high, not upward"
+    }
+    return $band
+}
+
+# value of a sampled curve at x, interpolated linearly
+proc measure::at {xs ys x} {
+    set lastX [lindex $xs 0]
+    set lastY [lindex $ys 0]
+    foreach nextX [lrange $xs 1 end] nextY [lrange $ys 1 end] {
+        if {($x >= $lastX && $x <= $nextX) || ($x <= $lastX && $x >= $nextX)} {
+            if {$nextX == $lastX} {
+                return $lastY
+            }
+            return [expr {$lastY + ($x - $lastX) / ($nextX - $lastX) * ($nextY - $lastY)}]
+        }
+        set lastX $nextX
+        set lastY $nextY
+    }
+    error "measure: $x lies outside the sweep"
+}
+
+# oscillation start from the tank admittance: the pair's negative conductance over the passive tank's,
+# at the frequency where the active tank's susceptance rises through zero
+proc measure::loop_gain {frequencies activeConductance activeSusceptance passiveConductance} {
+    set zeros [crossings $frequencies $activeSusceptance 0 rise]
+    if {[llength $zeros] != 1} {
+        error "measure: the active tank has [llength $zeros] resonances in the sweep, not one"
+    }
+    set resonance [lindex $zeros 0]
+    set active [at $frequencies $activeConductance $resonance]
+    set passive [at $frequencies $passiveConductance $resonance]
+    if {$passive <= 0} {
+        error "measure: the passive tank has no loss at [format %.4g $resonance] Hz"
+    }
+    return [list [expr {($passive - $active) / $passive}] [expr {1.0 / $passive}] $resonance]
+}
+
+# Middlebrook's loop gain from the voltage and current injection ratios, each a list of {real imag}
+proc measure::middlebrook {voltageRatios currentRatios} {
+    if {[llength $voltageRatios] != [llength $currentRatios]} {
+        error "measure: the two injections have different sweeps"
+    }
+    set loop {}
+    foreach voltage $voltageRatios current $currentRatios {
+        lassign $voltage vr vi
+        lassign $current cr ci
+        # (Tv Ti - 1) / (Tv + Ti + 2)
+        set nr [expr {$vr * $cr - $vi * $ci - 1}]
+        set ni [expr {$vr * $ci + $vi * $cr}]
+        set dr [expr {$vr + $cr + 2}]
+        set di [expr {$vi + $ci}]
+        set scale [expr {$dr * $dr + $di * $di}]
+        lappend loop [list [expr {($nr * $dr + $ni * $di) / $scale}] [expr {($ni * $dr - $nr * $di) / $scale}]]
+    }
+    return $loop
+}
+
+# unity-gain frequency and phase margin of a loop gain given as {real imag} per frequency
+proc measure::phase_margin {frequencies loop} {
+    set magnitudes {}
+    set phases {}
+    set last 0.0
+    set turn 0.0
+    foreach point $loop {
+        lassign $point re im
+        lappend magnitudes [expr {log10(hypot($re, $im))}]
+        set phase [expr {atan2($im, $re) * 180 / acos(-1)}]
+        # unwrap from the first point
+        if {[llength $phases] > 0} {
+            while {$phase + $turn - $last > 180} {set turn [expr {$turn - 360}]}
+            while {$phase + $turn - $last < -180} {set turn [expr {$turn + 360}]}
+        }
+        set last [expr {$phase + $turn}]
+        lappend phases $last
+    }
+    if {[lindex $magnitudes 0] <= 0} {
+        error "measure: the loop gain is under 1 at the start of the sweep"
+    }
+    set unity [crossings $frequencies $magnitudes 0 fall]
+    if {[llength $unity] == 0} {
+        error "measure: the loop gain never falls through 1"
+    }
+    set frequency [lindex $unity 0]
+    set start [lindex $phases 0]
+    if {abs($start) >= 90} {
+        error "measure: the loop starts at [format %.0f $start] degrees, not as negative feedback"
+    }
+    return [list $frequency [expr {180 + [at $frequencies $phases $frequency]}]]
+}

@@ -1,0 +1,145 @@
+package require tcltest
+namespace import -force ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl isf.tcl]
+
+set pi [expr {acos(-1)}]
+
+proc samples {count script {offset 0.0}} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$offset + 2 * acos(-1) * $index / $count}]
+        lappend values [apply [list x $script] $x]
+    }
+    return $values
+}
+
+test resample-exact {a sine at 16 phases is rebuilt exactly at 64 shifted phases} -body {
+    set coarse [samples 16 {expr {sin($x + 0.4) + 0.3 * cos(3 * $x)}}]
+    set fine [isf::resample $coarse 64 0.05]
+    set expected [samples 64 {expr {sin($x + 0.4) + 0.3 * cos(3 * $x)}} 0.05]
+    set worst 0.0
+    foreach a $fine b $expected {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test resample-too-few {three points are too few} -body {
+    isf::resample {1 2 3} 64
+} -returnCodes error -match glob -result {*too few*}
+
+test tank-lc {an ideal LC tank with its resistor's noise gives kT / (R q^2 dw^2)} -body {
+    set kT [expr {1.380649e-23 * 300.15}]
+    set resistance 600.0
+    set charge [expr {0.61e-12 * 0.9}]
+    set sensitivity [samples 64 [list expr "sin(\$x) / $charge"]]
+    set noise [lrepeat 64 [expr {4 * $kT / $resistance}]]
+    set estimate [isf::tank_term $sensitivity $noise 1e6]
+    set expected [expr {10 * log10($kT / ($resistance * $charge * $charge * pow(2 * $pi * 1e6, 2)))}]
+    expr {abs($estimate - $expected) < 0.01}
+} -result 1
+
+test tank-double-noise {twice the noise is 3 dB more} -body {
+    set sensitivity [samples 64 {expr {sin($x) * 1e12}}]
+    set one [isf::tank_term $sensitivity [lrepeat 64 1e-23] 1e6]
+    set two [isf::tank_term $sensitivity [lrepeat 64 2e-23] 1e6]
+    format %.3f [expr {$two - $one}]
+} -result 3.010
+
+test tank-offset {ten times the offset is 20 dB less} -body {
+    set sensitivity [samples 64 {expr {sin($x) * 1e12}}]
+    set near [isf::tank_term $sensitivity [lrepeat 64 1e-23] 1e5]
+    set far [isf::tank_term $sensitivity [lrepeat 64 1e-23] 1e6]
+    format %.3f [expr {$near - $far}]
+} -result 20.000
+
+# noise that flows only in a window of 0.34 rad around phase centre, as in a hard-switched pair
+proc window {x centre} {
+    set distance [expr {atan2(sin($x - $centre), cos($x - $centre))}]
+    expr {1e-22 * exp(-0.5 * pow($distance / 0.145, 2)) + 1e-25}
+}
+
+test tank-grid-shift {a half-step shift of the 64-phase grid moves a narrow window's estimate by under 0.3 dB} -body {
+    set coarse [samples 16 {expr {sin($x + 0.3) * 1e12}}]
+    set step [expr {2 * $pi / 64}]
+    set results {}
+    foreach offset [list 0.0 [expr {$step / 2}]] {
+        set sensitivity [isf::resample $coarse 64 $offset]
+        set noise [samples 64 {window $x 1.7} $offset]
+        lappend results [isf::tank_term $sensitivity $noise 1e6]
+    }
+    expr {abs([lindex $results 0] - [lindex $results 1]) < 0.3}
+} -result 1
+
+test tank-coarse-grid {the same window moves ten times as much on a 16-phase grid as on the 64-phase one} -body {
+    set coarse [samples 16 {expr {sin($x + 0.3) * 1e12}}]
+    set moves {}
+    foreach count {16 64} {
+        set results {}
+        foreach offset [list 0.0 [expr {$pi / $count}]] {
+            set sensitivity [isf::resample $coarse $count $offset]
+            set noise [samples $count {window $x 1.7} $offset]
+            lappend results [isf::tank_term $sensitivity $noise 1e6]
+        }
+        lappend moves [expr {abs([lindex $results 0] - [lindex $results 1])}]
+    }
+    expr {[lindex $moves 0] > 10 * [lindex $moves 1] && [lindex $moves 0] > 0.1}
+} -result 1
+
+test tank-unequal {sensitivity and noise of different lengths fail} -body {
+    isf::tank_term {1 2 3} {1 2} 1e6
+} -returnCodes error -match glob -result {*3 sensitivities for 2 noise points*}
+
+test tank-negative {a negative noise density fails} -body {
+    isf::tank_term {1 2} {1e-23 -1e-23} 1e6
+} -returnCodes error -match glob -result {*negative noise density*}
+
+test push-known {pushing of 1 GHz/A on 1e-18 A2/Hz at 1 MHz} -body {
+    # (1e9)^2 1e-18 / (2 1e12) = 5e-13, -123.01 dB
+    format %.2f [isf::push_term 1e9 1e-18 1e6]
+} -result -123.01
+
+test push-zero {no current noise fails} -body {
+    isf::push_term 1e9 0 1e6
+} -returnCodes error -match glob -result {*must be positive*}
+
+test sum-equal {two equal terms add 3 dB} -body {
+    format %.2f [isf::sum_db -120 -120]
+} -result -116.99
+
+# rising crossings every period, with the injected run moved by each shift after its window starts
+proc crossings {period windows shifts {count 200}} {
+    set reference {}
+    set injected {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $period}]
+        set moved 0.0
+        foreach start $windows shift $shifts {
+            if {$time > $start} {
+                set moved [expr {$moved + $shift}]
+            }
+        }
+        lappend reference $time
+        lappend injected [expr {$time - $moved / (2 * acos(-1)) * $period}]
+    }
+    return [list $reference $injected]
+}
+
+test shifts-known {each injection's phase shift is read against the run without injections} -body {
+    set period 0.41e-9
+    set windows [list 1.0e-9 11.0e-9 21.0e-9 31.0e-9]
+    set expected {0.010 -0.004 0.0 0.007}
+    lassign [crossings $period $windows $expected] reference injected
+    lmap value [isf::shifts $reference $injected $windows $period] {format %.4f $value}
+} -result {0.0100 -0.0040 0.0000 0.0070}
+
+test shifts-sign {a run that lags reads a negative shift} -body {
+    set period 0.41e-9
+    set windows [list 1.0e-9 11.0e-9]
+    lassign [crossings $period $windows {-0.02 0.0}] reference injected
+    format %.3f [lindex [isf::shifts $reference $injected $windows $period] 0]
+} -result -0.020
+
+test shifts-missing {a run with no crossings near the window ends fails} -body {
+    isf::shifts {1e-9 2e-9 3e-9} {1e-9 2e-9 3e-9} {10e-9 20e-9} 0.41e-9
+} -returnCodes error -match glob -result {*too few*}

@@ -1,0 +1,235 @@
+package require tcltest
+namespace import -force ::tcltest::*
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# a sine sampled on an uneven grid, as a transient writes it
+proc sine {frequency amplitude duration {phase 0.0} {offset 0.0}} {
+    set times {}
+    set values {}
+    set time 0.0
+    set step 0
+    while {$time <= $duration} {
+        lappend times $time
+        lappend values [expr {$offset + $amplitude * sin(2 * acos(-1) * $frequency * $time + $phase)}]
+        set time [expr {$time + (3.0 + ($step % 3)) * 1e-12}]
+        incr step
+    }
+    return [list $times $values]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+test read-good {a wrdata file gives its names and columns} -body {
+    lassign [measure::read_columns [file join $cases wrdata_good.txt]] names columns
+    list $names [lindex $columns 1 2]
+} -result {{time vout} 0.2}
+
+test read-missing {a missing file fails} -body {
+    measure::read_columns [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*no data file*}
+
+test read-garbled {a value that is no number fails} -body {
+    measure::read_columns [file join $cases wrdata_garbled.txt]
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
+test read-short-row {a row with a field missing fails} -body {
+    measure::read_columns [file join $cases wrdata_short_row.txt]
+} -returnCodes error -match glob -result {*has 1 fields, not 2*}
+
+test read-empty {an empty file fails} -body {
+    measure::read_columns [file join $cases wrdata_empty.txt]
+} -returnCodes error -match glob -result {*holds no data*}
+
+test crossings-edges {rising and falling crossings are told apart} -body {
+    set times {0 1 2 3 4}
+    set values {-1 1 -1 1 -1}
+    list [measure::crossings $times $values 0 rise] [measure::crossings $times $values 0 fall]
+} -result {{0.5 2.5} {1.5 3.5}}
+
+test crossings-level {a crossing is interpolated at its level} -body {
+    measure::crossings {0 1} {0 4} 1 rise
+} -result 0.25
+
+test frequency-known {a 2.44 GHz sine reads 2.44 GHz} -body {
+    lassign [sine 2.44e9 0.3 20e-9 0.7] times values
+    near [measure::frequency $times $values] 2.44e9 1e-4
+} -result 1
+
+test frequency-window {only the window after start counts} -body {
+    lassign [sine 1e9 0.3 10e-9] times values
+    lassign [sine 2e9 0.3 10e-9] later laterValues
+    set times [concat $times [lmap time [lrange $later 1 end] {expr {$time + 10e-9}}]]
+    set values [concat $values [lrange $laterValues 1 end]]
+    near [measure::frequency $times $values 10.1e-9] 2e9 1e-3
+} -result 1
+
+test frequency-too-short {a run with under three crossings fails} -body {
+    lassign [sine 1e9 0.3 1.2e-9] times values
+    measure::frequency $times $values
+} -returnCodes error -match glob -result {*too few for a frequency*}
+
+test amplitude-known {a 0.3 V sine has 0.6 V peak to peak} -body {
+    lassign [sine 2.4e9 0.3 10e-9 0.2] times values
+    near [measure::amplitude $times $values] 0.6 0.01
+} -result 1
+
+test amplitude-offset {an offset does not move the peak-to-peak value} -body {
+    lassign [sine 2.4e9 0.2 10e-9 0.0 0.05] times values
+    set times [measure::window $times $values 0]
+    near [measure::amplitude {*}$times] 0.4 0.01
+} -result 1
+
+# an envelope that rises as 1 - exp(-t/tau) from start
+proc growing {start tau duration} {
+    set times {}
+    set values {}
+    for {set step 0} {$step * 4e-12 <= $duration} {incr step} {
+        set time [expr {$step * 4e-12}]
+        set envelope [expr {$time < $start ? 0.01 : 0.01 + 0.49 * (1 - exp(-($time - $start) / $tau))}]
+        lappend times $time
+        lappend values [expr {$envelope * sin(2 * acos(-1) * 2.4e9 * $time)}]
+    }
+    return [list $times $values]
+}
+
+test settle-known {t90 of a first-order envelope is tau ln 10 after its start} -body {
+    lassign [growing 100e-9 40e-9 600e-9] times values
+    set time [measure::settle_time $times $values 20e-9]
+    # 80 ns to the envelope's start, then 92 ns, within a cycle
+    expr {abs($time - (80e-9 + 40e-9 * log(10))) < 1e-9}
+} -result 1
+
+test settle-unsettled {an amplitude still growing at the end fails} -body {
+    lassign [growing 100e-9 200e-9 300e-9] times values
+    measure::settle_time $times $values 20e-9
+} -returnCodes error -match glob -result {*not settled*}
+
+test coverage-known {the best code and its margin} -body {
+    set bands [dict create 3 {2380e6 2520e6} 4 {2350e6 2490e6}]
+    lassign [measure::coverage $bands 2400e6 2483.5e6] margin code
+    list [expr {round($margin / 1e6)}] $code
+} -result {20 3}
+
+test coverage-order {the best code does not depend on the order of the bands} -body {
+    set bands [dict create 4 {2350e6 2490e6} 3 {2380e6 2520e6}]
+    lassign [measure::coverage $bands 2400e6 2483.5e6] margin code
+    list [expr {round($margin / 1e6)}] $code
+} -result {20 3}
+
+test coverage-short {a band that misses the channels gives a negative margin} -body {
+    lassign [measure::coverage [dict create 0 {2420e6 2600e6}] 2400e6 2483.5e6] margin
+    expr {round($margin / 1e6)}
+} -result -20
+
+test coverage-reversed {a band whose edges are swapped fails} -body {
+    measure::coverage [dict create 0 {2600e6 2420e6}] 2400e6 2483.5e6
+} -returnCodes error -match glob -result {*not upward*}
+
+test overlap-known {least overlap as a share of the wider band} -body {
+    set bands [dict create 0 {2500e6 2650e6} 1 {2450e6 2560e6} 2 {2400e6 2500e6}]
+    lassign [measure::overlap $bands] share pair
+    list [format %.3f $share] $pair
+} -result {0.400 {0 1}}
+
+test overlap-order {the least overlap does not depend on the order of the bands} -body {
+    set bands [dict create 2 {2400e6 2500e6} 0 {2500e6 2650e6} 1 {2450e6 2560e6}]
+    lassign [measure::overlap $bands] share pair
+    list [format %.3f $share] $pair
+} -result {0.400 {0 1}}
+
+test overlap-other-pair {the other pair is picked when it overlaps less} -body {
+    set bands [dict create 0 {2500e6 2650e6} 1 {2430e6 2580e6} 2 {2400e6 2450e6}]
+    lassign [measure::overlap $bands] share pair
+    list [format %.3f $share] $pair
+} -result {0.133 {1 2}}
+
+test overlap-gap {bands with a gap overlap by a negative share} -body {
+    lassign [measure::overlap [dict create 0 {2500e6 2600e6} 1 {2400e6 2480e6}]] share
+    format %.2f $share
+} -result -0.20
+
+test overlap-missing-code {a missing code fails} -body {
+    measure::overlap [dict create 0 {2500e6 2600e6} 2 {2400e6 2480e6}]
+} -returnCodes error -match glob -result {*code 1 is missing*}
+
+# admittance of a parallel tank: conductance g, capacitance c, inductance l
+proc tank {g c l} {
+    set frequencies {}
+    set conductance {}
+    set susceptance {}
+    for {set f 1.6e9} {$f <= 3.6e9} {set f [expr {$f + 5e6}]} {
+        set w [expr {2 * acos(-1) * $f}]
+        lappend frequencies $f
+        lappend conductance [expr {$g + 1e-13 * ($f - 2.4e9)}]
+        lappend susceptance [expr {$w * $c - 1 / ($w * $l)}]
+    }
+    return [list $frequencies $conductance $susceptance]
+}
+
+test loopgain-known {loop gain and parallel resistance of a tank with a negative conductance} -body {
+    lassign [tank [expr {1 / 600.0}] 0.61e-12 7e-9] frequencies passive
+    lassign [tank [expr {1 / 600.0 - 5e-3}] 0.61e-12 7e-9] frequencies active susceptance
+    lassign [measure::loop_gain $frequencies $active $susceptance $passive] gain resistance resonance
+    list [format %.3f $gain] [format %.1f $resistance] [expr {round($resonance / 1e6)}]
+} -result {2.994 598.7 2436}
+
+test loopgain-no-resonance {a sweep without the resonance fails} -body {
+    lassign [tank 1e-3 0.2e-12 7e-9] frequencies passive susceptance
+    measure::loop_gain $frequencies $passive $susceptance $passive
+} -returnCodes error -match glob -result {*0 resonances*}
+
+test middlebrook-loaded {a loaded loop: voltage injection alone reads A + r, the pair reads A / (1 + r)} -body {
+    # A = 10 through the core; the return side's impedance is r = 0.2 of the core side's
+    set gain 10.0
+    set load 0.2
+    set loop [measure::middlebrook [list [list [expr {$gain + $load}] 0]] [list [list [expr {($gain + 1) / $load}] 0]]]
+    format %.4f [lindex $loop 0 0]
+} -result 8.3333
+
+test middlebrook-unequal {sweeps of different lengths fail} -body {
+    measure::middlebrook {{1 0} {2 0}} {{1 0}}
+} -returnCodes error -match glob -result {*different sweeps*}
+
+# a loop gain with poles at p1 and p2 (Hz) and a DC gain
+proc twopole {gain p1 p2 sign} {
+    set frequencies {}
+    set loop {}
+    for {set decade 0.0} {$decade <= 9.0} {set decade [expr {$decade + 0.025}]} {
+        set f [expr {10 ** $decade}]
+        set a [expr {$f / $p1}]
+        set b [expr {$f / $p2}]
+        # gain / ((1 + ja)(1 + jb)) = gain / ((1 - ab) + j(a + b))
+        set re [expr {1 - $a * $b}]
+        set im [expr {$a + $b}]
+        set scale [expr {$sign * $gain / ($re * $re + $im * $im)}]
+        lappend frequencies $f
+        lappend loop [list [expr {$scale * $re}] [expr {-$scale * $im}]]
+    }
+    return [list $frequencies $loop]
+}
+
+test margin-known {a two-pole loop with its second pole at the unity-gain frequency has about 52 degrees} -body {
+    lassign [twopole 1000 1e3 1e6 1] frequencies loop
+    lassign [measure::phase_margin $frequencies $loop] unity margin
+    list [expr {round($unity / 1e3)}] [expr {round($margin)}]
+} -result {786 52}
+
+test margin-wide {a far second pole gives nearly 90 degrees} -body {
+    lassign [twopole 1000 1e3 1e8 1] frequencies loop
+    lassign [measure::phase_margin $frequencies $loop] unity margin
+    list [expr {round($unity / 1e3)}] [expr {round($margin)}]
+} -result {1000 89}
+
+test margin-positive-feedback {a loop that starts at 180 degrees fails} -body {
+    lassign [twopole 1000 1e3 1e6 -1] frequencies loop
+    measure::phase_margin $frequencies $loop
+} -returnCodes error -match glob -result {*not as negative feedback*}
+
+test margin-no-crossing {a loop that never falls through 1 fails} -body {
+    lassign [twopole 1e9 1e3 1e12 1] frequencies loop
+    measure::phase_margin $frequencies $loop
+} -returnCodes error -match glob -result {*never falls through 1*}
+
