@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test signoff clean
+.PHONY: all netlists osc test unit clean
 
 all: osc
 
@@ -17,11 +17,16 @@ build/xschem/%.spice: xschem/%.sch
 osc: netlists
 	signoff sim signoff/vco.toml osc --corner $(CORNER)
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists
 	tclsh tests/all.tcl
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-signoff: netlists
-	signoff run signoff/vco.toml
+unit: netlists
+	tclsh tests/all.tcl
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ xvco vdd vss vtune band0 band1 band2 range en iref outp outn vco
 xloadp outp vss cap_cmim w=5.75u l=5.75u
 xloadn outn vss cap_cmim w=5.75u l=5.75u
 
-* seed: 1 uA rms every 10 ps between the tank nodes, near the tank's own thermal noise current
-.param iseed=1u
-iseed xvco.tankp xvco.tankn dc 0 trrandom(2 10p 0 {iseed} 0)
+* seed: a gaussian current between the tank nodes, held 100 ps at a time, so its density near the
+* carrier, 2 iseed^2 100 ps, is the tank's own noise current 4kT/Rp (Rp about 900 ohm at typical)
+.param iseed=0.3u
+iseed xvco.tankp xvco.tankn dc 0 trrandom(2 100p 0 {iseed} 0)

@@ -5,15 +5,15 @@ power: supply power in settled oscillation, both modes, band code 4, Vtune 0.6 V
 
 .control
 save i(vsupply) vdd
-tran 2p 300n 200n 5p
+tran 2p 200n 150n 5p
 let power = -i(vsupply) * v(vdd) * 1e3
-meas tran ln_mw avg power from=200n to=300n
+meas tran ln_mw avg power from=150n to=200n
 destroy all
 
 alterparam rng = 0
 reset
 save i(vsupply) vdd
-tran 2p 300n 200n 5p
+tran 2p 200n 150n 5p
 let power = -i(vsupply) * v(vdd) * 1e3
-meas tran lp_mw avg power from=200n to=300n
+meas tran lp_mw avg power from=150n to=200n
 .endc

@@ -1,0 +1,11 @@
+* the top-level hookup of vco with an ammeter, vcentre, in the coil's centre tap
+
+.include ../spice/coil.spice
+.include drive.inc
+
+xcore vdd vss tankp tankn vtune band0 band1 band2 gate_lp gate_ln source repd plate vco_core
+xbias vdd vss iref en range gate_lp gate_ln source repd nbias plate vco_bias
+xbuffer vdd vss tankp tankn nbias en outp outn vco_buffer
+xcoil tankp tankn centre coil
+xloadp outp vss cap_cmim w=5.75u l=5.75u
+xloadn outn vss cap_cmim w=5.75u l=5.75u
