@@ -9,7 +9,7 @@ set wr_vecnames
 
 * code 0 at Vtune 0.15 V, the top of the range
 save v(outp) v(outn)
-tran 2p 150n 100n 5p
+tran 2p 100n 70n 5p
 let vout = v(outp) - v(outn)
 wrdata buffer_top.txt vout
 destroy all
@@ -19,7 +19,7 @@ alterparam code = 7
 alterparam vt = 1.05
 reset
 save v(outp) v(outn)
-tran 2p 150n 100n 5p
+tran 2p 100n 70n 5p
 let vout = v(outp) - v(outn)
 wrdata buffer_bottom.txt vout
 .endc

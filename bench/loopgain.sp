@@ -18,7 +18,7 @@ foreach mode 1 0
         alterparam vt = $tune
         alterparam en0 = $enable
         reset
-        save xvco.tankp xvco.tankn
+        save v(xvco.tankp) v(xvco.tankn)
         ac lin 401 1.6g 3.6g
         let y = 1 / (v(xvco.tankp) - v(xvco.tankn))
         let conductance = real(y)

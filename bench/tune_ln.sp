@@ -12,7 +12,7 @@ foreach band 0 1 2 3 4 5 6 7
     alterparam vt = $tune
     reset
     save v(outp) v(outn)
-    tran 2p 150n 100n 5p
+    tran 2p 100n 70n 5p
     let vout = v(outp) - v(outn)
     wrdata tune_{$band}_{$tune}.txt vout
     destroy all

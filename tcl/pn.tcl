@@ -49,7 +49,11 @@ proc deck {name parameters body {hookup harness}} {
 proc simulate {name} {
     global folder
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b [file join $folder $name.sp] > $log 2>@1} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "pn: ngspice failed on $name: $message; see $log"
     }
     set channel [open $log]
@@ -72,9 +76,9 @@ proc columns {name} {
 # a settled run that writes both tank nodes and the tail gates
 proc settled {name parameters stop from {extra {}}} {
     deck $name $parameters [join [list $extra ".control" "set wr_singlescale" "set wr_vecnames" \
-        "save xvco.tankp xvco.tankn xvco.gate_lp xvco.gate_ln" \
+        "save v(xvco.tankp) v(xvco.tankn) v(xvco.gate_lp) v(xvco.gate_ln)" \
         "tran 2p $stop $from 5p" \
-        "wrdata $name.txt xvco.tankp xvco.tankn xvco.gate_lp xvco.gate_ln" ".endc"] \n]
+        "wrdata $name.txt v(xvco.tankp) v(xvco.tankn) v(xvco.gate_lp) v(xvco.gate_ln)" ".endc"] \n]
     simulate $name
     lassign [columns $name] times positive negative gateLow gateHigh
     set difference [lmap p $positive n $negative {expr {$p - $n}}]

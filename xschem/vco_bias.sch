@@ -20,19 +20,24 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefi
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=nbias}
 T {about 1 kohm, joins the diode drain to its gate, no dc current} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M1 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} -20 140 0 0 {name=l4 lab=nbias}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 140 0 0 {name=l6 lab=vss}
-T {50 uA reference diode, the unit the buffer mirrors} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {50 uA reference diode, long and wide to match the replica sink; the buffer mirrors it with 4u/1u units} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 280 0 0 {name=M2b l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 250 0 0 {name=l7b lab=sink_d}
+C {lab_pin.sym} -420 280 0 0 {name=l8b lab=nbias}
+C {lab_pin.sym} -380 310 0 0 {name=l9b lab=vss}
+C {lab_pin.sym} -380 280 0 0 {name=l10b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M2 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l7 lab=sink_d}
 C {lab_pin.sym} -20 280 0 0 {name=l8 lab=nbias}
 C {lab_pin.sym} 20 310 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 20 280 0 0 {name=l10 lab=vss}
-T {replica sink, one unit} 60 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M3 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, M2 and M2b, two copies of the diode, 100 uA, 0.4 % sigma against it} 60 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M3 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l11 lab=repd}
 C {lab_pin.sym} -20 420 0 0 {name=l12 lab=casc_bias}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=sink_d}
@@ -110,7 +115,7 @@ C {lab_pin.sym} 620 670 0 0 {name=l59 lab=casc_bias}
 C {lab_pin.sym} 580 700 0 0 {name=l60 lab=casc_bias}
 C {lab_pin.sym} 620 730 0 0 {name=l61 lab=casc_ref}
 C {lab_pin.sym} 620 700 0 0 {name=l62 lab=vss}
-T {quarter of M3} 660 690 0 0 0.2 0.2 {}
+T {an eighth of M3, at an eighth of its current} 660 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 840 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 810 0 0 {name=l63 lab=casc_ref}
 C {lab_pin.sym} 580 840 0 0 {name=l64 lab=casc_ref}

@@ -81,8 +81,8 @@ C {lab_pin.sym} 1400 -820 0 0 {name=l45 lab=source}
 C {lab_pin.sym} 1360 -850 0 0 {name=l46 lab=gate_ln}
 C {lab_pin.sym} 1400 -880 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1400 -850 0 0 {name=l48 lab=vdd}
-T {replica: a quarter of a tail unit, 50 uA} 1550 -940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -850 0 0 {name=Mrep l=0.5u w=18u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica: half a tail unit, 100 uA, for a 0.9 % current sigma} 1550 -940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -850 0 0 {name=Mrep l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -820 0 0 {name=l49 lab=repd}
 C {lab_pin.sym} 1580 -850 0 0 {name=l50 lab=gate_lp}
 C {lab_pin.sym} 1620 -880 0 0 {name=l51 lab=vdd}
@@ -123,11 +123,11 @@ C {lab_pin.sym} 1280 -350 0 0 {name=l72 lab=varbias}
 C {sg13g2_pr/rhigh.sym} 1360 -380 0 0 {name=Rdiv3 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 -410 0 0 {name=l73 lab=varbias}
 C {lab_pin.sym} 1360 -350 0 0 {name=l74 lab=vss}
-T {fixed: trim for recentring after layout} 300 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=Cfixp model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+T {fixed: 55 fF centres code 4 at 0.6 V on the channels} 300 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=Cfixp model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 350 -510 0 0 {name=l75 lab=tankp}
 C {lab_pin.sym} 350 -450 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=Cfixn model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=Cfixn model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -510 0 0 {name=l77 lab=tankn}
 C {lab_pin.sym} 500 -450 0 0 {name=l78 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 -480 0 0 {name=Cwtankp model=cparasitic C=100f spiceprefix=X}
