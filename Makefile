@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean
+.PHONY: all netlists osc test unit clean iref-step
 
 all: osc
 
@@ -30,3 +30,7 @@ unit: netlists
 
 clean:
 	rm -rf build
+
+# one-off records outside CI
+iref-step: netlists
+	signoff sim signoff/vco.toml iref_step --corner $(CORNER)

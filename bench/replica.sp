@@ -17,35 +17,54 @@ vbreak_lp core_lp gate_lp dc 0 ac 1
 vbreak_ln core_ln gate_ln dc 0 ac 1
 iinject 0 gate_lp dc 0 ac 0
 
+* holds the source node at its oscillating mean for the second pair of runs; open at first
+vhold held 0 dc 0
+rhold held source 1e12
+
+* a small kick between the tank nodes starts the oscillation that sets the mean
+ikick tankn tankp dc 0 pulse(0 20u 1n 20p 20p 200p 1)
+
 .control
 set wr_singlescale
 set wr_vecnames
 foreach mode 1 0
-  alterparam rng = $mode
-  reset
-  if $mode = 0
+  foreach point 0 1
+    alterparam rng = $mode
+    reset
+    if $point = 1
+      * the mean of the source node in settled oscillation, then held there
+      save source
+      tran 2p 150n 100n 5p
+      meas tran mean avg v(source) from=100n to=150n
+      set held = "$&mean"
+      destroy all
+      alter vhold dc = $held
+      alter rhold = 1m
+    end
+    if $mode = 0
+      alter @vbreak_ln[acmag] = 0
+    end
+    save gate_lp core_lp vbreak_lp#branch vbreak_ln#branch
+
+    * voltage injection
+    ac dec 40 10 1g
+    let ratio = -v(gate_lp) / v(core_lp)
+    let ratio_real = real(ratio)
+    let ratio_imag = imag(ratio)
+    wrdata replica_{$mode}_{$point}_voltage.txt ratio_real ratio_imag
+    destroy all
+
+    * current injection into the return node
+    alter @vbreak_lp[acmag] = 0
     alter @vbreak_ln[acmag] = 0
+    alter @iinject[acmag] = 1
+    ac dec 40 10 1g
+    let forward = -(i(vbreak_lp) + i(vbreak_ln))
+    let ratio = (1 - forward) / forward
+    let ratio_real = real(ratio)
+    let ratio_imag = imag(ratio)
+    wrdata replica_{$mode}_{$point}_current.txt ratio_real ratio_imag
+    destroy all
   end
-  save gate_lp core_lp vbreak_lp#branch vbreak_ln#branch
-
-  * voltage injection
-  ac dec 40 10 1g
-  let ratio = -v(gate_lp) / v(core_lp)
-  let ratio_real = real(ratio)
-  let ratio_imag = imag(ratio)
-  wrdata replica_{$mode}_voltage.txt ratio_real ratio_imag
-  destroy all
-
-  * current injection into the return node
-  alter @vbreak_lp[acmag] = 0
-  alter @vbreak_ln[acmag] = 0
-  alter @iinject[acmag] = 1
-  ac dec 40 10 1g
-  let forward = -(i(vbreak_lp) + i(vbreak_ln))
-  let ratio = (1 - forward) / forward
-  let ratio_real = real(ratio)
-  let ratio_imag = imag(ratio)
-  wrdata replica_{$mode}_current.txt ratio_real ratio_imag
-  destroy all
 end
 .endc

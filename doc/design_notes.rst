@@ -17,3 +17,57 @@ Buffer sink headroom
 A 4 um by 1 um sink unit at 50 uA needs about 0.29 V of drain voltage at ss_hot. A
 gate bias 0.2 V under vdd left the outputs at 0.25 V with the sinks in triode, and
 the gain at 2.65 GHz fell to 0.63. The 0.9 vdd bias keeps the sinks saturated.
+
+Varactor gates on the tank
+--------------------------
+
+With the varactor gates DC-coupled to the tank (0 V) and their wells on vtune, each
+band was only 3.7% wide in low-noise mode at typical, because the C-V step sat at the
+edge of the Vtune range, and the gate-to-well voltage reached about 1.8 V. The gates
+are now AC coupled through 0.83 pF cap_cmim capacitors and biased at plate/3 (about
+0.2 V) through rppd. The bands are 6.4 to 7.2% wide and the gate-to-well voltage stays
+within -1.32 to +0.66 V at typical. The tuning curve now follows vdd a little, since the
+gate bias is vdd/6.
+
+Replica sink accuracy
+---------------------
+
+A plain 4 um by 1 um sink on repd moves its current by about 0.23% per mV of drain
+voltage, so the core current read 3.7% high with the source node at 0.68 V. A cascode
+(M3) holds the sink's drain near nbias.
+
+Loop broken at one tail-gate wire
+---------------------------------
+
+Breaking the replica loop on the core's gate_lp pin alone read -180 degrees at DC in
+low-noise mode, because gate_ln is joined to gate_lp inside vco_bias and the six
+low-noise units stayed in the loop. The replica bench breaks both wires and injects
+into gate_lp, where the two join.
+
+Band centre with the real buffer
+--------------------------------
+
+The band plan was first set with a 40 fF stand-in for the buffer input and ideal tail
+gates. The buffer loads each tank node with about 21 fF, and the first whole-VCO run put
+code 4 at Vtune 0.6 V at 2482.9 MHz, 0.6 MHz inside the top of the channels. The fixed
+capacitors grew from 13.5 to 55 fF a node, which put it at 2446.1 MHz.
+
+Core current mismatch
+---------------------
+
+With a 4 um by 1 um reference diode and replica sink and a quarter-unit replica, the
+30-sample mismatch run at typical gave a sigma of 1.0% in low-noise mode and 1.6% in
+low-power mode, with a worst sample of 5.0% against the 6% limit. Mirror mismatch
+between the diode and the sink and the small replica set it. The diode and the sink
+are now 16 um by 4 um (the sink two of them), and the replica is half a tail unit at
+100 uA. The low-noise sigma fell to 0.55% with a worst sample of 2.3%.
+
+Seed source and simulation time
+-------------------------------
+
+A seed current that changed every 10 ps forced a breakpoint every 10 ps and made the
+oscillating transients 1.8 times slower. It now holds each value for 100 ps, with its
+amplitude scaled so that its density near the carrier is unchanged. With ngspice's
+default reltol (1e-3) and a 5 ps maximum step, gear integration reads the frequency
+within 0.06% of a run with reltol 1e-4, in about 70% of its time (a 100 ns run at
+typical, scratch runs outside CI).

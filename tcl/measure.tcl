@@ -289,3 +289,28 @@ proc measure::phase_margin {frequencies loop} {
     }
     return [list $frequency [expr {180 + [at $frequencies $phases $frequency]}]]
 }
+
+# running mean over a window of the given length, sampled at the original times from one window in
+proc measure::moving_mean {times values length} {
+    set count [llength $times]
+    if {$count < 2 || [lindex $times end] - [lindex $times 0] < $length} {
+        error "measure: the record is shorter than the averaging window"
+    }
+    set keptTimes {}
+    set keptValues {}
+    set begin 0
+    set area 0.0
+    for {set index 1} {$index < $count} {incr index} {
+        set area [expr {$area + 0.5 * ([lindex $values $index] + [lindex $values [expr {$index - 1}]]) * ([lindex $times $index] - [lindex $times [expr {$index - 1}]])}]
+        while {[lindex $times $index] - [lindex $times [expr {$begin + 1}]] >= $length} {
+            set area [expr {$area - 0.5 * ([lindex $values $begin] + [lindex $values [expr {$begin + 1}]]) * ([lindex $times [expr {$begin + 1}]] - [lindex $times $begin])}]
+            incr begin
+        }
+        set span [expr {[lindex $times $index] - [lindex $times $begin]}]
+        if {$span >= $length * 0.999} {
+            lappend keptTimes [lindex $times $index]
+            lappend keptValues [expr {$area / $span}]
+        }
+    }
+    return [list $keptTimes $keptValues]
+}

@@ -112,20 +112,22 @@ set chargeFull [expr {$swing / (pow(2 * acos(-1) * $frequency, 2) * $coilInducta
 figure code $code
 figure freq_mhz [expr {$frequency / 1e6}]
 
-# injection times: one a window, at phase k/16 of the cycle that starts the window
-set last [lindex $edges end]
+# injection times from a run as long as the injection runs: one a window, at phase k/16 of
+# the cycle that starts the window, because the frequency still drifts by about 0.01 % in 25 ns
+set stop [expr {$settle + ($phases + 1) * $window}]
+lassign [settled plan $parameters $stop [expr {$settle - 20e-9}]] planTimes planDifference
+set planEdges [measure::crossings $planTimes $planDifference 0 rise]
 set windows {}
 set times {}
 for {set index 0} {$index < $phases} {incr index} {
     set start [expr {$settle + $index * $window}]
-    set cycles [expr {ceil(($start - $last) / $period)}]
-    set edge [expr {$last + $cycles * $period}]
+    set edge [lindex $planEdges [lsearch -real -bisect $planEdges $start]]
+    set next [lindex $planEdges [expr {[lsearch -real -bisect $planEdges $start] + 1}]]
     lappend windows $edge
-    lappend times [expr {$edge + $period * $index / double($phases)}]
+    lappend times [expr {$edge + ($next - $edge) * $index / double($phases)}]
 }
 
 # runs with no charge, one charge and twice that charge; all share the same breakpoints
-set stop [expr {[lindex $windows end] + $window}]
 set charge [expr {0.01 * $chargeFull}]
 set shifts {}
 foreach scale {0 1 2} {
@@ -170,7 +172,7 @@ set cycleEnd [lindex $referenceEdges [lsearch -real -bisect $referenceEdges [exp
 set cycleStart [expr {$cycleEnd - $period}]
 set holdLow [measure::at $runTimes $gateLow $cycleStart]
 set holdHigh [measure::at $runTimes $gateHigh $cycleStart]
-set body [list "vholdp xvco.tankp 0 0" "vholdn xvco.tankn 0 0" \
+set body [list "vholdp xvco.tankp 0 dc 0 ac 1" "vholdn xvco.tankn 0 dc 0" \
     "vholdl xvco.gate_lp 0 $holdLow" "vholdh xvco.gate_ln 0 $holdHigh" \
     "hsensep sensep 0 vholdp 1" "hsensen sensen 0 vholdn 1" ".control"]
 for {set index 0} {$index < $noisePhases} {incr index} {
@@ -178,7 +180,7 @@ for {set index 0} {$index < $noisePhases} {incr index} {
     lappend body "alter vholdp dc = [measure::at $runTimes $positive $time]" \
         "alter vholdn dc = [measure::at $runTimes $negative $time]" \
         "noise v(sensep, sensen) vholdp lin 1 $frequency $frequency" \
-        "let density = onoise_spectrum\[0\]" "echo phase $index \$&density" "destroy all"
+        "let density = onoise_spectrum" "echo phase $index \$&density" "destroy all"
 }
 lappend body ".endc"
 deck held $parameters [join $body \n]
@@ -207,32 +209,32 @@ foreach scale {0.98 1.02} {
         ".meas tran final when v(xvco.tankp,xvco.tankn)=0 rise=121 td=200n"] \n]
     set text [simulate $name]
     foreach quantity {left right first final} {
-        if {![regexp "(?m)^$quantity\\s*=\\s*(\\S+)" $text -> value($quantity)]} {
+        if {![regexp "(?m)^$quantity\\s*=\\s*(\\S+)" $text -> measured($quantity)]} {
             error "pn: $name gives no $quantity"
         }
     }
-    lappend pushed [list [expr {$value(left) + $value(right)}] [expr {120.0 / ($value(final) - $value(first))}]]
+    lappend pushed [list [expr {$measured(left) + $measured(right)}] [expr {120.0 / ($measured(final) - $measured(first))}]]
 }
 lassign $pushed low high
 set pushing [expr {([lindex $high 1] - [lindex $low 1]) / ([lindex $high 0] - [lindex $low 0])}]
 figure pushing_mhz_per_ma [expr {$pushing / 1e9}]
 
 # core-current noise of the closed bias loop at the DC operating point, through the coil's centre tap
-set body [list "vcentre centre 0 0" "hcentre centre_sense 0 vcentre 1" ".control"]
+set body [list "vcentre centre 0 dc 0 ac 1" "hcentre centre_sense 0 vcentre 1" ".control"]
 foreach {quantity offset} {i1m 1meg i100k 100k} {
-    lappend body "noise v(centre_sense) iref lin 1 $offset $offset" \
-        "let density = onoise_spectrum\[0\]" "echo $quantity \$&density" "destroy all"
+    lappend body "noise v(centre_sense) vcentre lin 1 $offset $offset" \
+        "let density = onoise_spectrum" "echo $quantity \$&density" "destroy all"
 }
 lappend body ".endc"
 deck current $parameters [join $body \n] pn_hookup
 set text [simulate current]
 foreach quantity {i100k i1m} {
-    if {![regexp "(?m)^$quantity (\\S+)\\s*$" $text -> value($quantity)] || ![string is double -strict $value($quantity)]} {
+    if {![regexp "(?m)^$quantity (\\S+)\\s*$" $text -> measured($quantity)] || ![string is double -strict $measured($quantity)]} {
         error "pn: the core-current noise run gives no $quantity"
     }
 }
-set push1m [isf::push_term $pushing [expr {$value(i1m) ** 2}] 1e6]
-set push100k [isf::push_term $pushing [expr {$value(i100k) ** 2}] 1e5]
+set push1m [isf::push_term $pushing [expr {$measured(i1m) ** 2}] 1e6]
+set push100k [isf::push_term $pushing [expr {$measured(i100k) ** 2}] 1e5]
 
 figure tank_l1m_dbchz $tank1m
 figure push_l1m_dbchz $push1m

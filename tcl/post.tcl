@@ -77,19 +77,56 @@ proc loopgain {} {
     figure rp_min_ohm $resistance
 }
 
+# the worse of the loop at the DC point and the loop with the source node at its oscillating mean
 proc replica {} {
     foreach mode {1 0} label {ln lp} {
-        lassign [data replica_${mode}_voltage] frequencies voltageReal voltageImag
-        lassign [data replica_${mode}_current] currentFrequencies currentReal currentImag
-        if {$currentFrequencies ne $frequencies} {
-            error "post: the two injections have different sweeps"
+        set worst {}
+        foreach point {0 1} name {dc oscillating} {
+            lassign [data replica_${mode}_${point}_voltage] frequencies voltageReal voltageImag
+            lassign [data replica_${mode}_${point}_current] currentFrequencies currentReal currentImag
+            if {$currentFrequencies ne $frequencies} {
+                error "post: the two injections have different sweeps"
+            }
+            set loop [measure::middlebrook [lmap re $voltageReal im $voltageImag {list $re $im}] \
+                          [lmap re $currentReal im $currentImag {list $re $im}]]
+            lassign [measure::phase_margin $frequencies $loop] unity margin
+            figure ${label}_${name}_pm_deg $margin
+            figure ${label}_${name}_ugf_mhz [expr {$unity / 1e6}]
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $unity]
+            }
         }
-        set loop [measure::middlebrook [lmap re $voltageReal im $voltageImag {list $re $im}] \
-                      [lmap re $currentReal im $currentImag {list $re $im}]]
-        lassign [measure::phase_margin $frequencies $loop] unity margin
-        figure ${label}_pm_deg $margin
-        figure ${label}_ugf_mhz [expr {$unity / 1e6}]
+        figure ${label}_pm_deg [lindex $worst 0]
+        figure ${label}_ugf_mhz [expr {[lindex $worst 1] / 1e6}]
     }
+}
+
+# overshoot and settling of the core current after the reference steps at 150 ns
+# two 4 ns running means in cascade remove the ripple at twice the carrier, which one
+# window of no whole number of its periods leaves in
+proc irefStep {} {
+    lassign [data iref_step] times current
+    lassign [measure::moving_mean $times $current 4e-9] times current
+    lassign [measure::moving_mean $times $current 4e-9] times current
+    lassign [measure::window $times $current 130e-9 148e-9] beforeTimes before
+    lassign [measure::window $times $current 400e-9] afterTimes after
+    set initial [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
+    set final [expr {[tcl::mathop::+ {*}$after] / [llength $after]}]
+    set step [expr {$final - $initial}]
+    if {abs($step) < 1e-3 * abs($initial)} {
+        error "post: the core current did not follow the reference step"
+    }
+    lassign [measure::window $times $current 150e-9] stepTimes stepCurrent
+    set peak [tcl::mathfunc::max {*}[lmap value $stepCurrent {expr {($value - $initial) / $step}}]]
+    set settled 150e-9
+    foreach time $stepTimes value $stepCurrent {
+        if {abs($value - $final) > 0.1 * abs($step)} {
+            set settled $time
+        }
+    }
+    figure step_pct [expr {100 * $step / $initial}]
+    figure overshoot_pct [expr {100 * ($peak - 1)}]
+    figure settle10_ns [expr {($settled - 150e-9) * 1e9}]
 }
 
 switch -- [lindex $argv 0] {
@@ -116,6 +153,9 @@ switch -- [lindex $argv 0] {
     }
     loopgain {
         loopgain
+    }
+    iref_step {
+        irefStep
     }
     replica {
         replica

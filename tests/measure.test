@@ -233,3 +233,29 @@ test margin-no-crossing {a loop that never falls through 1 fails} -body {
     measure::phase_margin $frequencies $loop
 } -returnCodes error -match glob -result {*never falls through 1*}
 
+
+test moving-mean-sine {a running mean over one period of a sine is its offset} -body {
+    lassign [sine 1e9 0.5 10e-9 0.3 0.2] times values
+    lassign [measure::moving_mean $times $values 1e-9] kept means
+    set worst 0.0
+    foreach mean $means {
+        set worst [expr {max($worst, abs($mean - 0.2))}]
+    }
+    expr {$worst < 2e-3}
+} -result 1
+
+test moving-mean-step {a running mean of a step ramps over one window} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 400} {incr index} {
+        lappend times [expr {$index * 1e-11}]
+        lappend values [expr {$index < 200 ? 1.0 : 2.0}]
+    }
+    lassign [measure::moving_mean $times $values 1e-9] kept means
+    set middle [measure::at $kept $means 2.5e-9]
+    list [format %.2f [measure::at $kept $means 1.5e-9]] [expr {abs($middle - 1.5) < 0.01}] [format %.2f [measure::at $kept $means 3.5e-9]]
+} -result {1.00 1 2.00}
+
+test moving-mean-short {a record shorter than the window fails} -body {
+    measure::moving_mean {0 1e-10} {1 1} 1e-9
+} -returnCodes error -match glob -result {*shorter than the averaging window*}

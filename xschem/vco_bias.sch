@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 110 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} -20 140 0 0 {name=l4 lab=nbias}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 140 0 0 {name=l6 lab=vss}
-T {50 uA reference diode, long and wide to match the replica sink; the buffer mirrors it with 4u/1u units} 60 130 0 0 0.2 0.2 {}
+T {50 uA reference diode, long and wide to match the replica sink} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 280 0 0 {name=M2b l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 250 0 0 {name=l7b lab=sink_d}
 C {lab_pin.sym} -420 280 0 0 {name=l8b lab=nbias}
@@ -43,12 +43,12 @@ C {lab_pin.sym} -20 420 0 0 {name=l12 lab=casc_bias}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=sink_d}
 C {lab_pin.sym} 20 420 0 0 {name=l14 lab=vss}
 T {cascode holds the sink drain near nbias, ng=4 halves the drain load on repd} 60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M4 l=1u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M4 l=4u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l15 lab=su2}
 C {lab_pin.sym} -20 560 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 20 590 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 560 0 0 {name=l18 lab=vss}
-T {0.6 unit, about 30 uA} 60 550 0 0 0.2 0.2 {}
+T {0.6 of the diode at its length, 30 uA} 60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l19 lab=su1}
 C {lab_pin.sym} -20 700 0 0 {name=l20 lab=en}
@@ -74,12 +74,12 @@ C {lab_pin.sym} 20 1150 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 20 1120 0 0 {name=l34 lab=vss}
 T {long nMOS has a low threshold, trip point near 0.2 V} 60 1110 0 0 0.2 0.2 {}
 T {ota and cascode bias} -60 1190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1260 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1260 0 0 {name=M9 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l35 lab=obias_p}
 C {lab_pin.sym} -20 1260 0 0 {name=l36 lab=nbias}
 C {lab_pin.sym} 20 1290 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 20 1260 0 0 {name=l38 lab=vss}
-T {quarter unit, 12.5 uA} 60 1250 0 0 0.2 0.2 {}
+T {quarter of the diode at its length, 12.5 uA} 60 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M10 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l39 lab=obias_p}
 C {lab_pin.sym} 580 0 0 0 {name=l40 lab=obias_p}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 580 700 0 0 {name=l60 lab=casc_bias}
 C {lab_pin.sym} 620 730 0 0 {name=l61 lab=casc_ref}
 C {lab_pin.sym} 620 700 0 0 {name=l62 lab=vss}
 T {an eighth of M3, at an eighth of its current} 660 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 840 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 840 0 0 {name=M16 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 810 0 0 {name=l63 lab=casc_ref}
 C {lab_pin.sym} 580 840 0 0 {name=l64 lab=casc_ref}
 C {lab_pin.sym} 620 870 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 620 840 0 0 {name=l66 lab=vss}
-T {quarter unit, sits near nbias} 660 830 0 0 0.2 0.2 {}
+T {quarter of the diode at its length, sits near nbias} 660 830 0 0 0.2 0.2 {}
 T {ota} 540 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 980 0 0 {name=M17 l=2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 950 0 0 {name=l67 lab=ota_tail}
