@@ -71,3 +71,44 @@ amplitude scaled so that its density near the carrier is unchanged. With ngspice
 default reltol (1e-3) and a 5 ps maximum step, gear integration reads the frequency
 within 0.06% of a run with reltol 1e-4, in about 70% of its time (a 100 ns run at
 typical, scratch runs outside CI).
+
+Mirrors of different length
+---------------------------
+
+When the reference diode grew to 16 um by 4 um for matching, the 1 um-long mirrors
+that copy it kept their widths. A 4 um by 1 um device then carries 28 uA at typical and
+22 uA at ss_cold instead of 50 uA, and the 2.4 um by 1 um start-up sink carries 11 to
+14 uA instead of 30 uA. The buffer's output fell from 1380 to 943 mV at typical, and at
+ss_cold the start-up sink had moved the tail gate only to 0.67 V after 590 ns, so the
+VCO had not started when osc measured it. The start-up sink and the bias copies now
+share the diode's 4 um length (the start-up sink is 9.6 um by 4 um, 30 uA), and the
+buffer sinks are 7 um by 1 um units, short to keep their drain capacitance off the
+outputs, at about 50 uA each at typical. ss_cold then started and gave 1095 mV.
+
+Ripple in the averaged core current
+-----------------------------------
+
+The first reading of the reference-step record showed the core current swinging by
+about 1.8% with a period near 55 ns, which looked like a limit cycle of the bias loop.
+The loop was in fact settled: a 4 ns running mean holds 19.5 periods of the 4.88 GHz
+second harmonic of the coil current, and the leftover half period let about 17 uA of
+it through. The record now takes two 4 ns running means in cascade, which leave about
+1 uA. Read that way, the same record gave 0.8% overshoot in low-noise mode and 0.7% in
+low-power mode, and the current was within 1% of its new value 38 ns after the step in
+low-noise mode and 46 ns after it in low-power mode.
+
+Phase noise in low-noise mode
+-----------------------------
+
+The first estimate in low-noise mode is -100.0 to -102.4 dBc/Hz at 1 MHz over the
+corners, against the specification's -110 dBc/Hz. The tank term (device and coil noise
+through the impulse sensitivity function) is -114 to -117 dBc/Hz and meets it. The
+current-pushing term sets the figure: the frequency moves by about -62 MHz/mA of core
+current, because the low-noise swing grows with the current and the varactors' mean
+capacitance grows with the swing, and the bias loop passes the noise of the reference
+chain (the iref diode, the replica sink and the replica) to the tail with the tail's
+current ratio of 20. The row stays open. The remedies under study are a lower pushing
+figure (a swing limited by the supply rather than by the current, or a varactor bias
+where the mean capacitance does not follow the swing) and less core-current noise at
+1 MHz (a narrower bias loop once start-up is handled by the start-up sink, or a
+filtered reference).

@@ -201,19 +201,27 @@ set tank100k [isf::tank_term $sensitivity $noise 1e5]
 set pushed {}
 foreach scale {0.98 1.02} {
     set name push_[string map {. {}} $scale]
-    deck $name [concat $parameters [list irefv [expr {50e-6 * $scale}]]] [join [list \
-        ".tran 2p 260n 0 5p" \
-        ".meas tran left avg i(l.xvco.xcoil.l1) from=200n to=260n" \
-        ".meas tran right avg i(l.xvco.xcoil.l2) from=200n to=260n" \
-        ".meas tran first when v(xvco.tankp,xvco.tankn)=0 rise=1 td=200n" \
-        ".meas tran final when v(xvco.tankp,xvco.tankn)=0 rise=121 td=200n"] \n]
-    set text [simulate $name]
-    foreach quantity {left right first final} {
-        if {![regexp "(?m)^$quantity\\s*=\\s*(\\S+)" $text -> measured($quantity)]} {
-            error "pn: $name gives no $quantity"
-        }
+    deck $name [concat $parameters [list irefv [expr {50e-6 * $scale}]]] [join [list ".control" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "save v(xvco.tankp) v(xvco.tankn) i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2)" \
+        "tran 2p 260n 200n 5p" \
+        "let core = i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)" \
+        "let difference = v(xvco.tankp) - v(xvco.tankn)" \
+        "wrdata $name.txt difference core" ".endc"] \n]
+    simulate $name
+    lassign [columns $name] times difference core
+    set edges [measure::crossings $times $difference 0 rise]
+    if {[llength $edges] < 20} {
+        error "pn: $name does not oscillate"
     }
-    lappend pushed [list [expr {$measured(left) + $measured(right)}] [expr {120.0 / ($measured(final) - $measured(first))}]]
+    # the mean current over whole cycles
+    lassign [measure::window $times $core [lindex $edges 0] [lindex $edges end]] cycleTimes cycleCore
+    set area 0.0
+    foreach time [lrange $cycleTimes 1 end] last [lrange $cycleTimes 0 end-1] value [lrange $cycleCore 1 end] before [lrange $cycleCore 0 end-1] {
+        set area [expr {$area + 0.5 * ($value + $before) * ($time - $last)}]
+    }
+    set mean [expr {$area / ([lindex $cycleTimes end] - [lindex $cycleTimes 0])}]
+    lappend pushed [list $mean [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]]
 }
 lassign $pushed low high
 set pushing [expr {([lindex $high 1] - [lindex $low 1]) / ([lindex $high 0] - [lindex $low 0])}]
