@@ -112,3 +112,22 @@ figure (a swing limited by the supply rather than by the current, or a varactor 
 where the mean capacitance does not follow the swing) and less core-current noise at
 1 MHz (a narrower bias loop once start-up is handled by the start-up sink, or a
 filtered reference).
+
+Plan figures that the first cut could not reach
+-----------------------------------------------
+
+Three figures of the plan were not reached and were replaced by what the devices give.
+The OTA tail sink's saturation voltage in weak inversion is about 0.11 V, not 80 mV, so
+the OTA's input floor is 0.25 V at typical and 0.31 V at ss_cold, and the oscillating
+source node must stay at 0.39 V or more there (it sits at 0.44 V or more in low-power
+mode). The 30 uA start-up sink slews the 16 to 18 pF tail gate at about 1.8 V/us, so the
+gate takes about 300 ns rather than 100 ns to reach its operating point, and start-up
+takes 276 ns at typical and 375 ns at ss_cold. The pair reaches a gm/Id of 15 at 0.4 mA
+and 85 C within the tank's capacitance budget, not 18, and the low-power loop gain at
+ss_hot is 2.31.
+
+The low-noise swing is limited by the current rather than by the source node, since the
+tank's parallel resistance is 0.8 to 1.3 kohm rather than 600 ohm. Design runs of the
+core at typical put 1.3 to 1.67 V peak differential on the tank, which is also the pair's
+gate-to-drain voltage, and let off bank plates dip about 0.1 V below ground at code 0.
+The stress bench that will judge this is not built yet and is listed in signoff/pending.
