@@ -314,3 +314,13 @@ proc measure::moving_mean {times values length} {
     }
     return [list $keptTimes $keptValues]
 }
+
+# frequency of an oscillation whose mean peak-to-peak value after start is at least floor;
+# below it the crossings are those of the seed noise, which give a frequency but no carrier
+proc measure::carrier {times values {start 0} {floor 0.02}} {
+    set swing [amplitude $times $values $start]
+    if {$swing < $floor} {
+        error "measure: [format %.3g [expr {$swing * 1e3}]] mV peak to peak, too little for an oscillation"
+    }
+    return [frequency $times $values $start]
+}

@@ -92,7 +92,7 @@ set code 4
 while {![dict exists $frequencies $code]} {
     lassign [settled search_$code [list code $code rng $range] [expr {$settle + 10e-9}] 100e-9] times difference
     dict set waves $code [list $times $difference]
-    dict set frequencies $code [measure::frequency $times $difference]
+    dict set frequencies $code [measure::carrier $times $difference]
     set step [expr {[dict get $frequencies $code] > $target ? 1 : -1}]
     set next [expr {$code + $step}]
     if {$next < 0 || $next > 7 || [dict exists $frequencies $next]} {

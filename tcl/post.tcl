@@ -27,7 +27,7 @@ proc tuning {} {
         set edges {}
         foreach tune {1.05 0.15} {
             lassign [wave tune_${code}_$tune] times values
-            set frequency [measure::frequency $times $values]
+            set frequency [measure::carrier $times $values]
             figure f${code}_[string map {. {}} $tune]_mhz [expr {$frequency / 1e6}]
             lappend edges $frequency
         }
@@ -132,7 +132,7 @@ proc irefStep {} {
 switch -- [lindex $argv 0] {
     osc {
         lassign [wave osc] times values
-        figure freq_mhz [expr {[measure::frequency $times $values] / 1e6}]
+        figure freq_mhz [expr {[measure::carrier $times $values] / 1e6}]
         figure vpp_mv [expr {[measure::amplitude $times $values] * 1e3}]
     }
     tune {

@@ -259,3 +259,13 @@ test moving-mean-step {a running mean of a step ramps over one window} -body {
 test moving-mean-short {a record shorter than the window fails} -body {
     measure::moving_mean {0 1e-10} {1 1} 1e-9
 } -returnCodes error -match glob -result {*shorter than the averaging window*}
+
+test carrier-known {an oscillation of 0.6 V pp gives its frequency} -body {
+    lassign [sine 2.44e9 0.3 20e-9] times values
+    near [measure::carrier $times $values] 2.44e9 1e-4
+} -result 1
+
+test carrier-noise {crossings of a signal of 0.2 mV pp, as seed noise gives, are no carrier} -body {
+    lassign [sine 2.57e9 1e-4 20e-9] times values
+    measure::carrier $times $values
+} -returnCodes error -match glob -result {*too little for an oscillation*}
