@@ -17,6 +17,9 @@ C {ipin.sym} -400 -420 0 0 {name=p10 lab=gate_ln}
 C {iopin.sym} -400 -400 0 0 {name=p11 lab=source}
 C {opin.sym} -400 -380 0 0 {name=p12 lab=repd}
 C {ipin.sym} -400 -360 0 0 {name=p13 lab=plate}
+C {ipin.sym} -400 -340 0 0 {name=p14 lab=gate_rep}
+C {ipin.sym} -400 -320 0 0 {name=p15 lab=varbias}
+C {ipin.sym} -400 -300 0 0 {name=p16 lab=settle}
 T {pair: gm/Id 15 at 0.4 mA, ss 85 C} -200 -800 0 0 0.2 0.2 {}
 T {a wider pair adds more tank capacitance than the band plan has.} -200 -780 0 0 0.2 0.2 {}
 T {wells on vdd raise Vth and keep source above the OTA floor} -200 -760 0 0 0.2 0.2 {}
@@ -84,7 +87,7 @@ C {lab_pin.sym} 1400 -850 0 0 {name=l48 lab=vdd}
 T {replica: half a tail unit, 100 uA, for a 0.9 % current sigma} 1550 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -850 0 0 {name=Mrep l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -820 0 0 {name=l49 lab=repd}
-C {lab_pin.sym} 1580 -850 0 0 {name=l50 lab=gate_lp}
+C {lab_pin.sym} 1580 -850 0 0 {name=l50 lab=gate_rep}
 C {lab_pin.sym} 1620 -880 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 -850 0 0 {name=l52 lab=vdd}
 T {varactors: 0.15 pF a side over Vtune in the low-noise swing} -200 -600 0 0 0.2 0.2 {}
@@ -113,16 +116,6 @@ C {lab_pin.sym} 0 -350 0 0 {name=l66 lab=varbias}
 C {sg13g2_pr/rppd.sym} 200 -380 0 0 {name=Rvarn w=0.5e-6 l=76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -410 0 0 {name=l67 lab=vargn}
 C {lab_pin.sym} 200 -350 0 0 {name=l68 lab=varbias}
-T {varactor bias divider: 3 x 82 kOhm rhigh, 2.4 uA from plate} 1200 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 -380 0 0 {name=Rdiv1 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -410 0 0 {name=l69 lab=plate}
-C {lab_pin.sym} 1200 -350 0 0 {name=l70 lab=div1}
-C {sg13g2_pr/rhigh.sym} 1280 -380 0 0 {name=Rdiv2 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 -410 0 0 {name=l71 lab=div1}
-C {lab_pin.sym} 1280 -350 0 0 {name=l72 lab=varbias}
-C {sg13g2_pr/rhigh.sym} 1360 -380 0 0 {name=Rdiv3 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 -410 0 0 {name=l73 lab=varbias}
-C {lab_pin.sym} 1360 -350 0 0 {name=l74 lab=vss}
 T {fixed: 55 fF centres code 4 at 0.6 V on the channels} 300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=Cfixp model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 350 -510 0 0 {name=l75 lab=tankp}

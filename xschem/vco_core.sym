@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
+B 4 -80 -20 80 200 {}
 T {@symname} -80 -40 0 0 0.25 0.25 {}
-T {@name} -80 165 0 0 0.25 0.25 {}
+T {@name} -80 205 0 0 0.25 0.25 {}
 L 7 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
 T {vdd} 75 -6 0 1 0.15 0.15 {}
@@ -49,3 +49,12 @@ T {repd} 75 94 0 1 0.15 0.15 {}
 L 7 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=plate dir=in}
 T {plate} -75 114 0 0 0.15 0.15 {}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=gate_rep dir=in}
+T {gate_rep} -75 134 0 0 0.15 0.15 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=varbias dir=in}
+T {varbias} -75 154 0 0 0.15 0.15 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=settle dir=in}
+T {settle} -75 174 0 0 0.15 0.15 {}
