@@ -6,8 +6,9 @@ replica: phase margin and unity-gain frequency of the replica bias loop, both mo
 
 * the top-level hookup of vco, with the loop broken in both tail-gate wires
 * (gate_ln is joined to gate_lp inside vco_bias in low-noise mode, so both are one return node)
-xcore vdd vss tankp tankn vtune band0 band1 band2 core_lp core_ln source repd plate vco_core
-xbias vdd vss iref en range gate_lp gate_ln source repd nbias plate vco_bias
+xcore vdd vss tankp tankn vtune band0 band1 band2 core_lp core_ln source repd plate core_rep varbias settle vco_core
+xbias vdd vss iref en range gate_lp gate_ln source repd nbias plate gate_rep varbias settle vco_bias
+vbreak_rep core_rep gate_rep dc 0 ac 1
 xbuffer vdd vss tankp tankn nbias en outp outn vco_buffer
 xcoil tankp tankn vss coil
 xloadp outp vss cap_cmim w=5.75u l=5.75u
@@ -44,7 +45,7 @@ foreach mode 1 0
     if $mode = 0
       alter @vbreak_ln[acmag] = 0
     end
-    save gate_lp core_lp vbreak_lp#branch vbreak_ln#branch
+    save gate_lp core_lp vbreak_lp#branch vbreak_ln#branch vbreak_rep#branch
 
     * voltage injection
     ac dec 40 10 1g
@@ -57,9 +58,10 @@ foreach mode 1 0
     * current injection into the return node
     alter @vbreak_lp[acmag] = 0
     alter @vbreak_ln[acmag] = 0
+    alter @vbreak_rep[acmag] = 0
     alter @iinject[acmag] = 1
     ac dec 40 10 1g
-    let forward = -(i(vbreak_lp) + i(vbreak_ln))
+    let forward = -(i(vbreak_lp) + i(vbreak_ln) + i(vbreak_rep))
     let ratio = (1 - forward) / forward
     let ratio_real = real(ratio)
     let ratio_imag = imag(ratio)

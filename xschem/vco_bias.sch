@@ -15,6 +15,9 @@ C {ipin.sym} -200 -260 0 0 {name=p8 lab=source}
 C {iopin.sym} -200 -240 0 0 {name=p9 lab=repd}
 C {opin.sym} -200 -220 0 0 {name=p10 lab=nbias}
 C {opin.sym} -200 -200 0 0 {name=p11 lab=plate}
+C {opin.sym} -200 -180 0 0 {name=p12 lab=gate_rep}
+C {opin.sym} -200 -160 0 0 {name=p13 lab=varbias}
+C {opin.sym} -200 -140 0 0 {name=p14 lab=settle}
 T {reference and mirrors} -60 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=iref}
@@ -290,3 +293,23 @@ C {sg13g2_pr/cap_cpara.sym} 2400 1120 0 0 {name=C11 model=cparasitic C=10f spice
 C {lab_pin.sym} 2400 1090 0 0 {name=l163 lab=source_filt}
 C {lab_pin.sym} 2400 1150 0 0 {name=l164 lab=vss}
 T {filter node wiring} 2460 1110 0 0 0.2 0.2 {}
+T {interim: replica gate joined to the tail gate} 3000 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 100 0 0 {name=Rjoin w=0.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 70 0 0 {name=lj1 lab=gate_rep}
+C {lab_pin.sym} 3000 130 0 0 {name=lj2 lab=gate_lp}
+T {varactor bias divider: 3 x 82 kOhm rhigh, 2.4 uA from plate} 3200 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3200 100 0 0 {name=Rdiv1 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 70 0 0 {name=lj3 lab=plate}
+C {lab_pin.sym} 3200 130 0 0 {name=lj4 lab=div1}
+C {sg13g2_pr/rhigh.sym} 3280 100 0 0 {name=Rdiv2 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3280 70 0 0 {name=lj5 lab=div1}
+C {lab_pin.sym} 3280 130 0 0 {name=lj6 lab=varbias}
+C {sg13g2_pr/rhigh.sym} 3360 100 0 0 {name=Rdiv3 w=0.5e-6 l=30e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3360 70 0 0 {name=lj7 lab=varbias}
+C {lab_pin.sym} 3360 130 0 0 {name=lj8 lab=vss}
+T {interim: window never opens} 3500 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=Msettle l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 70 0 0 {name=lj9 lab=settle}
+C {lab_pin.sym} 3480 100 0 0 {name=lj10 lab=vdd}
+C {lab_pin.sym} 3520 130 0 0 {name=lj11 lab=vss}
+C {lab_pin.sym} 3520 100 0 0 {name=lj12 lab=vss}

@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 220 120 220 {}
-L 4 -120 -20 -120 220 {}
-L 4 120 -20 120 220 {}
+L 4 -120 280 120 280 {}
+L 4 -120 -20 -120 280 {}
+L 4 120 -20 120 280 {}
 L 4 -140 0 -120 0 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
 T {vdd} -115 -6 0 0 0.2 0.2 {}
@@ -43,5 +43,14 @@ T {nbias} 115 174 0 1 0.2 0.2 {}
 L 4 120 200 140 200 {}
 B 5 137.5 197.5 142.5 202.5 {name=plate dir=out}
 T {plate} 115 194 0 1 0.2 0.2 {}
-T {@symname} -50 230 0 0 0.3 0.3 {}
+T {@symname} -50 290 0 0 0.3 0.3 {}
 T {@name} 125 -40 0 0 0.2 0.2 {}
+L 4 120 220 140 220 {}
+B 5 137.5 217.5 142.5 222.5 {name=gate_rep dir=out}
+T {gate_rep} 115 214 0 1 0.2 0.2 {}
+L 4 120 240 140 240 {}
+B 5 137.5 237.5 142.5 242.5 {name=varbias dir=out}
+T {varbias} 115 234 0 1 0.2 0.2 {}
+L 4 120 260 140 260 {}
+B 5 137.5 257.5 142.5 262.5 {name=settle dir=out}
+T {settle} 115 254 0 1 0.2 0.2 {}
