@@ -105,12 +105,42 @@ proc isf::tank_term {sensitivity noise offset} {
     return [expr {10 * log10($mean / (2 * pow(2 * $pi * $offset, 2)))}]
 }
 
-# phase noise (dBc/Hz) at offset from a current noise (A2/Hz) that moves the frequency by pushing (Hz/A)
-proc isf::push_term {pushing noise offset} {
-    if {$noise <= 0} {
-        error "isf: the core-current noise must be positive, not $noise"
+# phase noise (dBc/Hz) at offset from a slow node that moves the frequency: sensitivity in Hz per unit
+# of the node (core current, varactor-gate common mode) and its noise density in unit^2/Hz at the offset
+proc isf::fm_term {sensitivity density offset} {
+    foreach value [list $sensitivity $density $offset] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            error "isf: '$value' is not a number"
+        }
     }
-    return [expr {10 * log10($pushing * $pushing * $noise / (2.0 * $offset * $offset))}]
+    if {$density <= 0} {
+        error "isf: the noise density must be positive, not $density"
+    }
+    return [expr {10 * log10($sensitivity * $sensitivity * $density / (2.0 * $offset * $offset))}]
+}
+
+# the tuning point whose terms (in dB) add up to the most: points is a dict of point to its terms;
+# returns {point total}
+proc isf::worst {points} {
+    if {[dict size $points] == 0} {
+        error "isf: no tuning points to judge"
+    }
+    set worst {}
+    dict for {point terms} $points {
+        if {[llength $terms] == 0} {
+            error "isf: tuning point $point has no terms"
+        }
+        foreach term $terms {
+            if {![string is double -strict $term] || [catch {expr {double($term)}}]} {
+                error "isf: tuning point $point has a term '$term' that is not a number"
+            }
+        }
+        set total [sum_db {*}$terms]
+        if {$worst eq {} || $total > [lindex $worst 1]} {
+            set worst [list $point $total]
+        }
+    }
+    return $worst
 }
 
 # sum of terms given in dB

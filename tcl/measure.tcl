@@ -324,3 +324,123 @@ proc measure::carrier {times values {start 0} {floor 0.02}} {
     }
     return [frequency $times $values $start]
 }
+
+# mean of a sampled waveform from start to stop, by the trapezoid rule
+proc measure::mean {times values start stop} {
+    if {$stop <= $start} {
+        error "measure: an empty averaging window"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: the window [format %.4g $start] to [format %.4g $stop] s lies outside the record"
+    }
+    set area 0.0
+    set lastTime $start
+    set lastValue [at $times $values $start]
+    foreach time $times value $values {
+        if {$time <= $start} {
+            continue
+        }
+        if {$time >= $stop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($value + $lastValue) * ($time - $lastTime)}]
+        set lastTime $time
+        set lastValue $value
+    }
+    set value [at $times $values $stop]
+    set area [expr {$area + 0.5 * ($value + $lastValue) * ($stop - $lastTime)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# change of a slow node's cycle mean across a window: the mean over the last whole periods less
+# the mean over the first, so a ripple at the carrier or its harmonics cancels
+proc measure::drift {times values start stop period {cycles 4}} {
+    set span [expr {$cycles * $period}]
+    if {$period <= 0 || 2 * $span > $stop - $start} {
+        error "measure: the window holds fewer than [expr {2 * $cycles}] periods"
+    }
+    set first [mean $times $values $start [expr {$start + $span}]]
+    set last [mean $times $values [expr {$stop - $span}] $stop]
+    return [expr {$last - $first}]
+}
+
+# largest gate-source, gate-drain and drain-source magnitudes of each device class
+# nodes: a dict of node name to samples on one time grid (the node 0 is ground)
+# devices: a list of {class gate drain source}; a varactor is given with its well as drain and source
+proc measure::stress {nodes devices} {
+    set result {}
+    foreach device $devices {
+        if {[llength $device] != 4} {
+            error "measure: a device is {class gate drain source}, not '$device'"
+        }
+        lassign $device class gate drain source
+        set waves {}
+        foreach node [list $gate $drain $source] {
+            if {$node eq "0"} {
+                lappend waves {}
+            } elseif {[dict exists $nodes $node]} {
+                lappend waves [dict get $nodes $node]
+            } else {
+                error "measure: no record of node $node"
+            }
+        }
+        set count [tcl::mathfunc::max {*}[lmap wave $waves {llength $wave}]]
+        foreach index {0 1 2} {
+            if {[llength [lindex $waves $index]] == 0} {
+                lset waves $index [lrepeat $count 0.0]
+            } elseif {[llength [lindex $waves $index]] != $count} {
+                error "measure: the records of device class $class differ in length"
+            }
+        }
+        lassign [if {[dict exists $result $class]} {dict get $result $class} {list 0.0 0.0 0.0}] gs gd ds
+        foreach g [lindex $waves 0] d [lindex $waves 1] s [lindex $waves 2] {
+            set gs [expr {max($gs, abs($g - $s))}]
+            set gd [expr {max($gd, abs($g - $d))}]
+            set ds [expr {max($ds, abs($d - $s))}]
+        }
+        dict set result $class [list $gs $gd $ds]
+    }
+    return $result
+}
+
+# worst drift of each group of slow nodes over a record: nodes is a dict of name to samples with the
+# times under "time", carrier names the oscillating column that gives the period, and groups is a
+# dict of group to node names; returns a dict of group to its signed worst change
+proc measure::worst_drift {nodes carrier groups} {
+    foreach name [list time $carrier] {
+        if {![dict exists $nodes $name]} {
+            error "measure: no record of $name"
+        }
+    }
+    set times [dict get $nodes time]
+    set edges [crossings $times [dict get $nodes $carrier] 0 rise]
+    if {[llength $edges] < 3} {
+        error "measure: too few cycles to judge the drift"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    set result {}
+    dict for {group names} $groups {
+        set worst 0.0
+        foreach name $names {
+            if {![dict exists $nodes $name]} {
+                error "measure: no record of $name"
+            }
+            set change [drift $times [dict get $nodes $name] [lindex $times 0] [lindex $times end] $period]
+            if {abs($change) > abs($worst)} {
+                set worst $change
+            }
+        }
+        dict set result $group $worst
+    }
+    return $result
+}
+
+# a wrdata file as a dict of column name to samples, times under "time" and v(node) named node
+proc measure::read_record {path} {
+    lassign [read_columns $path] names columns
+    set result {}
+    foreach column $names values $columns {
+        dict set result [regsub {^v\((.*)\)$} $column {\1}] $values
+    }
+    return $result
+}

@@ -19,13 +19,21 @@ set folder $env(SIGNOFF_DIR)
 set bench [file join [file dirname $here] bench]
 set range [expr {$mode eq "ln" ? 1 : 0}]
 
-# settling and injection plan
-set settle 150e-9
+# settling and injection plan; runs from the DC point open the settling window at the start
+set settle 100e-9
 set window 8e-9
 set phases 16
 set noisePhases 64
 set coilInductance 7e-9
 set target 2.44e9
+
+# slow paths: tuning points, steps and the settled window after the settling window has closed
+set tunes {0.15 0.35 0.6 0.8 1.05}
+set pushStep 0.02
+set gateStep 0.5e-6
+set steadyFrom 50e-9
+set steadyStop 75e-9
+set driftLimit 1e-3
 
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
@@ -73,16 +81,15 @@ proc columns {name} {
     return $columns
 }
 
-# a settled run that writes both tank nodes and the tail gates
+# a settled run that writes both tank nodes, the tail gates and the varactor gates
 proc settled {name parameters stop from {extra {}}} {
+    set probes "v(xvco.tankp) v(xvco.tankn) v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)"
     deck $name $parameters [join [list $extra ".control" "set wr_singlescale" "set wr_vecnames" \
-        "save v(xvco.tankp) v(xvco.tankn) v(xvco.gate_lp) v(xvco.gate_ln)" \
-        "tran 2p $stop $from 5p" \
-        "wrdata $name.txt v(xvco.tankp) v(xvco.tankn) v(xvco.gate_lp) v(xvco.gate_ln)" ".endc"] \n]
+        "save $probes" "tran 2p $stop $from 10p" "wrdata $name.txt $probes" ".endc"] \n]
     simulate $name
-    lassign [columns $name] times positive negative gateLow gateHigh
+    lassign [columns $name] times positive negative gateLow gateHigh varactorP varactorN
     set difference [lmap p $positive n $negative {expr {$p - $n}}]
-    return [list $times $difference $positive $negative $gateLow $gateHigh]
+    return [list $times $difference $positive $negative $gateLow $gateHigh $varactorP $varactorN]
 }
 
 # band code nearest the target at Vtune 0.6 V, walking from code 4
@@ -90,7 +97,7 @@ set frequencies {}
 set waves {}
 set code 4
 while {![dict exists $frequencies $code]} {
-    lassign [settled search_$code [list code $code rng $range] [expr {$settle + 10e-9}] 100e-9] times difference
+    lassign [settled search_$code [list code $code rng $range] [expr {$settle + 10e-9}] [expr {$settle - 40e-9}]] times difference
     dict set waves $code [list $times $difference]
     dict set frequencies $code [measure::carrier $times $difference]
     set step [expr {[dict get $frequencies $code] > $target ? 1 : -1}]
@@ -107,7 +114,7 @@ lassign [dict get $waves $code] times difference
 set edges [measure::crossings $times $difference 0 rise]
 set period [expr {([lindex $edges end] - [lindex $edges end-5]) / 5.0}]
 set frequency [expr {1.0 / $period}]
-set swing [expr {[measure::amplitude $times $difference 110e-9] / 2}]
+set swing [expr {[measure::amplitude $times $difference [expr {$settle - 40e-9}]] / 2}]
 set chargeFull [expr {$swing / (pow(2 * acos(-1) * $frequency, 2) * $coilInductance)}]
 figure code $code
 figure freq_mhz [expr {$frequency / 1e6}]
@@ -138,11 +145,11 @@ foreach scale {0 1 2} {
     }
     set source "iinject xvco.tankn xvco.tankp pwl([join $points { }])"
     lassign [settled inject_$scale $parameters $stop [expr {$settle - 20e-9}] $source] \
-        runTimes runDifference positive negative gateLow gateHigh
+        runTimes runDifference positive negative gateLow gateHigh varactorP varactorN
     set runEdges [measure::crossings $runTimes $runDifference 0 rise]
     if {$scale == 0} {
         set referenceEdges $runEdges
-        set reference [list $runTimes $positive $negative $gateLow $gateHigh]
+        set reference [list $runTimes $positive $negative $gateLow $gateHigh $varactorP $varactorN]
         foreach time $times start $windows {
             set phase [expr {($time - [isf::nearest $runEdges $start $period]) / $period * 2 * acos(-1)}]
             set planned [expr {2 * acos(-1) * [lsearch $times $time] / double($phases)}]
@@ -166,19 +173,24 @@ set largest [tcl::mathfunc::max {*}[lmap value $double {expr {abs($value)}}]]
 figure isf_rms [expr {[isf::rms $double] * $chargeFull}]
 figure isf_linearity_pct [expr {100 * $worst / $largest}]
 
-# differential noise current at 64 phases of the settled cycle, tank nodes and tail gates held
-lassign $reference runTimes positive negative gateLow gateHigh
+# differential noise current at 64 phases of the settled cycle, tank nodes and tail gates held;
+# the varactor gates are held through 1 H, open at the carrier, so their noise still reaches the tank
+lassign $reference runTimes positive negative gateLow gateHigh varactorP varactorN
 set cycleEnd [lindex $referenceEdges [lsearch -real -bisect $referenceEdges [expr {$settle - 1e-9}]]]
 set cycleStart [expr {$cycleEnd - $period}]
 set holdLow [measure::at $runTimes $gateLow $cycleStart]
 set holdHigh [measure::at $runTimes $gateHigh $cycleStart]
 set body [list "vholdp xvco.tankp 0 dc 0 ac 1" "vholdn xvco.tankn 0 dc 0" \
     "vholdl xvco.gate_lp 0 $holdLow" "vholdh xvco.gate_ln 0 $holdHigh" \
+    "lholdvp xvco.xcore.vargp holdvp 1" "vholdvp holdvp 0 dc 0" \
+    "lholdvn xvco.xcore.vargn holdvn 1" "vholdvn holdvn 0 dc 0" \
     "hsensep sensep 0 vholdp 1" "hsensen sensen 0 vholdn 1" ".control"]
 for {set index 0} {$index < $noisePhases} {incr index} {
     set time [expr {$cycleStart + $period * $index / double($noisePhases)}]
     lappend body "alter vholdp dc = [measure::at $runTimes $positive $time]" \
         "alter vholdn dc = [measure::at $runTimes $negative $time]" \
+        "alter vholdvp dc = [measure::at $runTimes $varactorP $time]" \
+        "alter vholdvn dc = [measure::at $runTimes $varactorN $time]" \
         "noise v(sensep, sensen) vholdp lin 1 $frequency $frequency" \
         "let density = onoise_spectrum" "echo phase $index \$&density" "destroy all"
 }
@@ -197,55 +209,104 @@ set sensitivity [isf::resample $double $noisePhases]
 set tank1m [isf::tank_term $sensitivity $noise 1e6]
 set tank100k [isf::tank_term $sensitivity $noise 1e5]
 
-# current pushing: two settled runs at iref plus and minus 2 %
-set pushed {}
-foreach scale {0.98 1.02} {
-    set name push_[string map {. {}} $scale]
-    deck $name [concat $parameters [list irefv [expr {50e-6 * $scale}]]] [join [list ".control" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "save v(xvco.tankp) v(xvco.tankn) i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2)" \
-        "tran 2p 260n 200n 5p" \
+# slow paths to the frequency at every tuning point: the core current (pushing) and the varactor-gate
+# common mode, each from two separate settled runs, with their noise from .noise at the DC point
+set slowGroups {tail {xvco.gate_lp xvco.gate_ln} varactor {xvco.xcore.vargp xvco.xcore.vargn}}
+
+# a run from the DC point, measured once the settling window has closed; the tail and varactor gates
+# must hold within the drift limit over the measurement, or the run is not settled
+proc steady {name parameters extra} {
+    global steadyFrom steadyStop slowGroups driftLimit folder
+    set probes {xvco.tankp xvco.tankn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn xvco.varbias}
+    deck $name $parameters [join [list $extra ".control" "set wr_singlescale" "set wr_vecnames" \
+        "save $probes i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2)" \
+        "tran 2p $steadyStop $steadyFrom 10p" \
         "let core = i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)" \
-        "let difference = v(xvco.tankp) - v(xvco.tankn)" \
-        "wrdata $name.txt difference core" ".endc"] \n]
+        "let vout = v(xvco.tankp) - v(xvco.tankn)" \
+        "wrdata $name.txt vout core [join [lmap probe [lrange $probes 2 end] {string cat v( $probe )}]]" \
+        ".endc"] \n]
     simulate $name
-    lassign [columns $name] times difference core
-    set edges [measure::crossings $times $difference 0 rise]
-    if {[llength $edges] < 20} {
-        error "pn: $name does not oscillate"
+    set nodes [measure::read_record [file join $folder $name.txt]]
+    set times [dict get $nodes time]
+    set vout [dict get $nodes vout]
+    dict for {group change} [measure::worst_drift $nodes vout $slowGroups] {
+        if {abs($change) > $driftLimit} {
+            error "pn: $name is not settled: the $group gates drift by [format %.2f [expr {$change * 1e3}]] mV"
+        }
     }
-    # the mean current over whole cycles
-    lassign [measure::window $times $core [lindex $edges 0] [lindex $edges end]] cycleTimes cycleCore
-    set area 0.0
-    foreach time [lrange $cycleTimes 1 end] last [lrange $cycleTimes 0 end-1] value [lrange $cycleCore 1 end] before [lrange $cycleCore 0 end-1] {
-        set area [expr {$area + 0.5 * ($value + $before) * ($time - $last)}]
-    }
-    set mean [expr {$area / ([lindex $cycleTimes end] - [lindex $cycleTimes 0])}]
-    lappend pushed [list $mean [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]]
+    set edges [measure::crossings $times $vout 0 rise]
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    return [dict create frequency [measure::carrier $times $vout] \
+        core [measure::mean $times [dict get $nodes core] $first $last] \
+        varbias [measure::mean $times [dict get $nodes xvco.varbias] $first $last]]
 }
-lassign $pushed low high
-set pushing [expr {([lindex $high 1] - [lindex $low 1]) / ([lindex $high 0] - [lindex $low 0])}]
-figure pushing_mhz_per_ma [expr {$pushing / 1e9}]
 
-# core-current noise of the closed bias loop at the DC operating point, through the coil's centre tap
-set body [list "vcentre centre 0 dc 0 ac 1" "hcentre centre_sense 0 vcentre 1" ".control"]
-foreach {quantity offset} {i1m 1meg i100k 100k} {
-    lappend body "noise v(centre_sense) vcentre lin 1 $offset $offset" \
-        "let density = onoise_spectrum" "echo $quantity \$&density" "destroy all"
-}
-lappend body ".endc"
-deck current $parameters [join $body \n] pn_hookup
-set text [simulate current]
-foreach quantity {i100k i1m} {
-    if {![regexp "(?m)^$quantity (\\S+)\\s*$" $text -> measured($quantity)] || ![string is double -strict $measured($quantity)]} {
-        error "pn: the core-current noise run gives no $quantity"
+# densities of the core current and of the gate common mode at the offsets, at the DC point
+proc densities {name parameters} {
+    set body [list "vcentre centre 0 dc 0 ac 1" "hcentre centre_sense 0 vcentre 1" \
+        "egate gate_common 0 poly(2) xcore.vargp 0 xcore.vargn 0 0 0.5 0.5" ".control"]
+    foreach {quantity output offset} {i1m centre_sense 1meg i100k centre_sense 100k g1m gate_common 1meg g100k gate_common 100k} {
+        lappend body "noise v($output) vcentre lin 1 $offset $offset" \
+            "let density = onoise_spectrum" "echo $quantity \$&density" "destroy all"
     }
+    lappend body ".endc"
+    deck $name $parameters [join $body \n] pn_hookup
+    set text [simulate $name]
+    set result {}
+    foreach quantity {i1m i100k g1m g100k} {
+        if {![regexp "(?m)^$quantity (\\S+)\\s*$" $text -> value] || ![string is double -strict $value] || $value <= 0} {
+            error "pn: $name gives no $quantity"
+        }
+        dict set result $quantity [expr {$value ** 2}]
+    }
+    return $result
 }
-set push1m [isf::push_term $pushing [expr {$measured(i1m) ** 2}] 1e6]
-set push100k [isf::push_term $pushing [expr {$measured(i100k) ** 2}] 1e5]
 
+set points1m {}
+set points100k {}
+foreach tune $tunes {
+    set label [string map {. {}} $tune]
+    set here [dict merge $parameters [list vt $tune]]
+    set runs {}
+    foreach {run extra irefv} [list \
+            iref_low {} [expr {50e-6 * (1 - $pushStep)}] \
+            iref_high {} [expr {50e-6 * (1 + $pushStep)}] \
+            gate_low "igate 0 xvco.varbias dc -$gateStep" 50e-6 \
+            gate_high "igate 0 xvco.varbias dc $gateStep" 50e-6] {
+        dict set runs $run [steady ${run}_$label [dict merge $here [list irefv $irefv]] $extra]
+    }
+    set pushing [expr {([dict get $runs iref_high frequency] - [dict get $runs iref_low frequency]) / \
+        ([dict get $runs iref_high core] - [dict get $runs iref_low core])}]
+    set gateShift [expr {[dict get $runs gate_high varbias] - [dict get $runs gate_low varbias]}]
+    if {abs($gateShift) < 1e-3} {
+        error "pn: the varbias offset moved it by only [format %.3g [expr {$gateShift * 1e3}]] mV at Vtune $tune"
+    }
+    set gate [expr {([dict get $runs gate_high frequency] - [dict get $runs gate_low frequency]) / $gateShift}]
+    set noise [densities noise_$label $here]
+    set push1m [isf::fm_term $pushing [dict get $noise i1m] 1e6]
+    set gate1m [isf::fm_term $gate [dict get $noise g1m] 1e6]
+    set push100k [isf::fm_term $pushing [dict get $noise i100k] 1e5]
+    set gate100k [isf::fm_term $gate [dict get $noise g100k] 1e5]
+    figure pushing_${label}_mhz_per_ma [expr {$pushing / 1e9}]
+    figure gate_${label}_mhz_per_v [expr {$gate / 1e6}]
+    figure core_noise_${label}_pa [expr {sqrt([dict get $noise i1m]) * 1e12}]
+    figure gate_noise_${label}_nv [expr {sqrt([dict get $noise g1m]) * 1e9}]
+    figure push_l1m_${label}_dbchz $push1m
+    figure gate_l1m_${label}_dbchz $gate1m
+    figure l1m_${label}_dbchz [isf::sum_db $tank1m $push1m $gate1m]
+    dict set points1m $tune [list $tank1m $push1m $gate1m]
+    dict set points100k $tune [list $tank100k $push100k $gate100k]
+}
+
+# the row's figures at the worst tuning point; the tank term is taken at Vtune 0.6 V
+lassign [isf::worst $points1m] worst total
+lassign [dict get $points1m $worst] tank push gate
 figure tank_l1m_dbchz $tank1m
-figure push_l1m_dbchz $push1m
-figure push_l100k_dbchz $push100k
-figure l1m_dbchz [isf::sum_db $tank1m $push1m]
-figure l100k_dbchz [isf::sum_db $tank100k $push100k]
+figure worst_vtune $worst
+figure push_l1m_dbchz $push
+figure gate_l1m_dbchz $gate
+figure l1m_dbchz $total
+lassign [isf::worst $points100k] worst100k total100k
+figure worst_vtune_100k $worst100k
+figure l100k_dbchz $total100k

@@ -21,15 +21,58 @@ proc wave {name} {
     return [list $times $values]
 }
 
+# a record of named columns from the run folder
+proc record {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "post: SIGNOFF_DIR is not set"
+    }
+    return [measure::read_record [file join $env(SIGNOFF_DIR) $name.txt]]
+}
+
+# device classes for the stress figures: {class gate drain source}, a varactor with its well as both
+set devices {
+    {pair xvco.tankn xvco.tankp xvco.source} {pair xvco.tankp xvco.tankn xvco.source}
+    {tail xvco.gate_lp xvco.source vdd} {tail xvco.gate_ln xvco.source vdd} {tail xvco.gate_rep xvco.repd vdd}
+    {switch band0 xvco.xcore.bot0p 0} {switch band0 xvco.xcore.bot0n 0}
+    {switch band1 xvco.xcore.bot1p 0} {switch band1 xvco.xcore.bot1n 0}
+    {switch band2 xvco.xcore.bot2p 0} {switch band2 xvco.xcore.bot2n 0}
+    {inverter band0 xvco.xcore.hold0 xvco.plate} {inverter band0 xvco.xcore.hold0 0}
+    {inverter band1 xvco.xcore.hold1 xvco.plate} {inverter band1 xvco.xcore.hold1 0}
+    {inverter band2 xvco.xcore.hold2 xvco.plate} {inverter band2 xvco.xcore.hold2 0}
+    {buffer xvco.xbuffer.gp vdd outp} {buffer xvco.xbuffer.gn vdd outn}
+    {buffer xvco.xbuffer.sinkg outp 0} {buffer xvco.xbuffer.sinkg outn 0}
+    {varactor xvco.xcore.vargp vtune vtune} {varactor xvco.xcore.vargn vtune vtune}
+}
+
+# slow nodes whose cycle mean must hold still over a settled window
+set slowNodes {tail {xvco.gate_lp xvco.gate_ln} varactor {xvco.xcore.vargp xvco.xcore.vargn}}
+set driftLimit 1e-3
+
 proc tuning {} {
+    global devices slowNodes driftLimit
     set bands {}
+    set stress {}
+    set drift {tail 0.0 varactor 0.0}
     foreach code {0 1 2 3 4 5 6 7} {
         set edges {}
         foreach tune {1.05 0.15} {
-            lassign [wave tune_${code}_$tune] times values
-            set frequency [measure::carrier $times $values]
+            set nodes [record tune_${code}_$tune]
+            set times [dict get $nodes time]
+            set frequency [measure::carrier $times [dict get $nodes vout]]
             figure f${code}_[string map {. {}} $tune]_mhz [expr {$frequency / 1e6}]
             lappend edges $frequency
+            dict for {class figures} [measure::stress $nodes $devices] {
+                if {[dict exists $stress $class]} {
+                    set figures [lmap new $figures old [dict get $stress $class] {expr {max($new, $old)}}]
+                }
+                dict set stress $class $figures
+            }
+            dict for {group change} [measure::worst_drift $nodes vout $slowNodes] {
+                if {abs($change) > abs([dict get $drift $group])} {
+                    dict set drift $group $change
+                }
+            }
         }
         dict set bands $code $edges
     }
@@ -39,6 +82,31 @@ proc tuning {} {
     lassign [measure::overlap $bands] share pair
     figure overlap_pct [expr {100 * $share}]
     figure overlap_code [lindex $pair 0]
+
+    # oxide: gate to source and drain of a transistor, gate to well of a varactor
+    set oxide 0.0
+    set drain 0.0
+    dict for {class figures} $stress {
+        lassign $figures gs gd ds
+        figure ${class}_gs_v $gs
+        figure ${class}_gd_v $gd
+        if {$class ne "varactor"} {
+            figure ${class}_ds_v $ds
+            set drain [expr {max($drain, $ds)}]
+        }
+        set oxide [expr {max($oxide, $gs, $gd)}]
+    }
+    figure oxide_v $oxide
+    figure drain_v $drain
+
+    dict for {group change} $drift {
+        figure ${group}_drift_mv [expr {$change * 1e3}]
+    }
+    dict for {group change} $drift {
+        if {abs($change) > $driftLimit} {
+            error "post: the $group gates drift by [format %.2f [expr {$change * 1e3}]] mV in a settled window"
+        }
+    }
 }
 
 proc startup {enable} {

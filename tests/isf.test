@@ -94,14 +94,46 @@ test tank-negative {a negative noise density fails} -body {
     isf::tank_term {1 2} {1e-23 -1e-23} 1e6
 } -returnCodes error -match glob -result {*negative noise density*}
 
-test push-known {pushing of 1 GHz/A on 1e-18 A2/Hz at 1 MHz} -body {
+test fm-push-known {pushing of 1 GHz/A on 1e-18 A2/Hz at 1 MHz} -body {
     # (1e9)^2 1e-18 / (2 1e12) = 5e-13, -123.01 dB
-    format %.2f [isf::push_term 1e9 1e-18 1e6]
+    format %.2f [isf::fm_term 1e9 1e-18 1e6]
 } -result -123.01
 
-test push-zero {no current noise fails} -body {
-    isf::push_term 1e9 0 1e6
+test fm-gate-known {237 MHz/V on 21.8 nV/rtHz of gate common mode at 1 MHz} -body {
+    # (21.8e-9 237e6)^2 / (2 1e12) = 1.335e-11, -108.75 dB
+    format %.2f [isf::fm_term 237e6 [expr {21.8e-9 ** 2}] 1e6]
+} -result -108.75
+
+test fm-offset {a tenth of the offset is 20 dB more} -body {
+    format %.2f [expr {[isf::fm_term 237e6 1e-16 1e5] - [isf::fm_term 237e6 1e-16 1e6]}]
+} -result 20.00
+
+test fm-zero {no noise fails} -body {
+    isf::fm_term 1e9 0 1e6
 } -returnCodes error -match glob -result {*must be positive*}
+
+test fm-garbled {a sensitivity that is no number fails} -body {
+    isf::fm_term nan 1e-18 1e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-known {the point whose terms add up to the most is picked, with its total} -body {
+    lassign [isf::worst {0.15 {-120 -120} 0.6 {-118 -130}}] point total
+    list $point [format %.2f $total]
+} -result {0.15 -116.99}
+
+test worst-both-orders {the worst point is the same in either order} -body {
+    set one [isf::worst {0.35 {-119 -125} 1.05 {-115 -125}}]
+    set two [isf::worst {1.05 {-115 -125} 0.35 {-119 -125}}]
+    list [lindex $one 0] [lindex $two 0]
+} -result {1.05 1.05}
+
+test worst-empty {no tuning points fail} -body {
+    isf::worst {}
+} -returnCodes error -match glob -result {*no tuning points*}
+
+test worst-garbled {a term that is no number fails} -body {
+    isf::worst {0.6 {-120 abc}}
+} -returnCodes error -match glob -result {*not a number*}
 
 test sum-equal {two equal terms add 3 dB} -body {
     format %.2f [isf::sum_db -120 -120]

@@ -269,3 +269,93 @@ test carrier-noise {crossings of a signal of 0.2 mV pp, as seed noise gives, are
     lassign [sine 2.57e9 1e-4 20e-9] times values
     measure::carrier $times $values
 } -returnCodes error -match glob -result {*too little for an oscillation*}
+
+test mean-known {the mean of a ramp from 0 to 1 over its whole length is 0.5} -body {
+    near [measure::mean {0 0.3 1} {0 0.3 1} 0 1] 0.5 1e-9
+} -result 1
+
+test mean-inner-window {a window between samples is interpolated at both ends} -body {
+    near [measure::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-9
+} -result 1
+
+test mean-outside {a window past the record fails} -body {
+    measure::mean {0 1} {0 1} 0 2
+} -returnCodes error -match glob -result {*outside the record*}
+
+proc rampWithRipple {slope ripple frequency duration} {
+    lassign [sine $frequency $ripple $duration] times values
+    set values [lmap time $times value $values {expr {$value + $slope * $time}}]
+    return [list $times $values]
+}
+
+test drift-known {a ramp of 1 mV in 30 ns under a 2f0 ripple reads its rise between the ends} -body {
+    lassign [rampWithRipple [expr {1e-3 / 30e-9}] 0.02 4.88e9 30e-9] times values
+    set period [expr {1 / 2.44e9}]
+    set stop [lindex $times end]
+    # the two 4-period means lie the record less 4 periods apart
+    set expected [expr {1e-3 / 30e-9 * ($stop - 4 * $period)}]
+    near [measure::drift $times $values 0 $stop $period] $expected 0.02
+} -result 1
+
+test drift-sign {a falling node gives a negative drift} -body {
+    lassign [rampWithRipple [expr {-2e-3 / 30e-9}] 0.02 4.88e9 30e-9] times values
+    expr {[measure::drift $times $values 0 [lindex $times end] [expr {1 / 2.44e9}]] < -1.5e-3}
+} -result 1
+
+test drift-short {a window of fewer than eight periods fails} -body {
+    lassign [sine 2.44e9 0.01 2e-9] times values
+    measure::drift $times $values 0 2e-9 [expr {1 / 2.44e9}]
+} -returnCodes error -match glob -result {*fewer than 8 periods*}
+
+test stress-known {a 0.8 V peak differential sine on a pair at 0.5 V gives its three figures} -body {
+    lassign [sine 2.44e9 0.4 2e-9] times positive
+    set negative [lmap value $positive {expr {-$value}}]
+    set source [lrepeat [llength $positive] 0.5]
+    set nodes [dict create p $positive n $negative s $source]
+    lassign [dict get [measure::stress $nodes {{pair n p s} {pair p n s}}] pair] gs gd ds
+    list [near $gs 0.9 0.01] [near $gd 0.8 0.01] [near $ds 0.9 0.01]
+} -result {1 1 1}
+
+test stress-worst-both-orders {the larger device of a class sets its figure in either order} -body {
+    set nodes [dict create a {0.2 0.3} b {1.1 1.4} c {0.0 0.0}]
+    set one [dict get [measure::stress $nodes {{switch a c 0} {switch b c 0}}] switch]
+    set two [dict get [measure::stress $nodes {{switch b c 0} {switch a c 0}}] switch]
+    list $one $two
+} -result {{1.4 1.4 0.0} {1.4 1.4 0.0}}
+
+test stress-ground {the node 0 stands for ground} -body {
+    dict get [measure::stress [dict create g {-1.2 0.3}] {{switch g 0 0}}] switch
+} -result {1.2 1.2 0.0}
+
+test stress-missing-node {a device on a node with no record fails} -body {
+    measure::stress [dict create a {0 1}] {{pair a b 0}}
+} -returnCodes error -match glob -result {*no record of node b*}
+
+test stress-garbled-device {a device given with a terminal missing fails} -body {
+    measure::stress [dict create a {0 1}] {{pair a 0}}
+} -returnCodes error -match glob -result {*not '*'*}
+
+test worst-drift-both-orders {the node that moves more sets its group's drift in either order} -body {
+    lassign [sine 2.44e9 0.5 30e-9] times carrier
+    set still [lrepeat [llength $times] 0.7]
+    set moving [lmap time $times {expr {0.7 - 2e-3 * $time / 30e-9}}]
+    set nodes [dict create time $times vout $carrier a $still b $moving]
+    set one [dict get [measure::worst_drift $nodes vout {tail {a b}}] tail]
+    set two [dict get [measure::worst_drift $nodes vout {tail {b a}}] tail]
+    list [expr {$one < -1.5e-3}] [expr {$one == $two}]
+} -result {1 1}
+
+test worst-drift-missing {a group naming an unrecorded node fails} -body {
+    lassign [sine 2.44e9 0.5 30e-9] times carrier
+    measure::worst_drift [dict create time $times vout $carrier] vout {tail {gate}}
+} -returnCodes error -match glob -result {*no record of gate*}
+
+test read-record-names {a record names its node columns without v()} -body {
+    set path [file join [temporaryDirectory] record.txt]
+    set channel [open $path w]
+    puts $channel " time v(xvco.tankp) vout"
+    puts $channel " 0 0.1 0.2"
+    puts $channel " 1e-12 0.3 0.4"
+    close $channel
+    dict keys [measure::read_record $path]
+} -result {time xvco.tankp vout}
