@@ -8,18 +8,18 @@ set wr_singlescale
 set wr_vecnames
 
 * code 0 at Vtune 0.15 V, the top of the range
-save v(outp) v(outn)
-tran 2p 100n 70n 5p
+save outp outn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
+tran 2p 80n 50n 10p
 let vout = v(outp) - v(outn)
-wrdata buffer_top.txt vout
+wrdata buffer_top.txt vout v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
 destroy all
 
 * code 7 at Vtune 1.05 V, the bottom of the range
 alterparam code = 7
 alterparam vt = 1.05
 reset
-save v(outp) v(outn)
-tran 2p 100n 70n 5p
+save outp outn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
+tran 2p 80n 50n 10p
 let vout = v(outp) - v(outn)
-wrdata buffer_bottom.txt vout
+wrdata buffer_bottom.txt vout v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
 .endc

@@ -4,16 +4,16 @@ power: supply power in settled oscillation, both modes, band code 4, Vtune 0.6 V
 .include harness.inc
 
 .control
-save i(vsupply) vdd
-tran 2p 200n 150n 5p
-let power = -i(vsupply) * v(vdd) * 1e3
-meas tran ln_mw avg power from=150n to=200n
-destroy all
-
-alterparam rng = 0
-reset
-save i(vsupply) vdd
-tran 2p 200n 150n 5p
-let power = -i(vsupply) * v(vdd) * 1e3
-meas tran lp_mw avg power from=150n to=200n
+set wr_singlescale
+set wr_vecnames
+foreach mode 1 0
+  alterparam rng = $mode
+  reset
+  save outp outn vdd i(vsupply) xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
+  tran 2p 80n 50n 10p
+  let vout = v(outp) - v(outn)
+  let supply = -i(vsupply) * v(vdd)
+  wrdata power_{$mode}.txt vout supply v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
+  destroy all
+end
 .endc

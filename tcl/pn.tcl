@@ -92,16 +92,22 @@ proc settled {name parameters stop from {extra {}}} {
     return [list $times $difference $positive $negative $gateLow $gateHigh $varactorP $varactorN]
 }
 
-# band code nearest the target at Vtune 0.6 V, walking from code 4
+# band code nearest the target at Vtune 0.6 V: code 4, then a jump by the expected band step, then
+# a walk towards the target
 set frequencies {}
 set waves {}
 set code 4
+set bandStep 0.018
 while {![dict exists $frequencies $code]} {
-    lassign [settled search_$code [list code $code rng $range] [expr {$settle + 10e-9}] [expr {$settle - 40e-9}]] times difference
+    lassign [settled search_$code [list code $code rng $range] $steadyStop $steadyFrom] times difference
     dict set waves $code [list $times $difference]
     dict set frequencies $code [measure::carrier $times $difference]
-    set step [expr {[dict get $frequencies $code] > $target ? 1 : -1}]
-    set next [expr {$code + $step}]
+    set ratio [expr {[dict get $frequencies $code] / $target - 1}]
+    if {[dict size $frequencies] == 1} {
+        set next [expr {min(7, max(0, $code + round($ratio / $bandStep)))}]
+    } else {
+        set next [expr {$code + ($ratio > 0 ? 1 : -1)}]
+    }
     if {$next < 0 || $next > 7 || [dict exists $frequencies $next]} {
         break
     }
@@ -114,7 +120,7 @@ lassign [dict get $waves $code] times difference
 set edges [measure::crossings $times $difference 0 rise]
 set period [expr {([lindex $edges end] - [lindex $edges end-5]) / 5.0}]
 set frequency [expr {1.0 / $period}]
-set swing [expr {[measure::amplitude $times $difference [expr {$settle - 40e-9}]] / 2}]
+set swing [expr {[measure::amplitude $times $difference] / 2}]
 set chargeFull [expr {$swing / (pow(2 * acos(-1) * $frequency, 2) * $coilInductance)}]
 figure code $code
 figure freq_mhz [expr {$frequency / 1e6}]

@@ -109,6 +109,42 @@ proc tuning {} {
     }
 }
 
+# a record from the DC point whose slow nodes must hold still over it
+proc settledRecord {name} {
+    global slowNodes driftLimit
+    set nodes [record $name]
+    dict for {group change} [measure::worst_drift $nodes vout $slowNodes] {
+        figure ${name}_${group}_drift_mv [expr {$change * 1e3}]
+        if {abs($change) > $driftLimit} {
+            error "post: $name is not settled: the $group gates drift by [format %.2f [expr {$change * 1e3}]] mV"
+        }
+    }
+    return $nodes
+}
+
+# mean of a column over the whole carrier cycles of a record
+proc cycleMean {nodes column} {
+    set times [dict get $nodes time]
+    set edges [measure::crossings $times [dict get $nodes vout] 0 rise]
+    if {[llength $edges] < 3} {
+        error "post: too few cycles for a mean"
+    }
+    return [measure::mean $times [dict get $nodes $column] [lindex $edges 0] [lindex $edges end]]
+}
+
+# core current and supply power from one settled run; nominal is the core current in A
+proc current {nominal} {
+    if {![string is double -strict $nominal] || $nominal <= 0} {
+        error "post: the nominal core current must be a positive number, not '$nominal'"
+    }
+    set nodes [settledRecord settled]
+    measure::carrier [dict get $nodes time] [dict get $nodes vout]
+    set core [cycleMean $nodes core]
+    figure icore_ma [expr {$core * 1e3}]
+    figure supply_mw [expr {[cycleMean $nodes supply] * 1e3}]
+    figure err_pct [expr {100 * abs($core - $nominal) / $nominal}]
+}
+
 proc startup {enable} {
     set worst -Inf
     foreach tune {0.15 1.05} {
@@ -209,10 +245,22 @@ switch -- [lindex $argv 0] {
     startup {
         startup [lindex $argv 1]
     }
+    current {
+        current [lindex $argv 1]
+    }
+    power {
+        foreach mode {1 0} label {ln lp} {
+            set nodes [settledRecord power_$mode]
+            measure::carrier [dict get $nodes time] [dict get $nodes vout]
+            figure ${label}_mw [expr {[cycleMean $nodes supply] * 1e3}]
+        }
+    }
     buffer {
         set least Inf
         foreach end {top bottom} {
-            lassign [wave buffer_$end] times values
+            set nodes [settledRecord buffer_$end]
+            set times [dict get $nodes time]
+            set values [dict get $nodes vout]
             set swing [measure::amplitude $times $values]
             figure lp_${end}_vpp_mv [expr {$swing * 1e3}]
             set least [expr {min($least, $swing)}]

@@ -63,70 +63,21 @@ C {lab_pin.sym} 860 -200 0 0 {name=l22 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 900 -170 0 1 {name=l23 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 900 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {same as Mfp} 980 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1400 100 0 0 {name=Msp1 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 100 0 0 {name=Msp l=1u w=42u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1380 70 0 1 {name=l25 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -1420 100 0 0 {name=l26 sig_type=std_logic lab=sinkg}
 C {lab_pin.sym} -1380 130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1380 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Msn1 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Msn l=1u w=42u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 100 0 0 {name=l30 sig_type=std_logic lab=sinkg}
 C {lab_pin.sym} 420 130 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1240 100 0 0 {name=Msp2 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1220 70 0 1 {name=l33 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -1260 100 0 0 {name=l34 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} -1220 130 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1220 100 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=Msn2 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 70 0 1 {name=l37 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 540 100 0 0 {name=l38 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} 580 130 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 100 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1080 100 0 0 {name=Msp3 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1060 70 0 1 {name=l41 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -1100 100 0 0 {name=l42 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} -1060 130 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1060 100 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=Msn3 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 70 0 1 {name=l45 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 700 100 0 0 {name=l46 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} 740 130 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 100 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -920 100 0 0 {name=Msp4 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -900 70 0 1 {name=l49 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -940 100 0 0 {name=l50 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} -900 130 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -900 100 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=Msn4 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 70 0 1 {name=l53 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 860 100 0 0 {name=l54 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} 900 130 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 900 100 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -760 100 0 0 {name=Msp5 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -740 70 0 1 {name=l57 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -780 100 0 0 {name=l58 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} -740 130 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -740 100 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 100 0 0 {name=Msn5 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 70 0 1 {name=l61 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1020 100 0 0 {name=l62 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} 1060 130 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 100 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 100 0 0 {name=Msp6 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -580 70 0 1 {name=l65 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -620 100 0 0 {name=l66 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} -580 130 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -580 100 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=Msn6 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 1 {name=l69 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1180 100 0 0 {name=l70 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} 1220 130 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 100 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {7u/1u units mirror the 16u/4u reference diode at about 50 uA each,
+T {six 7u/1u fingers mirror the 16u/4u reference diode at about 50 uA each,
 a short length to keep the output capacitance low. 300 uA a side sets the
-follower gm and the falling slope into the load.} -1400 170 0 0 0.2 0.2 {}
-T {same as Msp1 to Msp6} 400 170 0 0 0.2 0.2 {}
+follower gm and the falling slope into the load. One device a side, because
+the sinks need no mismatch draw of their own.} -1400 170 0 0 0.2 0.2 {}
+T {same as Msp} 400 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 450 0 0 {name=Minvp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1280 480 0 1 {name=l73 sig_type=std_logic lab=enb}
 C {lab_pin.sym} -1320 450 0 0 {name=l74 sig_type=std_logic lab=en}
