@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step
+.PHONY: all netlists osc test unit clean iref-step crossings mode-changes
 
 all: osc
 
@@ -34,3 +34,16 @@ clean:
 # one-off records outside CI
 iref-step: netlists
 	signoff sim signoff/vco.toml iref_step --corner $(CORNER)
+
+# each block's shortest benches at the crossings of the specification's ranges; misses are recorded, not fatal
+CROSSINGS := ss_cold_high ff_hot_low ff_cold_cap_wcs ss_hot_cap_bcs
+CROSSING_BENCHES := loopgain replica buffer current_ln osc
+
+crossings: netlists
+	@mkdir -p build
+	rm -f build/crossings.log
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
+			|| echo "$$bench $$corner: signoff sim failed" >> build/crossings.log; \
+	done; done
+	grep -E '^row |failed' build/crossings.log
