@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step
+.PHONY: all netlists osc test unit clean iref-step layout layout-plot
 
 all: osc
 
@@ -34,3 +34,21 @@ clean:
 # one-off records outside CI
 iref-step: netlists
 	signoff sim signoff/vco.toml iref_step --corner $(CORNER)
+
+# drawn core: Magic draws it, EXTBlock is added over the resistors, and the schematic
+# for LVS drops the estimated wire loads that the drawn wires replace
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/vco_core.gds build/layout/vco_core.spice
+
+build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/vco_core.spice: build/xschem/vco_core.spice
+	@mkdir -p $(@D)
+	sed '/ cparasitic /d' $< > $@
+
+layout-plot: build/layout/vco_core.gds
+	klayout -zz -r layout/plot.py

@@ -272,6 +272,16 @@ lassign [small sg13_lv_pmos $inverter_w $inverter_l] inverter_p_cell inverter_p_
 set couple_cell [generate cap_cmim w $couple_side l $couple_side]
 set fixed_cell [generate cap_cmim w $fixed_side l $fixed_side]
 set bank_cell [generate cap_cmim w $bank_side l $bank_side]
+foreach {name spec} [list gate $gate_res plate $plate_res] {
+    lassign $spec kind width length
+    set res_cell($name) [generate $kind w $width l $length bar 0 guard 0]
+    load $res_cell($name)
+    box values -200 -200 200 200
+    select area metal2
+    set res_end($name) [expr {[lindex [select bbox] 3] - 0.185}]
+    select clear
+    load vco_core
+}
 
 # tail row, gate bars down
 set y 0.0
@@ -511,9 +521,10 @@ foreach name {varbias hold0 hold1 hold2 bot0 bot1 bot2 vgate} {
 foreach name {varbias hold0 hold1 hold2} {
     track [expr {$name eq "varbias" ? "varbias" : ""}] [dict get $low_track $name] [expr {-$wide_x}] $wide_x
 }
+set res_reach [expr {7.0 + 2 * max($res_end(gate), $res_end(plate)) + 0.5}]
 foreach name {bot0 bot1 bot2 vgate} {
-    track "" [dict get $low_track $name] [expr {-$wide_x}] -0.6
-    track "" [dict get $low_track $name] 0.6 $wide_x
+    track "" [dict get $low_track $name] [expr {-$res_reach}] -0.6
+    track "" [dict get $low_track $name] 0.6 $res_reach
 }
 
 foreach group $groups {
@@ -542,6 +553,86 @@ foreach side {-1 1} {
     via $x [expr {($vss_y1 + $vss_y2) / 2}] 2 4
     lane [expr {$side * $outer_x}] $var_gate_y [dict get $low_track vgate]
 }
+
+# resistor rows below the channel, inner ends on varbias and the holds, outer ends on the gates and plates
+set res_y [expr {[dict get $low_track vgate] - 1.5}]
+foreach name {gate plate plate plate} inner_net {varbias hold0 hold1 hold2} outer_net {vgate bot0 bot1 bot2} i {0 1 2 3} {
+    set end $res_end($name)
+    foreach side {-1 1} {
+        set inner_x [expr {$side * (4.0 + $i)}]
+        set outer_x_res [expr {$side * (4.0 + $i + 2 * $end)}]
+        set x [expr {($inner_x + $outer_x_res) / 2.0}]
+        box values $x $res_y $x $res_y
+        getcell $res_cell($name) 90 child 0 0 parent $x $res_y
+        foreach end_x [list $inner_x $outer_x_res] net [list $inner_net $outer_net] {
+            set top [dict get $low_track $net]
+            rect metal2 [expr {$end_x - 0.18}] [expr {$res_y - 0.2}] [expr {$end_x + 0.18}] [expr {$top + 0.2}]
+            via $end_x $top 2 3
+        }
+    }
+    set res_y [expr {$res_y - 1.6}]
+}
+
+# bit inverters under the axis, fed by metal4 lanes from the band tracks and the holds
+set low [expr {$res_y - 0.5}]
+set lanes [dict create band0 -2.0 band1 -1.2 band2 -0.4 hold0 0.4 hold1 1.2 hold2 2.0 vss 2.8]
+set inverter_track [dict create]
+foreach name {vss band0 band1 band2 hold0 hold1 hold2} {
+    dict set inverter_track $name $low
+    track "" $low -7.0 7.0
+    set low [expr {$low - $track_pitch}]
+}
+foreach bit {0 1 2} {
+    lane [dict get $lanes band$bit] [dict get $band_track $bit] [dict get $inverter_track band$bit]
+    lane [dict get $lanes hold$bit] [dict get $low_track hold$bit] [dict get $inverter_track hold$bit]
+}
+set vss_mid [expr {($vss_y1 + $vss_y2) / 2}]
+via [dict get $lanes vss] $vss_mid 2 3
+lane [dict get $lanes vss] $vss_mid [dict get $inverter_track vss]
+
+set plate_y2 [expr {$low - 0.3}]
+set plate_y1 [expr {$plate_y2 - 0.6}]
+set p_top [expr {$plate_y1 - 0.6}]
+set p_y [expr {$p_top - $inverter_w / 2.0}]
+set n_y [expr {$p_y - $inverter_w - 1.6}]
+set mid_y [expr {$p_y - $inverter_w / 2.0 - 0.8}]
+set inverters_p [row [list [list $inverter_p_cell $inverter_p_m] [list $inverter_p_cell $inverter_p_m] [list $inverter_p_cell $inverter_p_m]] $p_y 3.2 1]
+set inverters_n [row [list [list $inverter_n_cell $inverter_n_m] [list $inverter_n_cell $inverter_n_m] [list $inverter_n_cell $inverter_n_m]] $n_y 3.2 0]
+set sub_y2 [expr {$n_y - $inverter_w / 2.0 - 0.6}]
+set sub_y1 [expr {$sub_y2 - 0.6}]
+tap n -7.0 $plate_y1 7.0 $plate_y2
+tap p -7.0 $sub_y1 7.0 $sub_y2
+rect nwell -7.3 $mid_y 7.3 [expr {$plate_y2 + 0.3}]
+pin plate metal1 -6.5 [expr {($plate_y1 + $plate_y2) / 2}]
+foreach p_unit $inverters_p n_unit $inverters_n bit {0 1 2} {
+    lassign [dict get $n_unit contacts] drain source
+    set gate [expr {($drain + $source) / 2.0}]
+    set x [dict get $n_unit x]
+    rect metal1 [expr {$gate - 0.255}] [dict get $n_unit b1] [expr {$gate + 0.255}] [dict get $p_unit b2]
+    rect metal1 $gate [expr {$mid_y - 0.15}] [expr {$x + 1.1}] [expr {$mid_y + 0.15}]
+    via [expr {$x + 0.95}] $mid_y 1 2
+    set band_y [dict get $inverter_track band$bit]
+    rect metal2 [expr {$x + 0.8}] $mid_y [expr {$x + 1.1}] [expr {$band_y + 0.2}]
+    via [expr {$x + 0.95}] $band_y 2 3
+    foreach unit [list $n_unit $p_unit] {
+        set centre [expr {([dict get $unit s1] + [dict get $unit s2]) / 2.0}]
+        rect via1 [expr {$drain - 0.1}] [expr {$centre - 0.1}] [expr {$drain + 0.1}] [expr {$centre + 0.1}]
+    }
+    set hold_y [dict get $inverter_track hold$bit]
+    set n_centre [expr {([dict get $n_unit s1] + [dict get $n_unit s2]) / 2.0}]
+    rect metal2 [expr {$drain - 0.13}] [expr {$n_centre - 0.15}] [expr {$drain + 0.13}] [expr {$hold_y + 0.2}]
+    via $drain $hold_y 2 3
+    rect metal1 [expr {$source - 0.15}] $sub_y2 [expr {$source + 0.15}] [dict get $n_unit s2]
+    rect metal1 [expr {$source - 0.15}] [dict get $p_unit s1] [expr {$source + 0.15}] $plate_y1
+}
+set sub_x 6.0
+rect metal2 [expr {$sub_x - 0.15}] [expr {$sub_y1 + 0.1}] [expr {$sub_x + 0.15}] [expr {[dict get $inverter_track vss] + 0.2}]
+rect via1 [expr {$sub_x - 0.1}] [expr {$sub_y1 + 0.2}] [expr {$sub_x + 0.1}] [expr {$sub_y2 - 0.2}]
+via $sub_x [dict get $inverter_track vss] 2 3
+
+# the settling window has no device in the core yet; its port is a labelled stub
+rect metal3 -12.0 [dict get $inverter_track band1] -10.0 [expr {[dict get $inverter_track band1] + 0.5}]
+pin settle metal3 -11.0 [expr {[dict get $inverter_track band1] + 0.25}]
 
 gds write $out/vco_core.gds
 quit -noprompt
