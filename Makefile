@@ -19,7 +19,7 @@ osc: netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists
+test: netlists layout
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -37,6 +37,7 @@ iref-step: netlists
 
 # drawn core: Magic draws it, EXTBlock is added over the resistors, and the schematic
 # for LVS drops the estimated wire loads that the drawn wires replace
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/vco_core.gds build/layout/vco_core.spice
@@ -50,5 +51,7 @@ build/layout/vco_core.spice: build/xschem/vco_core.spice
 	@mkdir -p $(@D)
 	sed '/ cparasitic /d' $< > $@
 
-layout-plot: build/layout/vco_core.gds
+doc/vco_core.png: build/layout/vco_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py
+
+layout-plot: doc/vco_core.png
