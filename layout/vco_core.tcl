@@ -412,15 +412,18 @@ foreach x $joints {
     lane $x $tail_source_mid $source_mid
 }
 
-# tank nets up to topmetal1
+# tank nets up to topmetal1; the stack is wide because every capacitor branch returns through it to the pair,
+# and the ports sit on the trunks, where the coil lands
+set tank_top -1e9
 foreach {name sign} {tankp -1 tankn 1} {
     set band [dict get $pair_bands $name]
     set x [expr {$sign * $tank_x}]
-    stack [expr {$x - 0.6}] [expr {[lindex $band 0] + 0.05}] [expr {$x + 0.6}] [expr {[lindex $band 1] - 0.05}] 3 6
-    pin $name metal3 [expr {$x + $sign * 0.8}] [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
+    set y [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
+    stack [expr {$x - 1.3}] [expr {[lindex $band 0] + 0.05}] [expr {$x + 1.3}] [expr {[lindex $band 1] - 0.05}] 3 4
+    stack [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}] 4 6
+    set tank_top [expr {max($tank_top, $y + 1.65)}]
+    set tank_pin($name) [list $x [expr {$y - 3.0}]]
 }
-
-set tank_top [expr {[lindex [dict get $pair_bands tankn] 1] + 0.4}]
 
 # varactor row in its own vtune well, gate bars down
 set var_ring_y2 [expr {$ring_y1 - 2.6}]
@@ -493,6 +496,9 @@ foreach side {-1 1} {
     set x [expr {$side * $tank_x}]
     rect metal6 [expr {$x - $tank_width / 2}] [expr {$bank_y - $strap_half}] [expr {$x + $tank_width / 2}] $tank_top
 }
+
+pin tankp metal6 {*}$tank_pin(tankp)
+pin tankn metal6 {*}$tank_pin(tankn)
 
 # band tracks between the bank row and the switches
 set band_track [dict create 2 [expr {$bank_bottom - 1.5}] 1 [expr {$bank_bottom - 1.5 - $track_pitch}] 0 [expr {$bank_bottom - 1.5 - 2 * $track_pitch}]]
