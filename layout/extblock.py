@@ -1,8 +1,8 @@
 import sys
 import klayout.db as db
 
-# Magic leaves EXTBlock (111/0) out of its resistors, and nSD (7/0) out of rhigh; both are
-# drawn here over each resistor cell's poly and resistor body, grown by the EXTBlock enclosure of 0.18 um.
+# Magic leaves EXTBlock (111/0) out of its resistors and nSD (7/0) out of rhigh, so both are drawn
+# here over each resistor cell's poly and body, grown by the EXTBlock enclosure of 0.18 um.
 path = sys.argv[1]
 layout = db.Layout()
 layout.read(path)

@@ -65,7 +65,7 @@ proc pin {name layer x y} {
     port make
 }
 
-# via stack between metal levels, over one rectangle; pads grow for the enclosure rules
+# via stack between metal levels over one rectangle
 proc stack {x1 y1 x2 y2 from to} {
     set metal {- metal1 metal2 metal3 metal4 metal5 metal6 metal7}
     set cut {- via1 via2 via3 via4 via5 via6}
@@ -143,8 +143,7 @@ proc small {kind w l} {
     return [list $cell [measure $cell 1 metal1]]
 }
 
-# place a row of devices centred on x = 0, diffusions at y, gate bars up (flip 0) or down (flip 1);
-# each placed unit comes back with its contact columns, stripe span and gate bar span
+# row of devices, gate bars up (flip 0) or down (flip 1)
 proc row {devices y gap flip {centre 0}} {
     set total [expr {$gap * ([llength $devices] - 1)}]
     foreach device $devices {
@@ -182,7 +181,7 @@ proc row {devices y gap flip {centre 0}} {
     return $units
 }
 
-# vias from every other stripe of a unit onto a band; parity 0 takes drains, 1 sources
+# drains (parity 0) or sources (parity 1) onto a band
 proc strap {unit parity y1 y2} {
     set i 0
     foreach cx [dict get $unit contacts] {
@@ -395,7 +394,6 @@ foreach kind $pair_order unit $pair {
         lane $x $pad [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
     }
 }
-set ring_bottom_via [expr {$ring_y1 + 0.3}]
 rect metal2 $well_x1 $ring_y1 $well_x2 [expr {$ring_y1 + 0.6}]
 rect via1 [expr {$well_x1 + 0.15}] [expr {$ring_y1 + 0.15}] [expr {$well_x2 - 0.15}] [expr {$ring_y1 + 0.45}]
 
@@ -412,8 +410,9 @@ foreach x $joints {
     lane $x $tail_source_mid $source_mid
 }
 
-# tank nets up to topmetal1; the stack is wide because every capacitor branch returns through it to the pair,
-# and the ports sit on the trunks, where the coil lands
+# tank nets up to topmetal1
+# The ports sit on the trunks, where the coil lands, so the capacitor branches see topmetal1 alone.
+# The stack is wide because the pair current returns through it.
 set tank_top -1e9
 foreach {name sign} {tankp -1 tankn 1} {
     set band [dict get $pair_bands $name]
@@ -444,7 +443,7 @@ foreach unit $varactors side {-1 1} name {vargp vargn} {
     gate_to $unit $var_gate_y
 }
 
-# outer lanes and cap columns
+# varactor gate tracks
 set outer_x [expr {max($var_ring_x2, $well_x2) + 2.0}]
 track "" $var_gate_y [expr {-$outer_x - 0.5}] -1.0
 track "" $var_gate_y 1.0 [expr {$outer_x + 0.5}]
@@ -517,7 +516,7 @@ rect metal2 [expr {-$wide_x}] $vss_y1 $wide_x $vss_y2
 rect via1 [expr {-$wide_x + 0.15}] [expr {$vss_y1 + 0.15}] [expr {$wide_x - 0.15}] [expr {$vss_y2 - 0.15}]
 pin vss metal2 [expr {-$wide_x + 1.0}] [expr {($vss_y1 + $vss_y2) / 2}]
 
-# channel below the vss rail: varbias and holds full width, bottom plates and gates a side each
+# channel below the vss rail
 set channel [expr {$vss_y1 - 1.2}]
 set low_track [dict create]
 foreach name {varbias hold0 hold1 hold2 bot0 bot1 bot2 vgate} {
@@ -560,7 +559,7 @@ foreach side {-1 1} {
     lane [expr {$side * $outer_x}] $var_gate_y [dict get $low_track vgate]
 }
 
-# resistor rows below the channel, inner ends on varbias and the holds, outer ends on the gates and plates
+# resistor rows, inner ends on varbias and the holds
 set res_y [expr {[dict get $low_track vgate] - 1.5}]
 foreach name {gate plate plate plate} inner_net {varbias hold0 hold1 hold2} outer_net {vgate bot0 bot1 bot2} i {0 1 2 3} {
     set end $res_end($name)
@@ -636,7 +635,7 @@ rect metal2 [expr {$sub_x - 0.15}] [expr {$sub_y1 + 0.1}] [expr {$sub_x + 0.15}]
 rect via1 [expr {$sub_x - 0.1}] [expr {$sub_y1 + 0.2}] [expr {$sub_x + 0.1}] [expr {$sub_y2 - 0.2}]
 via $sub_x [dict get $inverter_track vss] 2 3
 
-# the settling window has no device in the core yet; its port is a labelled stub
+# settle has no device in the core yet, so its port is a labelled stub
 rect metal3 -12.0 [dict get $inverter_track band1] -10.0 [expr {[dict get $inverter_track band1] + 0.5}]
 pin settle metal3 -11.0 [expr {[dict get $inverter_track band1] + 0.25}]
 
