@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step crossings mode-changes
+.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot
 
 all: osc
 
@@ -19,7 +19,7 @@ osc: netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists
+test: netlists layout
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -47,3 +47,24 @@ crossings: netlists
 			|| echo "$$bench $$corner: signoff sim failed" >> build/crossings.log; \
 	done; done
 	grep -E '^row |failed' build/crossings.log
+
+# drawn core: Magic draws it, EXTBlock is added over the resistors, and the schematic
+# for LVS drops the estimated wire loads that the drawn wires replace
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/vco_core.gds build/layout/vco_core.spice
+
+build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/vco_core.spice: build/xschem/vco_core.spice
+	@mkdir -p $(@D)
+	sed '/ cparasitic /d' $< > $@
+
+doc/vco_core.png: build/layout/vco_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py
+
+layout-plot: doc/vco_core.png
