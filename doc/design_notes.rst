@@ -147,3 +147,18 @@ tank's parallel resistance is 0.8 to 1.3 kohm rather than 600 ohm (loopgain, CI 
 Core block runs at typical put 1.3 to 1.67 V peak differential on the tank, which is also the pair's
 gate-to-drain voltage, and let off bank plates dip about 0.1 V below ground at code 0.
 The stress bench that will judge this is not built yet and is listed in signoff/pending.
+
+Integration method and step
+---------------------------
+
+The oscillating benches cost about 290 CPU seconds per simulated microsecond with gear
+integration and a 5 ps maximum step, which put the whole sign-off run over its time budget.
+An accuracy run (scratch runs outside CI, code 0 at Vtune 0.15 V in low-noise mode at
+typical, 100 ns from the DC point) compared the frequency with runs at a 2 ps maximum step,
+which agree within 0.03% between gear (2722.1 MHz) and the trapezoidal rule (2722.8 MHz).
+Gear at 5 ps read 0.23% low and gear at 10 ps 0.55% low. The trapezoidal rule read 0.08%
+low at 5 ps, 0.13% at 7 ps, 0.23% at 10 ps and 0.39% at 14 ps, and the swing agreed within
+0.1% throughout. The benches now integrate with the trapezoidal rule at a 10 ps maximum step,
+as accurate as the first cut's gear at 5 ps in 58% of its time (17.2 against 29.7 CPU
+seconds for the run). A single-bench run of tune_lp at typical gave the same coverage
+(49.8 MHz) and overlap (75.8%) as the CI run of the first cut.
