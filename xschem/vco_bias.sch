@@ -34,12 +34,22 @@ C {lab_pin.sym} -380 250 0 0 {name=l7b lab=sink_d}
 C {lab_pin.sym} -420 280 0 0 {name=l8b lab=nbias}
 C {lab_pin.sym} -380 310 0 0 {name=l9b lab=vss}
 C {lab_pin.sym} -380 280 0 0 {name=l10b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 380 0 0 {name=M2c l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 350 0 0 {name=l7c lab=sink_d}
+C {lab_pin.sym} -420 380 0 0 {name=l8c lab=nbias}
+C {lab_pin.sym} -380 410 0 0 {name=l9c lab=vss}
+C {lab_pin.sym} -380 380 0 0 {name=l10c lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 480 0 0 {name=M2d l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 450 0 0 {name=l7d lab=sink_d}
+C {lab_pin.sym} -420 480 0 0 {name=l8d lab=nbias}
+C {lab_pin.sym} -380 510 0 0 {name=l9d lab=vss}
+C {lab_pin.sym} -380 480 0 0 {name=l10d lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M2 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l7 lab=sink_d}
 C {lab_pin.sym} -20 280 0 0 {name=l8 lab=nbias}
 C {lab_pin.sym} 20 310 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 20 280 0 0 {name=l10 lab=vss}
-T {replica sink, M2 and M2b, two copies of the diode, 100 uA, 0.4 % sigma against it} 60 270 0 0 0.2 0.2 {}
+T {replica sink, M2 to M2d, four copies of the diode, 200 uA for a full tail unit} 60 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M3 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l11 lab=repd}
 C {lab_pin.sym} -20 420 0 0 {name=l12 lab=casc_bias}
