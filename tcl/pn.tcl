@@ -24,7 +24,7 @@ set settle 150e-9
 set window 8e-9
 set phases 16
 set noisePhases 64
-set coilInductance 7e-9
+set coilInductance 5.2e-9
 set target 2.44e9
 
 proc figure {name value} {
