@@ -21,17 +21,18 @@ C {ipin.sym} -400 -340 0 0 {name=p14 lab=gate_rep}
 C {ipin.sym} -400 -320 0 0 {name=p15 lab=varbias}
 C {ipin.sym} -400 -300 0 0 {name=p16 lab=settle}
 T {pair: weak inversion at 0.4 mA a side, so more width adds tank capacitance and no gm} -200 -800 0 0 0.2 0.2 {}
-T {220u keeps the low-power loop gain at ss_hot above 2 with the 5.2 nH coil} -200 -780 0 0 0.2 0.2 {}
+T {220u keeps the low-power loop gain at ss_hot near 2 with the 5.2 nH coil} -200 -780 0 0 0.2 0.2 {}
+T {wells on source lower Vsg, so the drain-source peak at ff_cold stays under 1.5 V} -200 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=Mpairp l=0.13u w=220u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -670 0 0 {name=l1 lab=tankp}
 C {lab_pin.sym} -120 -700 0 0 {name=l2 lab=tankn}
 C {lab_pin.sym} -80 -730 0 0 {name=l3 lab=source}
-C {lab_pin.sym} -80 -700 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} -80 -700 0 0 {name=l4 lab=source}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=Mpairn l=0.13u w=220u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -670 0 0 {name=l5 lab=tankn}
 C {lab_pin.sym} 80 -700 0 0 {name=l6 lab=tankp}
 C {lab_pin.sym} 120 -730 0 0 {name=l7 lab=source}
-C {lab_pin.sym} 120 -700 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 120 -700 0 0 {name=l8 lab=source}
 T {tail units: 200 uA each at gm/Id 5 to 6 and 90 um2 of gate, for low 1/f noise} 300 -960 0 0 0.2 0.2 {}
 T {gate_lp drives the four low-power units, gate_ln the six added in low-noise mode} 300 -940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -850 0 0 {name=Mtail1 l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
