@@ -53,12 +53,16 @@ crossings: netlists
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/vco_core.gds build/layout/vco_core.spice
+layout: build/layout/vco_core.gds build/layout/vco_core.wires build/layout/vco_core.spice
 
+# the script writes the tank wiring resistance next to the GDS
 build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/vco_core.wires: build/layout/vco_core.gds
+	@test -s $@
 
 build/layout/vco_core.spice: build/xschem/vco_core.spice
 	@mkdir -p $(@D)

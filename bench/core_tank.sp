@@ -1,7 +1,7 @@
 core_tank: differential capacitance and conductance of the core alone at 2.44 GHz, band code 4, Vtune 0.6 V, low-noise tail current
 
 .include ../spice/coil.spice
-.param vt=0.6 irep=100u
+.param vt=0.6 irep=200u
 
 vsupply vdd 0 {vdd}
 vvtune vtune 0 {vt}

@@ -162,3 +162,14 @@ low at 5 ps, 0.13% at 7 ps, 0.23% at 10 ps and 0.39% at 14 ps, and the swing agr
 as accurate as the first cut's gear at 5 ps in 58% of its time (17.2 against 29.7 CPU
 seconds for the run). A single-bench run of tune_lp at typical gave the same coverage
 (49.8 MHz) and overlap (75.8%) as the CI run of the first cut.
+
+Tank capacitance of the drawn core
+----------------------------------
+
+With the generator's full-length source and drain stripes (90% via coverage) on the pair
+and the clamp devices, the extracted core read 798.6 fF of differential tank capacitance
+at ss_hot, over the 790 fF that the schematic with its wire loads reaches there (a
+`signoff run signoff/vco_core.toml` on the layout of that moment). Magic put 83 fF a node
+between the tank and `source`, most of it the side coupling of the pair's interleaved
+stripes. Each stripe now reaches only its own band, which takes that coupling to 60 fF a
+node and the row to 752 to 780 fF over the corners (the same run on the committed layout).

@@ -1,49 +1,69 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
-# pair: two segments a side, common centroid a b b a
+# pair: two segments a side, common centroid a b b a, wells on source
 set pair_w 5.0
 set pair_l 0.13
-set pair_nf 15
+set pair_nf 22
 set pair_order {dummy a b b a dummy}
 set pair_dummy_nf 2
 
-# tail units and the replica in one row, replica in the middle
-set tail_w 9.0
-set tail_l 0.5
-set tail_nf 8
-set replica_nf 4
+# tail units and the replica unit in one row, replica in the middle
+set tail_w 10.0
+set tail_l 1.5
+set tail_nf 6
 set tail_dummy_nf 2
 set tail_order {dummy ln lp ln lp ln rep ln lp ln lp ln dummy}
 
-# varactors
+# peak clamp, three diode-connected devices each way, wells on vdd
+set clamp_w 2.0
+set clamp_l 0.13
+set clamp_nf 30
+set clamp_order {pn2 pn1 np3 pn3 np1 np2}
+
+# varactors, segments a side
 set var_w 2.0
-set var_l 0.5
-set var_nf 52
+set var_l 0.25
+set var_nf 57
+set var_segments 2
 
 # capacitors
-set couple_side 23.5
-set fixed_side 6.0
-set bank_side 6.1
+set source_side 57.7
+set couple_side 40.0
+set tap_side 6.0
+set bank_side 7.2
 set bank_units {1 2 4}
 
-# band switches and bit inverters
+# band switches as equal units, each row listing the bits of its units a side, and bit inverters
 set switch_w 2.0
 set switch_l 0.13
-set switch_nf {13 26 52}
+set switch_nf 54
+set switch_rows {{0} {1 1} {2 2} {2 2}}
 set inverter_w 0.5
 set inverter_l 0.13
 
-# resistors: varactor gate feed, then the plate holds of bits 0 to 2
-set gate_res {rppd 0.5 76}
+# varactor gate bias: gate resistor, bias resistor in straight segments, settle switch
+set gate_res {rhigh 0.5 18}
+set bias_res {rhigh 0.5 600}
+set bias_segments 16
+set settle_w 1.0
+set settle_l 0.13
+
+# plate holds of bits 0 to 2
 set plate_res {rppd 0.5 76}
 
 # floor plan
-set tank_x 15.5
+set tank_x 22.0
 set tank_width 3.0
-set lane_pitch 0.8
+set strap_height 2.0
+set pair_via 1.6
 set track_pitch 1.0
 set track_width 0.5
-set row_gap 1.5
+set well_gap 2.6
+set res_pitch 1.6
+
+# typical sheet resistance (ohm per square) and cut resistance (ohm) from the kit's Magic extraction rules
+set sheet {metal1 0.110 metal2 0.088 metal3 0.088 metal4 0.088 metal5 0.088 metal6 0.018}
+set cut_ohms {1 9.0 2 9.0 3 9.0 4 9.0 5 2.2}
 
 units microns
 drc off
@@ -79,8 +99,9 @@ proc stack {x1 y1 x2 y2 from to} {
     }
 }
 
-proc via {x y from to} {
-    stack [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $from $to
+proc via {x y from to {size 0.3}} {
+    set half [expr {$size / 2.0}]
+    stack [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $from $to
 }
 
 proc tap {kind x1 y1 x2 y2} {
@@ -132,8 +153,9 @@ proc measure {cell nf {layer metal2}} {
     return [dict create dx1 $dx1 dy1 $dy1 dx2 $dx2 dy2 $dy2 sy1 $sy1 sy2 $sy2 by1 $by1 by2 $by2 pitch $pitch nf $nf]
 }
 
-proc mos {kind w l nf} {
-    set cell [generate $kind w $w l $l nf $nf m 1 guard 0 botc 0 conn_gates 1 viasrc 90 viadrn 90]
+# via coverage in percent of the finger, anchored at the top with a leading "-" and at the bottom with "+"
+proc mos {kind w l nf {source 90} {drain 90}} {
+    set cell [generate $kind w $w l $l nf $nf m 1 guard 0 botc 0 conn_gates 1 viasrc $source viadrn $drain]
     return [list $cell [measure $cell $nf]]
 }
 
@@ -218,18 +240,24 @@ proc solid {unit y} {
 
 # gate bar of a unit down or up to a metal3 point; the tap covers the neighbouring gate
 # stubs too, because a narrower one leaves notches under the metal2 spacing
-proc gate_to {unit y} {
+proc gate_to {unit y {size 0.3}} {
     set x [dict get $unit gate]
-    set half [expr {[dict get $unit pitch] + 0.1}]
+    set pitch [dict get $unit pitch]
+    set reach [expr {$size / 2.0 + 0.05}]
+    set half [expr {ceil($reach / $pitch) * $pitch + 0.1}]
     set b1 [dict get $unit b1]
     set b2 [dict get $unit b2]
-    rect metal2 [expr {$x - $half}] [expr {$b1 + 0.045}] [expr {$x + $half}] [expr {$b2 - 0.045}]
-    if {$y < $b1} {
-        rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $b2
+    if {$reach > 0.5 * $pitch} {
+        rect metal2 [expr {$x - $half}] $b1 [expr {$x + $half}] $b2
     } else {
-        rect metal2 [expr {$x - 0.2}] $b1 [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal2 [expr {$x - $half}] [expr {$b1 + 0.045}] [expr {$x + $half}] [expr {$b2 - 0.045}]
     }
-    via $x $y 2 3
+    if {$y < $b1} {
+        rect metal2 [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] $b2
+    } else {
+        rect metal2 [expr {$x - $reach}] $b1 [expr {$x + $reach}] [expr {$y + $reach}]
+    }
+    via $x $y 2 3 $size
 }
 
 proc track {name y x1 x2} {
@@ -241,10 +269,11 @@ proc track {name y x1 x2} {
 }
 
 # metal4 lane between two metal3 points
-proc lane {x y1 y2} {
-    rect metal4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-    via $x $y1 3 4
-    via $x $y2 3 4
+proc lane {x y1 y2 {size 0.3}} {
+    set half [expr {$size / 2.0 + 0.05}]
+    rect metal4 [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    via $x $y1 3 4 $size
+    via $x $y2 3 4 $size
 }
 
 proc bbox_of {units} {
@@ -256,22 +285,72 @@ proc bbox_of {units} {
     return [list $x1 $x2]
 }
 
+
+# cuts that Magic writes into a via rectangle (squares-grid of its GDS output rules)
+proc cuts {level width height} {
+    if {$level == 5} {
+        lassign {0.1 0.42 0.42} border size gap
+    } else {
+        set border 0.005
+        set size 0.19
+        set gap [expr {min($width, $height) >= 1.43 ? 0.29 : 0.22}]
+    }
+    set nx [expr {int(floor(($width - 2 * $border + $gap) / ($size + $gap) + 1e-6))}]
+    set ny [expr {int(floor(($height - 2 * $border + $gap) / ($size + $gap) + 1e-6))}]
+    return [expr {max(1, $nx) * max(1, $ny)}]
+}
+
+proc run_ohms {layer length width} {
+    global sheet
+    return [expr {[dict get $sheet $layer] * abs($length) / $width}]
+}
+
+proc stack_ohms {width height from to} {
+    global cut_ohms
+    set total 0.0
+    for {set k $from} {$k < $to} {incr k} {
+        set total [expr {$total + [dict get $cut_ohms $k] / [cuts $k $width $height]}]
+    }
+    return $total
+}
+
+proc parallel {args} {
+    set conductance 0.0
+    foreach r $args {
+        set conductance [expr {$conductance + 1.0 / $r}]
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+# one branch of the wires file, from a tank port to a device terminal
+proc branch {net instance ohms} {
+    global wires
+    lappend wires [format "%s %s %.3f" $net $instance $ohms]
+}
+set wires {}
+
 # device cells
-lassign [mos sg13_lv_pmos $pair_w $pair_l $pair_nf] pair_cell pair_m
+lassign [mos sg13_lv_pmos $pair_w $pair_l $pair_nf 40 -45] pair_a_cell pair_a_m
+lassign [mos sg13_lv_pmos $pair_w $pair_l $pair_nf 40 +45] pair_b_cell pair_b_m
 lassign [mos sg13_lv_pmos $pair_w $pair_l $pair_dummy_nf] pair_dummy_cell pair_dummy_m
 lassign [mos sg13_lv_pmos $tail_w $tail_l $tail_nf] tail_cell tail_m
-lassign [mos sg13_lv_pmos $tail_w $tail_l $replica_nf] replica_cell replica_m
 lassign [mos sg13_lv_pmos $tail_w $tail_l $tail_dummy_nf] tail_dummy_cell tail_dummy_m
+lassign [mos sg13_lv_pmos $clamp_w $clamp_l $clamp_nf -40 +40] clamp_cell clamp_m
 lassign [mos sg13_lv_pmos $var_w $var_l $var_nf] var_cell var_m
-foreach nf $switch_nf {
-    lappend switch_cells [mos sg13_lv_nmos $switch_w $switch_l $nf]
-}
+lassign [mos sg13_lv_nmos $switch_w $switch_l $switch_nf] switch_cell switch_m
+lassign [small sg13_lv_nmos $settle_w $settle_l] settle_cell settle_m
 lassign [small sg13_lv_nmos $inverter_w $inverter_l] inverter_n_cell inverter_n_m
 lassign [small sg13_lv_pmos $inverter_w $inverter_l] inverter_p_cell inverter_p_m
-set couple_cell [generate cap_cmim w $couple_side l $couple_side]
-set fixed_cell [generate cap_cmim w $fixed_side l $fixed_side]
+
+# the generator stops capacitors at 30 um unless told otherwise; MIM.g allows 5625 um2
+set source_cell [generate cap_cmim w $source_side l $source_side wmax 75 lmax 75]
+set couple_cell [generate cap_cmim w $couple_side l $couple_side wmax 75 lmax 75]
+set tap_cell [generate cap_cmim w $tap_side l $tap_side]
 set bank_cell [generate cap_cmim w $bank_side l $bank_side]
-foreach {name spec} [list gate $gate_res plate $plate_res] {
+
+set bias_length [expr {[lindex $bias_res 2] / double($bias_segments)}]
+set resistors [list gate $gate_res bias [list {*}[lrange $bias_res 0 1] $bias_length] plate $plate_res]
+foreach {name spec} $resistors {
     lassign $spec kind width length
     set res_cell($name) [generate $kind w $width l $length bar 0 guard 0]
     load $res_cell($name)
@@ -283,54 +362,30 @@ foreach {name spec} [list gate $gate_res plate $plate_res] {
 }
 
 # tail row, gate bars down
-set y 0.0
 set tail_devices {}
 foreach kind $tail_order {
-    switch $kind {
-        dummy {lappend tail_devices [list $tail_dummy_cell $tail_dummy_m]}
-        rep {lappend tail_devices [list $replica_cell $replica_m]}
-        default {lappend tail_devices [list $tail_cell $tail_m]}
+    if {$kind eq "dummy"} {
+        lappend tail_devices [list $tail_dummy_cell $tail_dummy_m]
+    } else {
+        lappend tail_devices [list $tail_cell $tail_m]
     }
 }
-set tail [row $tail_devices $y 0.62 1]
+set tail [row $tail_devices 0.0 0.62 1]
 set tail_top [dict get [lindex $tail 0] s2]
-set tail_bottom [dict get [lindex $tail 0] s1]
 set source_band [list [expr {$tail_top - 2.0}] [expr {$tail_top - 0.2}]]
 set repd_band [list [expr {$tail_top - 4.2}] [expr {$tail_top - 2.4}]]
 lassign [bbox_of $tail] tail_x1 tail_x2
 set rail_y1 [expr {$tail_top + 0.135 + 0.7}]
 set rail_y2 [expr {$rail_y1 + 1.0}]
-
-# gate tracks below the tail
 set gate_bar [dict get [lindex $tail 1] b1]
 set gate_tracks [dict create rep [expr {$gate_bar - 0.8}] lp [expr {$gate_bar - 0.8 - $track_pitch}] ln [expr {$gate_bar - 0.8 - 2 * $track_pitch}]]
 
-# pair row, gate bars up
-set pair_y [expr {[dict get $gate_tracks ln] - 1.6 - [dict get $pair_m by1] + ([dict get $pair_m dy1] + [dict get $pair_m dy2]) / 2.0}]
-set pair_devices {}
-foreach kind $pair_order {
-    if {$kind eq "dummy"} {
-        lappend pair_devices [list $pair_dummy_cell $pair_dummy_m]
-    } else {
-        lappend pair_devices [list $pair_cell $pair_m]
-    }
-}
-set pair [row $pair_devices $pair_y 0.62 0]
-set pair_s1 [dict get [lindex $pair 1] s1]
-set pair_s2 [dict get [lindex $pair 1] s2]
-set pair_bands [dict create \
-    source [list [expr {$pair_s2 - 1.0}] [expr {$pair_s2 - 0.1}]] \
-    tankn [list [expr {$pair_s2 - 2.4}] [expr {$pair_s2 - 1.5}]] \
-    tankp [list [expr {$pair_s2 - 3.8}] [expr {$pair_s2 - 2.9}]]]
-lassign [bbox_of $pair] pair_x1 pair_x2
-
-# nwell of tail and pair with its vdd ring
-set well_x1 [expr {min($tail_x1, -$tank_x - 2) - 1.2}]
-set well_x2 [expr {-$well_x1}]
-set ring_y1 [expr {$pair_s1 - 0.135 - 0.7 - 0.6}]
-set ring_y2 $rail_y2
-ring n $well_x1 $ring_y1 $well_x2 $ring_y2 0.6
-rect nwell [expr {$well_x1 - 0.3}] [expr {$ring_y1 - 0.3}] [expr {$well_x2 + 0.3}] [expr {$ring_y2 + 0.3}]
+# tail nwell with its vdd ring
+set well_x1 [expr {$tail_x1 - 1.2}]
+set well_x2 [expr {$tail_x2 + 1.2}]
+set tail_ring_y1 [expr {[dict get $gate_tracks ln] - 0.8 - 0.6}]
+ring n $well_x1 $tail_ring_y1 $well_x2 $rail_y2 0.6
+rect nwell [expr {$well_x1 - 0.3}] [expr {$tail_ring_y1 - 0.3}] [expr {$well_x2 + 0.3}] [expr {$rail_y2 + 0.3}]
 rect metal2 $well_x1 $rail_y1 $well_x2 $rail_y2
 rect via1 [expr {$well_x1 + 0.15}] [expr {$rail_y1 + 0.15}] [expr {$well_x2 - 0.15}] [expr {$rail_y2 - 0.15}]
 pin vdd metal2 [expr {$well_x1 + 1.0}] [expr {($rail_y1 + $rail_y2) / 2}]
@@ -362,42 +417,106 @@ track gate_lp [dict get $gate_tracks lp] $tail_x1 $tail_x2
 track gate_ln [dict get $gate_tracks ln] $tail_x1 $tail_x2
 pin source metal3 [expr {$tail_x1 + 0.5}] [expr {[lindex $source_band 0] + 0.9}]
 
-# pair wiring
-set band_x2 [expr {max($pair_x2, $tank_x + 1.0)}]
+# source capacitor above the tail: bottom plate down to the vdd rail, top plate down to the source band
+set source_size [expr {$source_side + 1.2}]
+set source_y [expr {$rail_y2 + 0.8 + $source_size / 2.0}]
+box values 0 $source_y 0 $source_y
+getcell $source_cell child 0 0 parent 0 $source_y
+foreach side {-1 1} {
+    set x1 [expr {$side * 6.0}]
+    set x2 [expr {$side * 24.0}]
+    stack [expr {min($x1, $x2)}] [expr {$rail_y1 + 0.15}] [expr {max($x1, $x2)}] [expr {$rail_y2 - 0.15}] 2 5
+    rect metal5 [expr {min($x1, $x2)}] [expr {$rail_y1 + 0.1}] [expr {max($x1, $x2)}] [expr {$source_y - $source_size / 2.0 + 0.5}]
+}
+set source_mid [expr {([lindex $source_band 0] + [lindex $source_band 1]) / 2}]
+stack -2.0 [expr {[lindex $source_band 0] + 0.1}] 2.0 [expr {[lindex $source_band 1] - 0.1}] 3 6
+rect metal6 -2.35 [expr {[lindex $source_band 0] - 0.25}] 2.35 $source_y
+
+# pair nwell on source, below the tail well, gate bars up
+set pair_ring_y2 [expr {$tail_ring_y1 - 0.6 - $well_gap}]
+set pair_bar_top [expr {$pair_ring_y2 - 0.6 - 2.4}]
+set pair_y [expr {$pair_bar_top - [dict get $pair_a_m by2] + ([dict get $pair_a_m dy1] + [dict get $pair_a_m dy2]) / 2.0}]
+set pair_devices {}
+foreach kind $pair_order {
+    if {$kind eq "dummy"} {
+        lappend pair_devices [list $pair_dummy_cell $pair_dummy_m]
+    } else {
+        lappend pair_devices [list [set pair_${kind}_cell] [set pair_${kind}_m]]
+    }
+}
+set pair [row $pair_devices $pair_y 0.62 0]
+
+# bands sit within the dummies' full-length stripes; the pair's own stripes reach only their bands
+set pair_s1 [dict get [lindex $pair 0] s1]
+set pair_s2 [dict get [lindex $pair 0] s2]
+set pair_mid [expr {($pair_s1 + $pair_s2) / 2}]
+set pair_bands [dict create \
+    tankp [list [expr {$pair_s2 - 0.9}] [expr {$pair_s2 - 0.1}]] \
+    source [list [expr {$pair_mid - 0.45}] [expr {$pair_mid + 0.45}]] \
+    tankn [list [expr {$pair_s1 + 0.1}] [expr {$pair_s1 + 0.9}]]]
+set pair_strap [dict create tankp [expr {$pair_s2 + 0.3}] tankn [expr {$pair_s1 - 0.3}]]
+lassign [bbox_of $pair] pair_x1 pair_x2
+set pair_ring_x2 [expr {$pair_x2 + 1.2}]
+set pair_ring_y1 [expr {$pair_s1 - 0.135 - 0.7 - 0.6 - 0.6}]
+ring n [expr {-$pair_ring_x2}] $pair_ring_y1 $pair_ring_x2 $pair_ring_y2 0.6
+rect nwell [expr {-$pair_ring_x2 - 0.3}] [expr {$pair_ring_y1 - 0.3}] [expr {$pair_ring_x2 + 0.3}] [expr {$pair_ring_y2 + 0.3}]
+rect metal2 [expr {-$pair_ring_x2}] $pair_ring_y1 $pair_ring_x2 [expr {$pair_ring_y1 + 0.6}]
+rect via1 [expr {-$pair_ring_x2 + 0.15}] [expr {$pair_ring_y1 + 0.15}] [expr {$pair_ring_x2 - 0.15}] [expr {$pair_ring_y1 + 0.45}]
+
+# pair wiring: drains and sources on metal3 bands, drain bands up to topmetal1 straps
+set band_x2 [expr {max($pair_x2, $tank_x + $tank_width / 2)}]
 foreach {name band} $pair_bands {
     rect metal3 [expr {-$band_x2}] [lindex $band 0] $band_x2 [lindex $band 1]
 }
-set source_mid [expr {([lindex [dict get $pair_bands source] 0] + [lindex [dict get $pair_bands source] 1]) / 2}]
-set tail_source_mid [expr {([lindex $source_band 0] + [lindex $source_band 1]) / 2}]
+set pair_stacks [dict create tankp {} tankn {}]
 foreach kind $pair_order unit $pair {
-    switch $kind {
-        dummy {
-            solid $unit [expr {$ring_y1 + 0.3}]
-            rect metal2 [expr {[dict get $unit left] - 0.1}] $ring_y1 [expr {[dict get $unit right] + 0.1}] [expr {$ring_y1 + 0.6}]
-        }
-        a {
-            strap $unit 0 {*}[dict get $pair_bands tankp]
-            strap $unit 1 {*}[dict get $pair_bands source]
-        }
-        b {
-            strap $unit 0 {*}[dict get $pair_bands tankn]
-            strap $unit 1 {*}[dict get $pair_bands source]
-        }
+    if {$kind eq "dummy"} {
+        solid $unit [expr {$pair_ring_y1 + 0.3}]
+        rect metal2 [expr {[dict get $unit left] - 0.1}] $pair_ring_y1 [expr {[dict get $unit right] + 0.1}] [expr {$pair_ring_y1 + 0.6}]
+        continue
     }
-    if {$kind ne "dummy"} {
-        # cross-coupled gate: bar up to a metal3 pad, down on metal4 to the other side's band
-        set other [expr {$kind eq "a" ? "tankn" : "tankp"}]
-        set band [dict get $pair_bands $other]
-        set x [dict get $unit gate]
-        set pad [expr {[dict get $unit b2] + 0.4}]
-        gate_to $unit $pad
-        lane $x $pad [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
-    }
-}
-rect metal2 $well_x1 $ring_y1 $well_x2 [expr {$ring_y1 + 0.6}]
-rect via1 [expr {$well_x1 + 0.15}] [expr {$ring_y1 + 0.15}] [expr {$well_x2 - 0.15}] [expr {$ring_y1 + 0.45}]
+    set own [expr {$kind eq "a" ? "tankp" : "tankn"}]
+    set other [expr {$kind eq "a" ? "tankn" : "tankp"}]
+    lassign [dict get $pair_bands $own] y1 y2
+    strap $unit 0 $y1 $y2
+    strap $unit 1 {*}[dict get $pair_bands source]
 
-# source lanes from the tail band to the pair band, at the a-b joints
+    # two stacks a segment, clear of the gate lane and the source lanes at the joints
+    set gate [dict get $unit gate]
+    set centre [dict get $pair_strap $own]
+    foreach {x1 x2} [list [expr {[dict get $unit left] + 1.0}] [expr {$gate - 1.2}] [expr {$gate + 1.2}] [expr {[dict get $unit right] - 1.0}]] {
+        rect via3 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
+        if {$own eq "tankp"} {
+            rect metal4 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] [expr {$centre + 0.45}]
+        } else {
+            rect metal4 [expr {$x1 - 0.05}] [expr {$centre - 0.45}] [expr {$x2 + 0.05}] $y2
+        }
+        stack $x1 [expr {$centre - 0.4}] $x2 [expr {$centre + 0.4}] 4 6
+        dict lappend pair_stacks $own [list $x1 $x2 $unit]
+    }
+
+    # cross-coupled gate: bar up to a metal3 pad, down on metal4 to the other side's band
+    set pad [expr {[dict get $unit b2] + 1.0}]
+    gate_to $unit $pad $pair_via
+    lassign [dict get $pair_bands $other] o1 o2
+    lane $gate $pad [expr {($o1 + $o2) / 2}] $pair_via
+}
+
+# topmetal1 straps over the drain stacks, each reaching its own trunk
+set strap_x [dict create]
+foreach name {tankp tankn} sign {-1 1} {
+    set xs {}
+    foreach s [dict get $pair_stacks $name] {
+        lappend xs [lindex $s 0] [lindex $s 1]
+    }
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.35, $sign * $tank_x - $tank_width / 2)}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.35, $sign * $tank_x + $tank_width / 2)}]
+    set y [dict get $pair_strap $name]
+    rect metal6 $x1 [expr {$y - $strap_height / 2}] $x2 [expr {$y + $strap_height / 2}]
+    dict set strap_x $name [list $x1 $x2]
+}
+
+# source lanes from the tail band to the pair band at the a-b joints; they tie the pair ring too
 set joints {}
 for {set i 1} {$i < [llength $pair]} {incr i} {
     set k1 [lindex $pair_order [expr {$i - 1}]]
@@ -407,27 +526,104 @@ for {set i 1} {$i < [llength $pair]} {incr i} {
     }
 }
 foreach x $joints {
-    lane $x $tail_source_mid $source_mid
+    lane $x $source_mid $pair_mid
+    via $x [expr {$pair_ring_y2 - 0.3}] 1 4
 }
 
-# tank nets up to topmetal1
-# The ports sit on the trunks, where the coil lands, so the capacitor branches see topmetal1 alone.
-# The stack is wide because the pair current returns through it.
-set tank_top -1e9
-foreach {name sign} {tankp -1 tankn 1} {
-    set band [dict get $pair_bands $name]
-    set x [expr {$sign * $tank_x}]
-    set y [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
-    stack [expr {$x - 1.3}] [expr {[lindex $band 0] + 0.05}] [expr {$x + 1.3}] [expr {[lindex $band 1] - 0.05}] 3 4
-    stack [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}] 4 6
-    set tank_top [expr {max($tank_top, $y + 1.65)}]
-    set tank_pin($name) [list $x [expr {$y - 3.0}]]
+# clamp row in its own vdd well, gate bars down
+set clamp_ring_y2 [expr {$pair_ring_y1 - 0.6 - $well_gap}]
+set clamp_top [expr {$clamp_ring_y2 - 0.6 - 1.6}]
+set clamp_y [expr {$clamp_top + [dict get $clamp_m sy1] - ([dict get $clamp_m dy1] + [dict get $clamp_m dy2]) / 2.0}]
+set clamp_devices [lrepeat [llength $clamp_order] [list $clamp_cell $clamp_m]]
+set clamp [row $clamp_devices $clamp_y 1.0 1]
+lassign [bbox_of $clamp] clamp_x1 clamp_x2
+set clamp_s1 [dict get [lindex $clamp 0] s1]
+set clamp_s2 [dict get [lindex $clamp 0] s2]
+set clamp_band [expr {min(0.6, ($clamp_s2 - $clamp_s1 - 0.25) / 2)}]
+set clamp_upper [list [expr {$clamp_s2 - $clamp_band}] $clamp_s2]
+set clamp_lower [list $clamp_s1 [expr {$clamp_s1 + $clamp_band}]]
+set clamp_pad [expr {[dict get [lindex $clamp 0] b1] - 0.5}]
+set clamp_tracks [dict create clamp_pn1 [expr {$clamp_pad - 1.0}] clamp_np1 [expr {$clamp_pad - 1.0}] \
+    clamp_pn2 [expr {$clamp_pad - 2.0}] clamp_np2 [expr {$clamp_pad - 3.0}]]
+set clamp_nets [dict create pn1 {tankp clamp_pn1} pn2 {clamp_pn1 clamp_pn2} pn3 {clamp_pn2 tankn} \
+    np1 {tankn clamp_np1} np2 {clamp_np1 clamp_np2} np3 {clamp_np2 tankp}]
+set clamp_stacks {}
+foreach name $clamp_order unit $clamp {
+    set side [expr {[dict get $unit x] < 0 ? -1 : 1}]
+    set centre [dict get $unit gate]
+    lassign [dict get $clamp_nets $name] source drain
+    strap $unit 0 {*}$clamp_upper
+    strap $unit 1 {*}$clamp_lower
+    foreach band [list $clamp_upper $clamp_lower] {
+        rect metal3 [dict get $unit left] [lindex $band 0] [dict get $unit right] [lindex $band 1]
+    }
+    gate_to $unit $clamp_pad
+    set upper_mid [expr {([lindex $clamp_upper 0] + [lindex $clamp_upper 1]) / 2}]
+    set lower_mid [expr {([lindex $clamp_lower 0] + [lindex $clamp_lower 1]) / 2}]
+    lane $centre $clamp_pad $upper_mid
+
+    # tank ends up to a topmetal1 strap on the outer part of the band, other nets down to their tracks
+    if {$side < 0} {
+        set stack_x [list [expr {[dict get $unit left] + 0.5}] [expr {$centre - 1.0}]]
+    } else {
+        set stack_x [list [expr {$centre + 1.0}] [expr {[dict get $unit right] - 0.5}]]
+    }
+    lassign $stack_x x1 x2
+    foreach net [list $source $drain] band [list $clamp_lower $clamp_upper] mid [list $lower_mid $upper_mid] offset [list $side [expr {-$side}]] end {source drain} {
+        if {[string match tank* $net]} {
+            rect via3 $x1 [expr {[lindex $band 0] + 0.05}] $x2 [expr {[lindex $band 1] - 0.05}]
+            if {$end eq "drain"} {
+                rect metal4 [expr {$x1 - 0.05}] [lindex $band 0] [expr {$x2 + 0.05}] [expr {$clamp_s2 + 1.05}]
+                stack $x1 [expr {$clamp_s2 + 0.2}] $x2 [expr {$clamp_s2 + 1.0}] 4 6
+            } else {
+                rect metal4 [expr {$x1 - 0.05}] [expr {$clamp_s1 - 1.05}] [expr {$x2 + 0.05}] [lindex $band 1]
+                stack $x1 [expr {$clamp_s1 - 1.0}] $x2 [expr {$clamp_s1 - 0.2}] 4 6
+            }
+            lappend clamp_stacks [list $net $name $side $x1 $x2 $centre]
+        } else {
+            lane [expr {$centre + 3.0 * $offset}] $mid [dict get $clamp_tracks $net]
+        }
+    }
 }
+foreach net {clamp_pn2 clamp_np2} {
+    track "" [dict get $clamp_tracks $net] [expr {$clamp_x1 + 1.0}] [expr {$clamp_x2 - 1.0}]
+}
+track "" [dict get $clamp_tracks clamp_pn1] [expr {$clamp_x1 + 1.0}] -1.0
+track "" [dict get $clamp_tracks clamp_np1] 1.0 [expr {$clamp_x2 - 1.0}]
+set clamp_strap [list [expr {$clamp_s1 - 1.35}] [expr {$clamp_s2 + 1.35}]]
+foreach side {-1 1} {
+    set xs [list [expr {$side * ($tank_x - $tank_width / 2)}] [expr {$side * ($tank_x + $tank_width / 2)}]]
+    foreach s $clamp_stacks {
+        if {[lindex $s 2] == $side} {
+            lappend xs [expr {[lindex $s 3] - 0.35}] [expr {[lindex $s 4] + 0.35}]
+        }
+    }
+    rect metal6 [tcl::mathfunc::min {*}$xs] [lindex $clamp_strap 0] [tcl::mathfunc::max {*}$xs] [lindex $clamp_strap 1]
+}
+
+# clamp well ring, tied to the tail ring by metal2 on both outer sides
+set clamp_ring_x2 [expr {$clamp_x2 + 1.2}]
+set clamp_ring_y1 [expr {$clamp_pad - 0.55 - 0.3 - 0.6}]
+ring n [expr {-$clamp_ring_x2}] $clamp_ring_y1 $clamp_ring_x2 $clamp_ring_y2 0.6
+rect nwell [expr {-$clamp_ring_x2 - 0.3}] [expr {$clamp_ring_y1 - 0.3}] [expr {$clamp_ring_x2 + 0.3}] [expr {$clamp_ring_y2 + 0.3}]
+foreach side {-1 1} {
+    set x [expr {$side * ($clamp_ring_x2 - 0.3)}]
+    rect metal2 [expr {$x - 0.3}] [expr {$clamp_ring_y2 - 0.6}] [expr {$x + 0.3}] [expr {$tail_ring_y1 + 0.6}]
+    rect via1 [expr {$x - 0.15}] [expr {$clamp_ring_y2 - 0.45}] [expr {$x + 0.15}] [expr {$clamp_ring_y2 - 0.15}]
+    rect via1 [expr {$x - 0.15}] [expr {$tail_ring_y1 + 0.15}] [expr {$x + 0.15}] [expr {$tail_ring_y1 + 0.45}]
+}
+
+# trunk tops and port places on the pair straps
+set trunk_top [dict create tankp [expr {[dict get $pair_strap tankp] + $strap_height / 2}] \
+    tankn [expr {[dict get $pair_strap tankn] + $strap_height / 2}]]
+set tank_pin(tankp) [list [expr {-$tank_x}] [dict get $pair_strap tankp]]
+set tank_pin(tankn) [list $tank_x [dict get $pair_strap tankn]]
 
 # varactor row in its own vtune well, gate bars down
-set var_ring_y2 [expr {$ring_y1 - 2.6}]
+set var_ring_y2 [expr {min($clamp_ring_y1 - 0.6 - $well_gap, [dict get $clamp_tracks clamp_np2] - 1.0)}]
 set var_y [expr {$var_ring_y2 - 0.6 - 0.8 - $var_w / 2.0}]
-set varactors [row [list [list $var_cell $var_m] [list $var_cell $var_m]] $var_y 2.0 1]
+set var_devices [lrepeat [expr {2 * $var_segments}] [list $var_cell $var_m]]
+set varactors [row $var_devices $var_y 2.0 1]
 lassign [bbox_of $varactors] var_x1 var_x2
 set var_ring_y1 [expr {[dict get [lindex $varactors 0] b1] - 0.5 - 0.6}]
 set var_ring_x2 [expr {$var_x2 + 1.0}]
@@ -437,20 +633,32 @@ rect metal2 [expr {-$var_ring_x2}] [expr {$var_ring_y2 - 0.6}] $var_ring_x2 $var
 rect via1 [expr {-$var_ring_x2 + 0.15}] [expr {$var_ring_y2 - 0.45}] [expr {$var_ring_x2 - 0.15}] [expr {$var_ring_y2 - 0.15}]
 pin vtune metal2 [expr {-$var_ring_x2 + 1.0}] [expr {$var_ring_y2 - 0.3}]
 set var_gate_y [expr {$var_ring_y1 - 1.0}]
-foreach unit $varactors side {-1 1} name {vargp vargn} {
+foreach unit $varactors {
     set contacts [dict get $unit contacts]
     rect metal2 [expr {[lindex $contacts 0] - 0.1}] [expr {[dict get $unit s1] + 0.1}] [expr {[lindex $contacts end] + 0.1}] [expr {$var_ring_y2 - 0.3}]
     gate_to $unit $var_gate_y
 }
 
-# varactor gate tracks
-set outer_x [expr {max($var_ring_x2, $well_x2) + 2.0}]
-track "" $var_gate_y [expr {-$outer_x - 0.5}] -1.0
-track "" $var_gate_y 1.0 [expr {$outer_x + 0.5}]
+# tracks over the coupling capacitors: varactor gates, varactor bias, settle, gate taps
+set couple_size [expr {$couple_side + 1.2}]
+set bias_x0 [expr {$tank_x + $couple_size / 2.0 + 1.5}]
+set gate_x [expr {$bias_x0 + $bias_segments * $res_pitch + 0.4}]
+set outer_x [expr {max($gate_x + 8.0, $var_ring_x2 + 1.0)}]
+set varbias_y [expr {$var_gate_y - $track_pitch}]
+set settle_y [expr {$var_gate_y - 2 * $track_pitch}]
+set tap_y [expr {$var_gate_y - 3 * $track_pitch}]
+track "" $var_gate_y [expr {-$outer_x}] -1.0
+track "" $var_gate_y 1.0 $outer_x
+track varbias $varbias_y [expr {-$outer_x}] $outer_x
+track settle $settle_y [expr {-$outer_x}] $outer_x
+foreach side {-1 1} {
+    set x1 [expr {$side * ($bias_x0 - 0.5)}]
+    set x2 [expr {$side * ($outer_x - 0.5)}]
+    track "" $tap_y [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]
+}
 
 # coupling capacitors, bottom plates up to the varactor gate tracks
-set couple_size [expr {$couple_side + 1.2}]
-set couple_top [expr {$var_gate_y - 1.5}]
+set couple_top [expr {$tap_y - 1.5}]
 set couple_y [expr {$couple_top - $couple_size / 2.0}]
 foreach side {-1 1} {
     set x [expr {$side * $tank_x}]
@@ -461,13 +669,90 @@ foreach side {-1 1} {
     via $tab $var_gate_y 3 5
 }
 
-# bank row: bit 0, bit 1, bit 2 and the fixed capacitor outward from the axis
+# varactor gate bias beside each coupling capacitor
+set bias_end $res_end(bias)
+set bias_y [expr {$couple_top - 0.5 - $bias_end - 0.2}]
+set gate_end $res_end(gate)
+set gate_y [expr {$couple_top - 0.5 - $gate_end - 0.2}]
+set tap_size [expr {$tap_side + 1.2}]
+set tap_cap_y [expr {$gate_y - $gate_end - 3.0 - $tap_size / 2.0}]
+set tap_cap_top [expr {$tap_cap_y + $tap_size / 2.0}]
+set tap_cap_bottom [expr {$tap_cap_y - $tap_size / 2.0}]
+foreach side {-1 1} {
+    # bias resistor in series segments, joined alternately at the bottom and the top
+    for {set k 0} {$k < $bias_segments} {incr k} {
+        set x [expr {$side * ($bias_x0 + $k * $res_pitch)}]
+        box values $x $bias_y $x $bias_y
+        getcell $res_cell(bias) child 0 0 parent $x $bias_y
+        if {$k + 1 < $bias_segments} {
+            set end [expr {$k % 2 == 0 ? $bias_y - $bias_end : $bias_y + $bias_end}]
+            set next [expr {$side * ($bias_x0 + ($k + 1) * $res_pitch)}]
+            rect metal2 [expr {min($x, $next) - 0.18}] [expr {$end - 0.18}] [expr {max($x, $next) + 0.18}] [expr {$end + 0.18}]
+        }
+    }
+    set first [expr {$side * $bias_x0}]
+    set last [expr {$side * ($bias_x0 + ($bias_segments - 1) * $res_pitch)}]
+    rect metal2 [expr {$first - 0.18}] [expr {$bias_y + $bias_end - 0.2}] [expr {$first + 0.18}] [expr {$varbias_y + 0.2}]
+    via $first $varbias_y 2 3
+    rect metal2 [expr {$last - 0.18}] [expr {$bias_y + $bias_end - 0.2}] [expr {$last + 0.18}] [expr {$tap_y + 0.2}]
+    via $last $tap_y 2 3
+
+    # gate resistor from the varactor gate track down to a metal4 lane that joins the tap track and the tap capacitor
+    set x [expr {$side * $gate_x}]
+    box values $x $gate_y $x $gate_y
+    getcell $res_cell(gate) child 0 0 parent $x $gate_y
+    rect metal2 [expr {$x - 0.18}] [expr {$gate_y + $gate_end - 0.2}] [expr {$x + 0.18}] [expr {$var_gate_y + 0.2}]
+    via $x $var_gate_y 2 3
+    set bottom [expr {$gate_y - $gate_end}]
+    via $x $bottom 2 4
+    lane $x $bottom $tap_y
+    set cap_x [expr {$side * ($gate_x + 3.0)}]
+    box values $cap_x $tap_cap_y $cap_x $tap_cap_y
+    getcell $tap_cell child 0 0 parent $cap_x $tap_cap_y
+    set stack_y [expr {$tap_cap_top + 1.5}]
+    stack [expr {$cap_x - 0.5}] [expr {$stack_y - 0.5}] [expr {$cap_x + 0.5}] [expr {$stack_y + 0.5}] 4 6
+    rect metal6 [expr {$cap_x - 0.85}] $tap_cap_y [expr {$cap_x + 0.85}] [expr {$stack_y + 0.85}]
+    rect metal4 [expr {min($x, $cap_x) - 0.2}] [expr {$stack_y - 0.2}] [expr {max($x, $cap_x) + 0.2}] [expr {$stack_y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$stack_y - 0.2}] [expr {$x + 0.2}] $bottom
+
+    # settle switch beside the gate resistor: source to varbias, drain to the tap track, gate to settle
+    set settle_x [expr {$side * ($gate_x + 4.0)}]
+    set settle_top [expr {$couple_top - 2.5}]
+    set m $settle_m
+    set settle_row_y [expr {$settle_top + [dict get $m sy1] - ([dict get $m dy1] + [dict get $m dy2]) / 2.0}]
+    set unit [lindex [row [list [list $settle_cell $settle_m]] $settle_row_y 0 1 $settle_x] 0]
+    lassign [dict get $unit contacts] contact_s contact_d
+    if {$side > 0} {
+        set pads [list [expr {$contact_s - 0.9}] $varbias_y [expr {$contact_d + 0.9}] $tap_y]
+    } else {
+        set pads [list [expr {$contact_s - 0.9}] $tap_y [expr {$contact_d + 0.9}] $varbias_y]
+    }
+    set s2 [dict get $unit s2]
+    foreach contact [list $contact_s $contact_d] {pad_x track_y} $pads {
+        set reach [expr {$pad_x < $contact ? $pad_x - 0.2 : $pad_x + 0.2}]
+        rect metal1 [expr {$contact - 0.13}] [expr {$s2 - 0.2}] [expr {$contact + 0.13}] [expr {$s2 + 0.7}]
+        rect metal1 [expr {min($contact - 0.13, $reach)}] [expr {$s2 + 0.4}] [expr {max($contact + 0.13, $reach)}] [expr {$s2 + 0.7}]
+        via $pad_x [expr {$s2 + 0.55}] 1 2
+        rect metal2 [expr {$pad_x - 0.15}] [expr {$s2 + 0.4}] [expr {$pad_x + 0.15}] [expr {$track_y + 0.2}]
+        via $pad_x $track_y 2 3
+    }
+    set tie_x [expr {$settle_x + $side * 2.0}]
+    tap p [expr {$tie_x - 0.4}] [expr {$settle_top - 1.2}] [expr {$tie_x + 0.4}] [expr {$settle_top - 0.4}]
+
+    set gate [dict get $unit gate]
+    set gate_pad [expr {[dict get $unit b1] - 0.5}]
+    rect metal1 [expr {$gate - 0.2}] [expr {$gate_pad - 0.2}] [expr {$gate + 0.2}] [dict get $unit b2]
+    via $gate $gate_pad 1 4
+    lane $gate $gate_pad $settle_y
+}
+
+# bank row: bits 0, 1 and 2 outward from the axis
 set bank_size [expr {$bank_side + 1.2}]
-set fixed_size [expr {$fixed_side + 1.2}]
 set bank_y [expr {$couple_y - $couple_size / 2.0 - 1.0 - $bank_size / 2.0}]
 set bank_bottom [expr {$bank_y - $bank_size / 2.0}]
 set inner [expr {$tank_x - $couple_size / 2.0}]
-set groups {}
+set strap_half [expr {$bank_side / 2.0 - 0.2}]
+set bank_caps {}
 foreach side {-1 1} {
     set edge $inner
     foreach count $bank_units bit {0 1 2} {
@@ -476,99 +761,121 @@ foreach side {-1 1} {
             set x [expr {$side * ($edge + ($i + 0.5) * $bank_size)}]
             box values $x $bank_y $x $bank_y
             getcell $bank_cell child 0 0 parent $x $bank_y
+            lappend bank_caps [list $side $bit [expr {$i + 1}] $x]
         }
-        lappend groups [list $side $bit [expr {$side * ($edge + $width / 2.0)}]]
+        set group($side,$bit) [list [expr {$side * $edge}] [expr {$side * ($edge + $width)}]]
         set edge [expr {$edge + $width + 1.0}]
     }
-    set fixed_x($side) [expr {$side * ($edge + $fixed_size / 2.0)}]
-    box values $fixed_x($side) $bank_y $fixed_x($side) $bank_y
-    getcell $fixed_cell child 0 0 parent $fixed_x($side) $bank_y
-    set bank_edge [expr {$edge + $fixed_size}]
+    set bank_edge [expr {$edge - 1.0}]
     set strap_x1 [expr {$side * ($inner + 0.6)}]
     set strap_x2 [expr {$side * ($bank_edge - 0.6)}]
-    set strap_half [expr {$bank_side / 2.0 - 0.2}]
     rect metal6 [expr {min($strap_x1, $strap_x2)}] [expr {$bank_y - $strap_half}] [expr {max($strap_x1, $strap_x2)}] [expr {$bank_y + $strap_half}]
 }
 
-# tank trunks on topmetal1
-foreach side {-1 1} {
+# tank trunks on topmetal1, ports where the coil lands
+foreach name {tankp tankn} side {-1 1} {
     set x [expr {$side * $tank_x}]
-    rect metal6 [expr {$x - $tank_width / 2}] [expr {$bank_y - $strap_half}] [expr {$x + $tank_width / 2}] $tank_top
+    rect metal6 [expr {$x - $tank_width / 2}] [expr {$bank_y - $strap_half}] [expr {$x + $tank_width / 2}] [dict get $trunk_top $name]
+    pin $name metal6 {*}$tank_pin($name)
 }
 
-pin tankp metal6 {*}$tank_pin(tankp)
-pin tankn metal6 {*}$tank_pin(tankn)
-
-# band tracks between the bank row and the switches
-set band_track [dict create 2 [expr {$bank_bottom - 1.5}] 1 [expr {$bank_bottom - 1.5 - $track_pitch}] 0 [expr {$bank_bottom - 1.5 - 2 * $track_pitch}]]
-set wide_x [expr {max($outer_x, $bank_edge) + 1.5}]
-foreach bit {0 1 2} {
-    track band$bit [dict get $band_track $bit] [expr {-$wide_x}] $wide_x
+# switch rows under the bank, each with its band track above and its vss rail below
+set wide_x [expr {$outer_x + 1.5}]
+set row_top [expr {$bank_bottom - 1.5}]
+set rails {}
+set band_tracks [dict create 0 {} 1 {} 2 {}]
+set drain_bands [dict create 0 {} 1 {} 2 {}]
+foreach bits $switch_rows {
+    set bit [lindex $bits 0]
+    set track_y $row_top
+    track [expr {[llength [dict get $band_tracks $bit]] == 0 ? "band$bit" : ""}] $track_y [expr {-$wide_x}] $wide_x
+    dict lappend band_tracks $bit $track_y
+    set bar_top [expr {$track_y - 1.0}]
+    set switch_y [expr {$bar_top - [dict get $switch_m by2] + ([dict get $switch_m dy1] + [dict get $switch_m dy2]) / 2.0}]
+    set devices [lrepeat [llength $bits] [list $switch_cell $switch_m]]
+    set span [expr {[llength $bits] * ([dict get $switch_m dx2] - [dict get $switch_m dx1]) + ([llength $bits] - 1) * 0.62}]
+    foreach side {-1 1} {
+        set units [row $devices $switch_y 0.62 0 [expr {$side * (1.5 + $span / 2.0)}]]
+        set s2 [dict get [lindex $units 0] s2]
+        set s1 [dict get [lindex $units 0] s1]
+        lassign [bbox_of $units] x1 x2
+        set band [list [expr {$s2 - 0.7}] $s2]
+        rect metal3 $x1 [lindex $band 0] $x2 [lindex $band 1]
+        dict lappend drain_bands $bit [expr {[lindex $band 0] + 0.35}]
+        set vss_y2 [expr {$s1 - 0.7}]
+        foreach unit $units {
+            strap $unit 0 {*}$band
+            extend $unit 1 $vss_y2
+            gate_to $unit $track_y
+        }
+    }
+    set vss_y1 [expr {$vss_y2 - 1.0}]
+    tap p [expr {-$wide_x}] $vss_y1 $wide_x $vss_y2
+    rect metal2 [expr {-$wide_x}] $vss_y1 $wide_x $vss_y2
+    rect via1 [expr {-$wide_x + 0.15}] [expr {$vss_y1 + 0.15}] [expr {$wide_x - 0.15}] [expr {$vss_y2 - 0.15}]
+    lappend rails [expr {($vss_y1 + $vss_y2) / 2}]
+    set row_top [expr {$vss_y1 - 1.2}]
+}
+pin vss metal2 [expr {-$wide_x + 1.0}] [lindex $rails 0]
+foreach side {-1 1} {
+    set x [expr {$side * ($wide_x - 0.3)}]
+    rect metal2 [expr {$x - 0.3}] [expr {[lindex $rails end] - 0.5}] [expr {$x + 0.3}] [expr {[lindex $rails 0] + 0.5}]
 }
 
-# switches under their bank groups, gate bars up
-set switch_top [expr {[dict get $band_track 0] - 1.0}]
-set switch_y [expr {$switch_top - 0.2 - ([dict get [lindex $switch_cells 0 1] by2] - [dict get [lindex $switch_cells 0 1] dy2]) - $switch_w / 2.0}]
-set vss_y2 [expr {$switch_y - $switch_w / 2.0 - 0.7}]
-set vss_y1 [expr {$vss_y2 - 1.0}]
-tap p [expr {-$wide_x}] $vss_y1 $wide_x $vss_y2
-rect metal2 [expr {-$wide_x}] $vss_y1 $wide_x $vss_y2
-rect via1 [expr {-$wide_x + 0.15}] [expr {$vss_y1 + 0.15}] [expr {$wide_x - 0.15}] [expr {$vss_y2 - 0.15}]
-pin vss metal2 [expr {-$wide_x + 1.0}] [expr {($vss_y1 + $vss_y2) / 2}]
+# tap capacitor bottom plates to the first vss rail
+foreach side {-1 1} {
+    set cap_x [expr {$side * ($gate_x + 3.0)}]
+    set tab_y [expr {$tap_cap_bottom - 1.0}]
+    rect metal5 [expr {$cap_x - 0.5}] $tab_y [expr {$cap_x + 0.5}] [expr {$tap_cap_bottom + 0.3}]
+    stack [expr {$cap_x - 0.4}] [expr {$tab_y - 0.4}] [expr {$cap_x + 0.4}] [expr {$tab_y + 0.4}] 4 5
+    rect metal4 [expr {$cap_x - 0.2}] [expr {[lindex $rails 0] - 0.2}] [expr {$cap_x + 0.2}] $tab_y
+    via $cap_x [lindex $rails 0] 2 4
+}
 
-# channel below the vss rail
-set channel [expr {$vss_y1 - 1.2}]
+# channel below the last rail
+set channel [expr {$row_top - 0.2}]
 set low_track [dict create]
-foreach name {varbias hold0 hold1 hold2 bot0 bot1 bot2 vgate} {
+foreach name {hold0 hold1 hold2 bot0 bot1 bot2} {
     dict set low_track $name $channel
     set channel [expr {$channel - $track_pitch}]
 }
-foreach name {varbias hold0 hold1 hold2} {
-    track [expr {$name eq "varbias" ? "varbias" : ""}] [dict get $low_track $name] [expr {-$wide_x}] $wide_x
+foreach name {hold0 hold1 hold2} {
+    track "" [dict get $low_track $name] [expr {-$wide_x}] $wide_x
 }
-set res_reach [expr {7.0 + 2 * max($res_end(gate), $res_end(plate)) + 0.5}]
-foreach name {bot0 bot1 bot2 vgate} {
+set res_reach [expr {7.0 + 2 * $res_end(plate) + 0.5}]
+foreach name {bot0 bot1 bot2} {
     track "" [dict get $low_track $name] [expr {-$res_reach}] -0.6
     track "" [dict get $low_track $name] 0.6 $res_reach
 }
 
-foreach group $groups {
-    lassign $group side bit x
-    set cell [lindex $switch_cells $bit]
-    set unit [lindex [row [list $cell] $switch_y 0 0 $x] 0]
-    set band [list [expr {[dict get $unit s2] - 0.7}] [dict get $unit s2]]
-    rect metal3 [dict get $unit left] [lindex $band 0] [dict get $unit right] [lindex $band 1]
-    strap $unit 0 {*}$band
-    extend $unit 1 $vss_y2
-    gate_to $unit [dict get $band_track $bit]
-    # bottom plate down on metal4 through the switch drain band to its channel track
-    set lane_x [expr {[dict get $unit x] + 0.6}]
-    set tab_y [expr {$bank_bottom + 0.3}]
-    stack [expr {$lane_x - 0.15}] [expr {$tab_y - 0.15}] [expr {$lane_x + 0.15}] [expr {$tab_y + 0.15}] 4 5
-    lane $lane_x [expr {[lindex $band 0] + 0.35}] [dict get $low_track bot$bit]
-    rect metal4 [expr {$lane_x - 0.2}] [expr {[lindex $band 0] + 0.35}] [expr {$lane_x + 0.2}] [expr {$tab_y + 0.2}]
-}
-
-# fixed capacitors to vss, varactor gates down the outer edges
+# bottom plates: one metal4 lane a bit and side, from the bank through its drain bands to its channel track
 foreach side {-1 1} {
-    set x [expr {$fixed_x($side) + $side * 1.5}]
-    set tab_y [expr {$bank_bottom + 0.3}]
-    stack [expr {$x - 0.15}] [expr {$tab_y - 0.15}] [expr {$x + 0.15}] [expr {$tab_y + 0.15}] 4 5
-    rect metal4 [expr {$x - 0.2}] [expr {$vss_y1 + 0.3}] [expr {$x + 0.2}] $tab_y
-    via $x [expr {($vss_y1 + $vss_y2) / 2}] 2 4
-    lane [expr {$side * $outer_x}] $var_gate_y [dict get $low_track vgate]
+    foreach bit {0 1 2} {
+        lassign $group($side,$bit) g1 g2
+        set x [expr {($g1 + $g2) / 2.0}]
+        set tab_y [expr {$bank_bottom + 0.3}]
+        stack [expr {$x - 0.15}] [expr {$tab_y - 0.15}] [expr {$x + 0.15}] [expr {$tab_y + 0.15}] 4 5
+        lane $x $tab_y [dict get $low_track bot$bit]
+        set seen {}
+        foreach y [dict get $drain_bands $bit] {
+            if {[lsearch -real $seen $y] < 0} {
+                via $x $y 3 4
+                lappend seen $y
+            }
+        }
+    }
 }
 
-# resistor rows, inner ends on varbias and the holds
-set res_y [expr {[dict get $low_track vgate] - 1.5}]
-foreach name {gate plate plate plate} inner_net {varbias hold0 hold1 hold2} outer_net {vgate bot0 bot1 bot2} i {0 1 2 3} {
-    set end $res_end($name)
+# plate resistor rows, inner ends on the holds
+set res_y [expr {[dict get $low_track bot2] - 1.5}]
+foreach inner_net {hold0 hold1 hold2} outer_net {bot0 bot1 bot2} i {0 1 2} {
+    set end $res_end(plate)
     foreach side {-1 1} {
         set inner_x [expr {$side * (4.0 + $i)}]
         set outer_x_res [expr {$side * (4.0 + $i + 2 * $end)}]
         set x [expr {($inner_x + $outer_x_res) / 2.0}]
         box values $x $res_y $x $res_y
-        getcell $res_cell($name) 90 child 0 0 parent $x $res_y
+        getcell $res_cell(plate) 90 child 0 0 parent $x $res_y
         foreach end_x [list $inner_x $outer_x_res] net [list $inner_net $outer_net] {
             set top [dict get $low_track $net]
             rect metal2 [expr {$end_x - 0.18}] [expr {$res_y - 0.2}] [expr {$end_x + 0.18}] [expr {$top + 0.2}]
@@ -588,10 +895,14 @@ foreach name {vss band0 band1 band2 hold0 hold1 hold2} {
     set low [expr {$low - $track_pitch}]
 }
 foreach bit {0 1 2} {
-    lane [dict get $lanes band$bit] [dict get $band_track $bit] [dict get $inverter_track band$bit]
+    set tracks [dict get $band_tracks $bit]
+    lane [dict get $lanes band$bit] [lindex $tracks 0] [dict get $inverter_track band$bit]
+    foreach y [lrange $tracks 1 end] {
+        via [dict get $lanes band$bit] $y 3 4
+    }
     lane [dict get $lanes hold$bit] [dict get $low_track hold$bit] [dict get $inverter_track hold$bit]
 }
-set vss_mid [expr {($vss_y1 + $vss_y2) / 2}]
+set vss_mid [lindex $rails end]
 via [dict get $lanes vss] $vss_mid 2 3
 lane [dict get $lanes vss] $vss_mid [dict get $inverter_track vss]
 
@@ -635,9 +946,78 @@ rect metal2 [expr {$sub_x - 0.15}] [expr {$sub_y1 + 0.1}] [expr {$sub_x + 0.15}]
 rect via1 [expr {$sub_x - 0.1}] [expr {$sub_y1 + 0.2}] [expr {$sub_x + 0.1}] [expr {$sub_y2 - 0.2}]
 via $sub_x [dict get $inverter_track vss] 2 3
 
-# settle has no device in the core yet, so its port is a labelled stub
-rect metal3 -12.0 [dict get $inverter_track band1] -10.0 [expr {[dict get $inverter_track band1] + 0.5}]
-pin settle metal3 -11.0 [expr {[dict get $inverter_track band1] + 0.25}]
+
+# tank wiring resistance from each port to each terminal on the tank, written as NET INSTANCE OHMS.
+# Runs are measured along the drawn centre lines, and a band counts to the middle of the device it feeds.
+foreach name {tankp tankn} side {-1 1} suffix {p n} {
+    lassign $tank_pin($name) port_x port_y
+    set couple_edge [expr {$couple_top - 0.6}]
+    set to_couple [run_ohms metal6 [expr {$port_y - $couple_edge}] $tank_width]
+    branch $name Ccpl$suffix $to_couple
+
+    set to_bank [expr {$to_couple + [run_ohms metal6 $couple_side $couple_side] \
+        + [run_ohms metal6 [expr {$couple_edge - $couple_side - $bank_y}] $tank_width]}]
+    foreach cap $bank_caps {
+        lassign $cap cap_side bit index x
+        if {$cap_side == $side} {
+            branch $name Cb$bit$suffix$index [expr {$to_bank + [run_ohms metal6 [expr {$x - $port_x}] [expr {2 * $strap_half}]]}]
+        }
+    }
+
+    set clamp_mid [expr {([lindex $clamp_strap 0] + [lindex $clamp_strap 1]) / 2}]
+    set to_clamp [run_ohms metal6 [expr {$port_y - $clamp_mid}] $tank_width]
+    foreach s $clamp_stacks {
+        lassign $s net device stack_side x1 x2 centre
+        if {$net ne $name} continue
+        set middle [expr {($x1 + $x2) / 2}]
+        set ohms [expr {$to_clamp + [run_ohms metal6 [expr {$middle - $port_x}] [expr {[lindex $clamp_strap 1] - [lindex $clamp_strap 0]}]] \
+            + [stack_ohms [expr {$x2 - $x1}] 0.8 4 6] + [stack_ohms [expr {$x2 - $x1}] [expr {$clamp_band - 0.1}] 3 4] \
+            + [run_ohms metal3 [expr {$centre - $middle}] $clamp_band]}]
+        branch $name Mclamp$device $ohms
+    }
+}
+
+# pair: stacks of a segment in parallel, then the two segments of a side in parallel
+proc stack_path {name stack x} {
+    global tank_pin strap_height pair_bands
+    lassign $tank_pin($name) port_x
+    lassign $stack x1 x2
+    lassign [dict get $pair_bands $name] y1 y2
+    set middle [expr {($x1 + $x2) / 2}]
+    return [expr {[run_ohms metal6 [expr {$middle - $port_x}] $strap_height] + [stack_ohms [expr {$x2 - $x1}] 0.8 4 6] \
+        + [stack_ohms [expr {$x2 - $x1}] [expr {$y2 - $y1 - 0.1}] 3 4] + [run_ohms metal3 [expr {$x - $middle}] [expr {$y2 - $y1}]]}]
+}
+foreach kind {a b} device {Mpairp Mpairn} own {tankp tankn} other {tankn tankp} {
+    set drains {}
+    set gates {}
+    foreach k $pair_order unit $pair {
+        if {$k ne $kind} continue
+        set gate [dict get $unit gate]
+        set here {}
+        foreach stack [dict get $pair_stacks $own] {
+            if {[lindex $stack 2] eq $unit} {
+                lappend here [stack_path $own $stack $gate]
+            }
+        }
+        lappend drains [parallel {*}$here]
+
+        set best 1e9
+        foreach stack [dict get $pair_stacks $other] {
+            set best [expr {min($best, [stack_path $other $stack $gate])}]
+        }
+        lassign [dict get $pair_bands $other] o1 o2
+        set pad [expr {[dict get $unit b2] + 1.0}]
+        lappend gates [expr {$best + 2 * [stack_ohms $pair_via $pair_via 3 4] + [stack_ohms $pair_via $pair_via 2 3] \
+            + [run_ohms metal4 [expr {$pad - ($o1 + $o2) / 2}] [expr {$pair_via + 0.1}]] \
+            + [run_ohms metal2 [expr {$pad - [dict get $unit b2]}] [expr {$pair_via + 0.1}]]}]
+    }
+    branch $own $device [parallel {*}$drains]
+    branch $other $device [parallel {*}$gates]
+}
+
+set channel [open $out/vco_core.wires w]
+puts $channel [join $wires \n]
+close $channel
 
 gds write $out/vco_core.gds
 quit -noprompt

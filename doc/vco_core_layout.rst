@@ -1,0 +1,158 @@
+Drawn core
+==========
+
+`vco_core` is drawn by one Magic script, `layout/vco_core.tcl`, from the kit's device
+generators. Every device size and the floor-plan spacings are variables at the top of the
+script, so a change of the pair, clamp or switch sizes is an edit of numbers. `make layout`
+draws build/layout/vco_core.gds, adds EXTBlock (and nSD on rhigh) over the resistors with
+`layout/extblock.py`, writes the tank wiring resistance to build/layout/vco_core.wires and
+copies the schematic netlist for LVS without its estimated wire loads. `make layout-plot`
+draws doc/vco_core.png. The cell passes the kit's KLayout DRC and matches the schematic in
+`signoff run signoff/vco_core.toml`, with an area of 35,690 um2.
+
+Floor plan
+----------
+
+The core is symmetric about the tank axis, with tankp on the left and tankn on the right.
+From the top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - contents
+   * - source capacitor
+     - Csrc, bottom plate down to the vdd rail, top plate down to the tail's source band
+   * - tail
+     - ten tail units and the replica in one row (ln lp ln lp ln rep ln lp ln lp ln) with a dummy at each end, in a vdd well, and the gate tracks of gate_rep, gate_lp and gate_ln below it
+   * - pair
+     - Mpairp and Mpairn in two segments each, common centroid (a b b a) with end dummies, in a well on `source`
+   * - clamp
+     - the six clamp devices, ordered so that each side's tank ends sit on that side's trunk, in a vdd well
+   * - varactors
+     - two segments a side in a vtune well
+   * - varactor gate bias
+     - coupling capacitors on the trunks, with Rbias, Rgate, Ctap and Msettle beside each one
+   * - bank
+     - the band capacitors outward from the axis (bit 0, 1, 2), topmetal1 strap over each side
+   * - switches
+     - four rows of equal switch units (bit 0, bit 1, bit 2, bit 2), each row with its band track above and a vss rail below
+   * - holds and inverters
+     - plate resistors, bit inverters and the plate tap under the axis
+
+The tank nets rise from the pair's metal3 drain bands to topmetal1 straps, and a 3 um
+topmetal1 trunk on each side carries them down over the clamp straps, the coupling
+capacitors and the bank strap. The ports sit where each trunk meets its pair strap, which
+is where the coil lands. Rbias is drawn as 16 straight rhigh segments in series, because
+netgen adds series lengths and a bent resistor would read long in LVS.
+
+Each pair segment and each clamp device reaches only its own bands on metal2: the drain
+stripes cover 45% (pair) or 40% (clamp) of the finger at the drain band's end and the
+source stripes 40%, which keeps the source-to-drain stripe coupling off the tank.
+
+Tank wiring resistance
+----------------------
+
+build/layout/vco_core.wires has one line a branch, `NET INSTANCE OHMS`. NET is tankp or
+tankn, INSTANCE is the schematic instance name without its leading X, and OHMS is the
+resistance of the drawn wiring from that net's port to the terminal. Every terminal on a
+tank net has a line: each coupling and bank capacitor, the tank end of each clamp device,
+and the drain and the gate of each pair device, so Mpairp and Mpairn appear once on each
+net. The figure is meant to go in series with that branch of the extracted netlist.
+
+The script computes it while it draws, with the typical values of the kit's Magic
+extraction rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - resistance
+   * - Metal1
+     - 0.110 ohm/sq
+   * - Metal2 to Metal5
+     - 0.088 ohm/sq
+   * - TopMetal1
+     - 0.018 ohm/sq
+   * - Via1 to Via4
+     - 9.0 ohm a cut
+   * - TopVia1
+     - 2.2 ohm a cut
+
+Runs are taken along the drawn centre lines at the drawn width. Where a trunk crosses a
+coupling capacitor, the run takes the width of the top plate. A metal3 band counts from
+its via stack to the middle of the device it feeds. The number of cuts in a via rectangle
+follows the squares rules of Magic's GDS output (0.19 um cuts at 0.22 um spacing for Via1
+to Via4, 0.29 um in arrays of 1.43 um or more, 0.42 um TopVia1 cuts at 0.42 um spacing
+with a 0.1 um border), which matched the written GDS within one column of cuts a stack.
+Parallel paths are combined: the two stacks of a pair segment, then the two segments of a
+side. A pair gate is reached through the nearest stack of its net and its metal4 lane.
+The file holds typical values and does not follow the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - tankp
+     - tankn
+   * - Ccplp, Ccpln
+     - 0.182
+     - 0.152
+   * - Cb0p1, Cb0n1
+     - 0.278
+     - 0.248
+   * - Cb1p1 to Cb1p2, Cb1n1 to Cb1n2
+     - 0.238 to 0.253
+     - 0.209 to 0.224
+   * - Cb2p1 to Cb2p4, Cb2n1 to Cb2n4
+     - 0.263 to 0.330
+     - 0.234 to 0.300
+   * - Mclamppn1, Mclampnp3
+     - 1.852, 1.864
+     - 
+   * - Mclamppn3, Mclampnp1
+     - 
+     - 1.892, 1.882
+   * - Mpairp
+     - 0.531 (drain)
+     - 3.077 (gate)
+   * - Mpairn
+     - 2.993 (gate)
+     - 0.534 (drain)
+
+The two nets differ by up to 0.03 ohm on the capacitors because the tankp port sits on the
+upper pair strap and the tankn port on the lower one, 4.9 um apart. A pair gate is mostly
+its lane's via cuts (nine a level) and the metal3 band from the nearest stack of its net.
+
+Tank capacitance row
+--------------------
+
+signoff/vco_core.toml has one row, `core_tank_cap`: the differential capacitance of the
+extracted core alone at 2.44 GHz, band code 4, Vtune 0.6 V, with the tail at 2 mA
+(bench/core_tank.sp, which subtracts a second coil's admittance). Its limits come from the
+schematic run through the same bench at the row's three corners, rounded outward to 10 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic without wire loads
+     - schematic with wire loads
+     - extracted
+   * - tt
+     - 723.3 fF
+     - 773.3 fF
+     - 763.5 fF
+   * - ss_hot
+     - 732.6 fF
+     - 787.6 fF
+     - 780.4 fF
+   * - ff_cold
+     - 721.0 fF
+     - 766.0 fF
+     - 752.2 fF
+
+The lower limit (720 fF) is the schematic without its tank wire loads at ff_cold, and the
+upper limit (790 fF) the schematic with them at ss_hot. The drawn wiring adds 31 to 48 fF
+differential, against the schematic's estimate of 45 to 55 fF (100 fF a node of cparasitic,
+which follows the corner).

@@ -95,7 +95,8 @@ the others is.
 | `tcl/` | measurements: waveforms, tuning, loop gain and stability (`measure.tcl`), the phase-noise estimator (`isf.tcl`, `pn.tcl`) and the benches' post-processing (`post.tcl`) |
 | `signoff/` | the sign-off configuration, the locked limits it includes and the open items |
 | `tests/` | tcltest cases of the measurement code, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review and design notes |
+| `layout/` | the Magic script that draws `vco_core`, the EXTBlock step and the plot |
+| `doc/` | datasheet, design review, design notes and the drawn core (`vco_core_layout.rst`) |
 
 ## Simulation time
 
