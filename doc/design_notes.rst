@@ -172,4 +172,4 @@ at ss_hot, over the 790 fF that the schematic with its wire loads reaches there 
 `signoff run signoff/vco_core.toml` on the layout of that moment). Magic put 83 fF a node
 between the tank and `source`, most of it the side coupling of the pair's interleaved
 stripes. Each stripe now reaches only its own band, which takes that coupling to 60 fF a
-node and the row to 752 to 780 fF over the corners (the same run on the committed layout).
+node and the row to 753 to 781 fF over the corners (the same run on the committed layout).

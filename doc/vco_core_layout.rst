@@ -8,7 +8,7 @@ draws build/layout/vco_core.gds, adds EXTBlock (and nSD on rhigh) over the resis
 `layout/extblock.py`, writes the tank wiring resistance to build/layout/vco_core.wires and
 copies the schematic netlist for LVS without its estimated wire loads. `make layout-plot`
 draws doc/vco_core.png. The cell passes the kit's KLayout DRC and matches the schematic in
-`signoff run signoff/vco_core.toml`, with an area of 35,690 um2.
+`signoff run signoff/vco_core.toml`, with an area of 36,698 um2.
 
 Floor plan
 ----------
@@ -36,7 +36,7 @@ From the top:
    * - bank
      - the band capacitors outward from the axis (bit 0, 1, 2), topmetal1 strap over each side
    * - switches
-     - four rows of equal switch units (bit 0, bit 1, bit 2, bit 2), each row with its band track above and a vss rail below
+     - equal switch units in four columns a side (bit 0, bit 1, bit 2, bit 2 outward from the axis) and four rows, each row with the band tracks of its bits above and a vss rail below. A 2.5 um metal4 lane runs down each column from a tab under its bank group, through the drain band of every unit in the column, to the plate resistor's track
    * - holds and inverters
      - plate resistors, bit inverters and the plate tap under the axis
 
@@ -114,15 +114,15 @@ The file holds typical values and does not follow the corner.
      - 
      - 1.892, 1.882
    * - Mpairp
-     - 0.531 (drain)
-     - 3.077 (gate)
+     - 0.594 (drain)
+     - 2.360 (gate)
    * - Mpairn
-     - 2.993 (gate)
-     - 0.534 (drain)
+     - 2.305 (gate)
+     - 0.598 (drain)
 
 The two nets differ by up to 0.03 ohm on the capacitors because the tankp port sits on the
 upper pair strap and the tankn port on the lower one, 4.9 um apart. A pair gate is mostly
-its lane's via cuts (nine a level) and the metal3 band from the nearest stack of its net.
+the metal3 band from the nearest stack of its net and its lane's via cuts.
 
 Tank capacitance row
 --------------------
@@ -142,17 +142,17 @@ schematic run through the same bench at the row's three corners, rounded outward
    * - tt
      - 723.3 fF
      - 773.3 fF
-     - 763.5 fF
+     - 764.3 fF
    * - ss_hot
      - 732.6 fF
      - 787.6 fF
-     - 780.4 fF
+     - 781.3 fF
    * - ff_cold
      - 721.0 fF
      - 766.0 fF
-     - 752.2 fF
+     - 753.0 fF
 
 The lower limit (720 fF) is the schematic without its tank wire loads at ff_cold, and the
-upper limit (790 fF) the schematic with them at ss_hot. The drawn wiring adds 31 to 48 fF
+upper limit (790 fF) the schematic with them at ss_hot. The drawn wiring adds 32 to 49 fF
 differential, against the schematic's estimate of 45 to 55 fF (100 fF a node of cparasitic,
 which follows the corner).

@@ -33,11 +33,15 @@ set tap_side 6.0
 set bank_side 7.2
 set bank_units {1 2 4}
 
-# band switches as equal units, each row listing the bits of its units a side, and bit inverters
+# band switches as equal units in columns under the bank: the bit of each column outward
+# from the axis, and the units a side of bits 0 to 2
 set switch_w 2.0
 set switch_l 0.13
-set switch_nf 54
-set switch_rows {{0} {1 1} {2 2} {2 2}}
+set switch_nf 27
+set switch_columns {0 1 2 2}
+set switch_units {2 4 8}
+
+# bit inverters
 set inverter_w 0.5
 set inverter_l 0.13
 
@@ -55,7 +59,7 @@ set plate_res {rppd 0.5 76}
 set tank_x 22.0
 set tank_width 3.0
 set strap_height 2.0
-set pair_via 1.6
+set pair_via 2.4
 set track_pitch 1.0
 set track_width 0.5
 set well_gap 2.6
@@ -484,7 +488,8 @@ foreach kind $pair_order unit $pair {
     # two stacks a segment, clear of the gate lane and the source lanes at the joints
     set gate [dict get $unit gate]
     set centre [dict get $pair_strap $own]
-    foreach {x1 x2} [list [expr {[dict get $unit left] + 1.0}] [expr {$gate - 1.2}] [expr {$gate + 1.2}] [expr {[dict get $unit right] - 1.0}]] {
+    set clear [expr {$pair_via / 2 + 0.5}]
+    foreach {x1 x2} [list [expr {[dict get $unit left] + 1.0}] [expr {$gate - $clear}] [expr {$gate + $clear}] [expr {[dict get $unit right] - 1.0}]] {
         rect via3 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
         if {$own eq "tankp"} {
             rect metal4 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] [expr {$centre + 0.45}]
@@ -499,7 +504,10 @@ foreach kind $pair_order unit $pair {
     set pad [expr {[dict get $unit b2] + 1.0}]
     gate_to $unit $pad $pair_via
     lassign [dict get $pair_bands $other] o1 o2
-    lane $gate $pad [expr {($o1 + $o2) / 2}] $pair_via
+    set half [expr {$pair_via / 2}]
+    via $gate $pad 3 4 $pair_via
+    rect metal4 [expr {$gate - $half - 0.05}] $o1 [expr {$gate + $half + 0.05}] [expr {$pad + $half + 0.05}]
+    rect via3 [expr {$gate - $half}] [expr {$o1 + 0.05}] [expr {$gate + $half}] [expr {$o2 - 0.05}]
 }
 
 # topmetal1 straps over the drain stacks, each reaching its own trunk
@@ -779,35 +787,56 @@ foreach name {tankp tankn} side {-1 1} {
     pin $name metal6 {*}$tank_pin($name)
 }
 
-# switch rows under the bank, each with its band track above and its vss rail below
+# switch units in columns under the bank, each row with its band tracks above and its vss rail below
 set wide_x [expr {$outer_x + 1.5}]
+set unit_width [expr {[dict get $switch_m dx2] - [dict get $switch_m dx1]}]
+set column_units {}
+set column_x {}
+set index 0
+foreach bit $switch_columns {
+    set total [lindex $switch_units $bit]
+    set columns [llength [lsearch -all $switch_columns $bit]]
+    set order [llength [lsearch -all [lrange $switch_columns 0 [expr {$index - 1}]] $bit]]
+    lappend column_units [expr {$total / $columns + ($order < $total % $columns)}]
+    lappend column_x [expr {0.31 + $unit_width / 2.0 + $index * ($unit_width + 0.62)}]
+    incr index
+}
 set row_top [expr {$bank_bottom - 1.5}]
 set rails {}
 set band_tracks [dict create 0 {} 1 {} 2 {}]
-set drain_bands [dict create 0 {} 1 {} 2 {}]
-foreach bits $switch_rows {
-    set bit [lindex $bits 0]
-    set track_y $row_top
-    track [expr {[llength [dict get $band_tracks $bit]] == 0 ? "band$bit" : ""}] $track_y [expr {-$wide_x}] $wide_x
-    dict lappend band_tracks $bit $track_y
-    set bar_top [expr {$track_y - 1.0}]
-    set switch_y [expr {$bar_top - [dict get $switch_m by2] + ([dict get $switch_m dy1] + [dict get $switch_m dy2]) / 2.0}]
-    set devices [lrepeat [llength $bits] [list $switch_cell $switch_m]]
-    set span [expr {[llength $bits] * ([dict get $switch_m dx2] - [dict get $switch_m dx1]) + ([llength $bits] - 1) * 0.62}]
-    foreach side {-1 1} {
-        set units [row $devices $switch_y 0.62 0 [expr {$side * (1.5 + $span / 2.0)}]]
-        set s2 [dict get [lindex $units 0] s2]
-        set s1 [dict get [lindex $units 0] s1]
-        lassign [bbox_of $units] x1 x2
-        set band [list [expr {$s2 - 0.7}] $s2]
-        rect metal3 $x1 [lindex $band 0] $x2 [lindex $band 1]
-        dict lappend drain_bands $bit [expr {[lindex $band 0] + 0.35}]
-        set vss_y2 [expr {$s1 - 0.7}]
-        foreach unit $units {
-            strap $unit 0 {*}$band
-            extend $unit 1 $vss_y2
-            gate_to $unit $track_y
+set drain_bands {}
+for {set r 0} {$r < [tcl::mathfunc::max {*}$column_units]} {incr r} {
+    set present {}
+    foreach bit $switch_columns count $column_units {
+        if {$count > $r && $bit ni $present} {
+            lappend present $bit
         }
+    }
+    set track_y [dict create]
+    set y $row_top
+    foreach bit [lsort -integer $present] {
+        track [expr {[llength [dict get $band_tracks $bit]] == 0 ? "band$bit" : ""}] $y [expr {-$wide_x}] $wide_x
+        dict lappend band_tracks $bit $y
+        dict set track_y $bit $y
+        set y [expr {$y - $track_pitch}]
+    }
+    set bar_top [expr {$y + $track_pitch - 1.0}]
+    set switch_y [expr {$bar_top - [dict get $switch_m by2] + ([dict get $switch_m dy1] + [dict get $switch_m dy2]) / 2.0}]
+    set column 0
+    foreach bit $switch_columns count $column_units x $column_x {
+        if {$count > $r} {
+            foreach side {-1 1} {
+                set unit [lindex [row [list [list $switch_cell $switch_m]] $switch_y 0 0 [expr {$side * $x}]] 0]
+                set band [list [expr {[dict get $unit s2] - 0.7}] [dict get $unit s2]]
+                rect metal3 [dict get $unit left] [lindex $band 0] [dict get $unit right] [lindex $band 1]
+                set vss_y2 [expr {[dict get $unit s1] - 0.7}]
+                strap $unit 0 {*}$band
+                extend $unit 1 $vss_y2
+                gate_to $unit [dict get $track_y $bit]
+            }
+            lappend drain_bands [list $column {*}$band]
+        }
+        incr column
     }
     set vss_y1 [expr {$vss_y2 - 1.0}]
     tap p [expr {-$wide_x}] $vss_y1 $wide_x $vss_y2
@@ -848,21 +877,25 @@ foreach name {bot0 bot1 bot2} {
     track "" [dict get $low_track $name] 0.6 $res_reach
 }
 
-# bottom plates: one metal4 lane a bit and side, from the bank through its drain bands to its channel track
+# bottom plates: a wide metal4 lane a column and side, from a tab under its bank group
+# through the column's drain bands to the channel track
 foreach side {-1 1} {
-    foreach bit {0 1 2} {
-        lassign $group($side,$bit) g1 g2
-        set x [expr {($g1 + $g2) / 2.0}]
-        set tab_y [expr {$bank_bottom + 0.3}]
-        stack [expr {$x - 0.15}] [expr {$tab_y - 0.15}] [expr {$x + 0.15}] [expr {$tab_y + 0.15}] 4 5
-        lane $x $tab_y [dict get $low_track bot$bit]
-        set seen {}
-        foreach y [dict get $drain_bands $bit] {
-            if {[lsearch -real $seen $y] < 0} {
-                via $x $y 3 4
-                lappend seen $y
+    set column 0
+    foreach bit $switch_columns x $column_x {
+        lassign [lsort -real $group($side,$bit)] g1 g2
+        set lane_x [expr {max($g1 + 1.3, min($g2 - 1.3, $side * $x))}]
+        set tab_y [expr {$bank_bottom - 0.8}]
+        rect metal5 [expr {$lane_x - 1.3}] [expr {$tab_y - 0.8}] [expr {$lane_x + 1.3}] [expr {$bank_bottom + 0.3}]
+        stack [expr {$lane_x - 1.2}] [expr {$tab_y - 0.7}] [expr {$lane_x + 1.2}] [expr {$tab_y + 0.7}] 4 5
+        rect metal4 [expr {$lane_x - 1.25}] [expr {[dict get $low_track bot$bit] - 0.2}] [expr {$lane_x + 1.25}] [expr {$tab_y + 0.75}]
+        via $lane_x [dict get $low_track bot$bit] 3 4
+        foreach band $drain_bands {
+            lassign $band owner y1 y2
+            if {$owner == $column} {
+                rect via3 [expr {$lane_x - 1.2}] [expr {$y1 + 0.05}] [expr {$lane_x + 1.2}] [expr {$y2 - 0.05}]
             }
         }
+        incr column
     }
 }
 
@@ -1007,7 +1040,7 @@ foreach kind {a b} device {Mpairp Mpairn} own {tankp tankn} other {tankn tankp} 
         }
         lassign [dict get $pair_bands $other] o1 o2
         set pad [expr {[dict get $unit b2] + 1.0}]
-        lappend gates [expr {$best + 2 * [stack_ohms $pair_via $pair_via 3 4] + [stack_ohms $pair_via $pair_via 2 3] \
+        lappend gates [expr {$best + [stack_ohms $pair_via [expr {$o2 - $o1 - 0.1}] 3 4] + [stack_ohms $pair_via $pair_via 3 4] + [stack_ohms $pair_via $pair_via 2 3] \
             + [run_ohms metal4 [expr {$pad - ($o1 + $o2) / 2}] [expr {$pair_via + 0.1}]] \
             + [run_ohms metal2 [expr {$pad - [dict get $unit b2]}] [expr {$pair_via + 0.1}]]}]
     }
