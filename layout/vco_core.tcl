@@ -346,7 +346,7 @@ lassign [small sg13_lv_nmos $settle_w $settle_l] settle_cell settle_m
 lassign [small sg13_lv_nmos $inverter_w $inverter_l] inverter_n_cell inverter_n_m
 lassign [small sg13_lv_pmos $inverter_w $inverter_l] inverter_p_cell inverter_p_m
 
-# the generator stops capacitors at 30 um unless told otherwise; MIM.g allows 5625 um2
+# the generator caps a capacitor side at 30 um unless wmax and lmax are raised, and MIM.g allows 5625 um2
 set source_cell [generate cap_cmim w $source_side l $source_side wmax 75 lmax 75]
 set couple_cell [generate cap_cmim w $couple_side l $couple_side wmax 75 lmax 75]
 set tap_cell [generate cap_cmim w $tap_side l $tap_side]
@@ -450,7 +450,7 @@ foreach kind $pair_order {
 }
 set pair [row $pair_devices $pair_y 0.62 0]
 
-# bands sit within the dummies' full-length stripes; the pair's own stripes reach only their bands
+# bands sit within the dummies' full-length stripes, since the pair's own stripes reach only their bands
 set pair_s1 [dict get [lindex $pair 0] s1]
 set pair_s2 [dict get [lindex $pair 0] s2]
 set pair_mid [expr {($pair_s1 + $pair_s2) / 2}]
@@ -511,7 +511,6 @@ foreach kind $pair_order unit $pair {
 }
 
 # topmetal1 straps over the drain stacks, each reaching its own trunk
-set strap_x [dict create]
 foreach name {tankp tankn} sign {-1 1} {
     set xs {}
     foreach s [dict get $pair_stacks $name] {
@@ -521,10 +520,9 @@ foreach name {tankp tankn} sign {-1 1} {
     set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.35, $sign * $tank_x + $tank_width / 2)}]
     set y [dict get $pair_strap $name]
     rect metal6 $x1 [expr {$y - $strap_height / 2}] $x2 [expr {$y + $strap_height / 2}]
-    dict set strap_x $name [list $x1 $x2]
 }
 
-# source lanes from the tail band to the pair band at the a-b joints; they tie the pair ring too
+# source lanes from the tail band to the pair band at the a-b joints, also tying the pair ring
 set joints {}
 for {set i 1} {$i < [llength $pair]} {incr i} {
     set k1 [lindex $pair_order [expr {$i - 1}]]
@@ -632,7 +630,7 @@ set var_ring_y2 [expr {min($clamp_ring_y1 - 0.6 - $well_gap, [dict get $clamp_tr
 set var_y [expr {$var_ring_y2 - 0.6 - 0.8 - $var_w / 2.0}]
 set var_devices [lrepeat [expr {2 * $var_segments}] [list $var_cell $var_m]]
 set varactors [row $var_devices $var_y 2.0 1]
-lassign [bbox_of $varactors] var_x1 var_x2
+set var_x2 [lindex [bbox_of $varactors] 1]
 set var_ring_y1 [expr {[dict get [lindex $varactors 0] b1] - 0.5 - 0.6}]
 set var_ring_x2 [expr {$var_x2 + 1.0}]
 ring n [expr {-$var_ring_x2}] $var_ring_y1 $var_ring_x2 $var_ring_y2 0.6
@@ -726,8 +724,7 @@ foreach side {-1 1} {
     # settle switch beside the gate resistor: source to varbias, drain to the tap track, gate to settle
     set settle_x [expr {$side * ($gate_x + 4.0)}]
     set settle_top [expr {$couple_top - 2.5}]
-    set m $settle_m
-    set settle_row_y [expr {$settle_top + [dict get $m sy1] - ([dict get $m dy1] + [dict get $m dy2]) / 2.0}]
+    set settle_row_y [expr {$settle_top + [dict get $settle_m sy1] - ([dict get $settle_m dy1] + [dict get $settle_m dy2]) / 2.0}]
     set unit [lindex [row [list [list $settle_cell $settle_m]] $settle_row_y 0 1 $settle_x] 0]
     lassign [dict get $unit contacts] contact_s contact_d
     if {$side > 0} {
