@@ -310,188 +310,200 @@ T {gate_ln filter} 5940 -70 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 0 0 0 {name=C23 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 6000 -30 0 0 {name=n27 lab=gate_ln}
 C {lab_pin.sym} 6000 30 0 0 {name=n28 lab=vdd}
-T {same as C2, 13 pF for the six units} 6060 -10 0 0 0 0.2 0.2 {}
+T {same as C2, 22.7 pF for the six units} 6060 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 140 0 0 {name=C24 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 6000 110 0 0 {name=n29 lab=gate_ln}
 C {lab_pin.sym} 6000 170 0 0 {name=n30 lab=vdd}
-T {same as C2, 13 pF for the six units} 6060 130 0 0 0 0.2 0.2 {}
+T {same as C2, 22.7 pF for the six units} 6060 130 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 280 0 0 {name=C25 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 6000 250 0 0 {name=n31 lab=gate_ln}
 C {lab_pin.sym} 6000 310 0 0 {name=n32 lab=vdd}
-T {same as C2, 13 pF for the six units} 6060 270 0 0 0 0.2 0.2 {}
+T {same as C2, 22.7 pF for the six units} 6060 270 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 420 0 0 {name=C26 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 6000 390 0 0 {name=n33 lab=gate_ln}
 C {lab_pin.sym} 6000 450 0 0 {name=n34 lab=vdd}
-T {same as C2, 13 pF for the six units} 6060 410 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6000 560 0 0 {name=R14 w=0.5u l=250u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6000 530 0 0 {name=n35 lab=ln_in}
-C {lab_pin.sym} 6000 590 0 0 {name=n36 lab=gate_ln}
-T {same as R6, 14 kHz with C23 to C26} 6060 550 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6000 700 0 0 {name=M56 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 670 0 0 {name=n37 lab=ln_in}
-C {lab_pin.sym} 5980 700 0 0 {name=n38 lab=settle}
-C {lab_pin.sym} 6020 730 0 0 {name=n39 lab=gate_ln}
-C {lab_pin.sym} 6020 700 0 0 {name=n40 lab=vss}
-T {window short across R14, half of M34 for half the capacitance} 6060 690 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 840 0 0 {name=M57 l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 870 0 0 {name=n41 lab=ln_in}
-C {lab_pin.sym} 5980 840 0 0 {name=n42 lab=settle_b}
-C {lab_pin.sym} 6020 810 0 0 {name=n43 lab=gate_ln}
-C {lab_pin.sym} 6020 840 0 0 {name=n44 lab=gate_ln}
-T {half of M35} 6060 830 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6000 980 0 0 {name=C27 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 6000 950 0 0 {name=n45 lab=ln_in}
-C {lab_pin.sym} 6000 1010 0 0 {name=n46 lab=vss}
-T {switch wiring} 6060 970 0 0 0 0.2 0.2 {}
+T {same as C2, 22.7 pF for the six units} 6060 410 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6000 560 0 0 {name=C27 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 6000 530 0 0 {name=n35 lab=gate_ln}
+C {lab_pin.sym} 6000 590 0 0 {name=n36 lab=vdd}
+T {same as C2, 22.7 pF for the six units} 6060 550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6000 700 0 0 {name=C28 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 6000 670 0 0 {name=n37 lab=gate_ln}
+C {lab_pin.sym} 6000 730 0 0 {name=n38 lab=vdd}
+T {same as C2, 22.7 pF for the six units} 6060 690 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6000 840 0 0 {name=C29 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 6000 810 0 0 {name=n39 lab=gate_ln}
+C {lab_pin.sym} 6000 870 0 0 {name=n40 lab=vdd}
+T {same as C2, 22.7 pF for the six units} 6060 830 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 6000 980 0 0 {name=R14 w=0.5u l=250u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 950 0 0 {name=n41 lab=ln_in}
+C {lab_pin.sym} 6000 1010 0 0 {name=n42 lab=gate_ln}
+T {same as R6, 10 kHz and 1.1 nV at ff_cold with C23 to C29} 6060 970 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1120 0 0 {name=M56 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 1090 0 0 {name=n43 lab=ln_in}
+C {lab_pin.sym} 5980 1120 0 0 {name=n44 lab=settle}
+C {lab_pin.sym} 6020 1150 0 0 {name=n45 lab=gate_ln}
+C {lab_pin.sym} 6020 1120 0 0 {name=n46 lab=vss}
+T {window short across R14, scaled from M34 to the capacitance} 6060 1110 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1260 0 0 {name=M57 l=0.13u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 1290 0 0 {name=n47 lab=ln_in}
+C {lab_pin.sym} 5980 1260 0 0 {name=n48 lab=settle_b}
+C {lab_pin.sym} 6020 1230 0 0 {name=n49 lab=gate_ln}
+C {lab_pin.sym} 6020 1260 0 0 {name=n50 lab=gate_ln}
+T {scaled from M35} 6060 1250 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6000 1400 0 0 {name=C30 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 6000 1370 0 0 {name=n51 lab=ln_in}
+C {lab_pin.sym} 6000 1430 0 0 {name=n52 lab=vss}
+T {switch wiring} 6060 1390 0 0 0 0.2 0.2 {}
 T {settling window} 3540 -70 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=R7 w=0.5u l=550u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 -30 0 0 {name=n47 lab=vdd}
-C {lab_pin.sym} 3600 30 0 0 {name=n48 lab=timer}
+C {lab_pin.sym} 3600 -30 0 0 {name=n53 lab=vdd}
+C {lab_pin.sym} 3600 30 0 0 {name=n54 lab=timer}
 T {1.8 Mohm with C17, window of 2 us at tt, 1.5 us at ff_cold, 3 us at ss_cold} 3660 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 140 0 0 {name=C17 model=cap_cmim w=34.6u l=34.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 110 0 0 {name=n49 lab=timer}
-C {lab_pin.sym} 3600 170 0 0 {name=n50 lab=vss}
+C {lab_pin.sym} 3600 110 0 0 {name=n55 lab=timer}
+C {lab_pin.sym} 3600 170 0 0 {name=n56 lab=vss}
 T {1.8 pF} 3660 130 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 280 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 250 0 0 {name=n51 lab=timer}
-C {lab_pin.sym} 3580 280 0 0 {name=n52 lab=en_b}
-C {lab_pin.sym} 3620 310 0 0 {name=n53 lab=vss}
-C {lab_pin.sym} 3620 280 0 0 {name=n54 lab=vss}
+C {lab_pin.sym} 3620 250 0 0 {name=n57 lab=timer}
+C {lab_pin.sym} 3580 280 0 0 {name=n58 lab=en_b}
+C {lab_pin.sym} 3620 310 0 0 {name=n59 lab=vss}
+C {lab_pin.sym} 3620 280 0 0 {name=n60 lab=vss}
 T {restarts the window at once with en low} 3660 270 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 420 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 390 0 0 {name=n55 lab=timer}
-C {lab_pin.sym} 3580 420 0 0 {name=n56 lab=range}
-C {lab_pin.sym} 3620 450 0 0 {name=n57 lab=rise}
-C {lab_pin.sym} 3620 420 0 0 {name=n58 lab=vss}
+C {lab_pin.sym} 3620 390 0 0 {name=n61 lab=timer}
+C {lab_pin.sym} 3580 420 0 0 {name=n62 lab=range}
+C {lab_pin.sym} 3620 450 0 0 {name=n63 lab=rise}
+C {lab_pin.sym} 3620 420 0 0 {name=n64 lab=vss}
 T {range rise pulse, empties C17 in 35 ns} 3660 410 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 560 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 530 0 0 {name=n59 lab=rise}
-C {lab_pin.sym} 3580 560 0 0 {name=n60 lab=range_late_b}
-C {lab_pin.sym} 3620 590 0 0 {name=n61 lab=vss}
-C {lab_pin.sym} 3620 560 0 0 {name=n62 lab=vss}
+C {lab_pin.sym} 3620 530 0 0 {name=n65 lab=rise}
+C {lab_pin.sym} 3580 560 0 0 {name=n66 lab=range_late_b}
+C {lab_pin.sym} 3620 590 0 0 {name=n67 lab=vss}
+C {lab_pin.sym} 3620 560 0 0 {name=n68 lab=vss}
 T {same as M38} 3660 550 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 700 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 670 0 0 {name=n63 lab=timer}
-C {lab_pin.sym} 3580 700 0 0 {name=n64 lab=range_b}
-C {lab_pin.sym} 3620 730 0 0 {name=n65 lab=fall}
-C {lab_pin.sym} 3620 700 0 0 {name=n66 lab=vss}
+C {lab_pin.sym} 3620 670 0 0 {name=n69 lab=timer}
+C {lab_pin.sym} 3580 700 0 0 {name=n70 lab=range_b}
+C {lab_pin.sym} 3620 730 0 0 {name=n71 lab=fall}
+C {lab_pin.sym} 3620 700 0 0 {name=n72 lab=vss}
 T {range fall pulse} 3660 690 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 840 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 810 0 0 {name=n67 lab=fall}
-C {lab_pin.sym} 3580 840 0 0 {name=n68 lab=range_late}
-C {lab_pin.sym} 3620 870 0 0 {name=n69 lab=vss}
-C {lab_pin.sym} 3620 840 0 0 {name=n70 lab=vss}
+C {lab_pin.sym} 3620 810 0 0 {name=n73 lab=fall}
+C {lab_pin.sym} 3580 840 0 0 {name=n74 lab=range_late}
+C {lab_pin.sym} 3620 870 0 0 {name=n75 lab=vss}
+C {lab_pin.sym} 3620 840 0 0 {name=n76 lab=vss}
 T {same as M38} 3660 830 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 980 0 0 {name=R8 w=0.5u l=97u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 950 0 0 {name=n71 lab=range}
-C {lab_pin.sym} 3600 1010 0 0 {name=n72 lab=range_slow}
+C {lab_pin.sym} 3600 950 0 0 {name=n77 lab=range}
+C {lab_pin.sym} 3600 1010 0 0 {name=n78 lab=range_slow}
 T {50 kohm with C18 delays range by 35 ns, the pulse width} 3660 970 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 1120 0 0 {name=C18 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 3600 1090 0 0 {name=n73 lab=range_slow}
-C {lab_pin.sym} 3600 1150 0 0 {name=n74 lab=vss}
+C {lab_pin.sym} 3600 1090 0 0 {name=n79 lab=range_slow}
+C {lab_pin.sym} 3600 1150 0 0 {name=n80 lab=vss}
 T {1 pF} 3660 1110 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 30 0 0 {name=n75 lab=range_late_b}
-C {lab_pin.sym} 4180 0 0 0 {name=n76 lab=range_slow}
-C {lab_pin.sym} 4220 -30 0 0 {name=n77 lab=vdd}
-C {lab_pin.sym} 4220 0 0 0 {name=n78 lab=vdd}
+C {lab_pin.sym} 4220 30 0 0 {name=n81 lab=range_late_b}
+C {lab_pin.sym} 4180 0 0 0 {name=n82 lab=range_slow}
+C {lab_pin.sym} 4220 -30 0 0 {name=n83 lab=vdd}
+C {lab_pin.sym} 4220 0 0 0 {name=n84 lab=vdd}
 T {delayed range, inverted} 4260 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 140 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 110 0 0 {name=n79 lab=range_late_b}
-C {lab_pin.sym} 4180 140 0 0 {name=n80 lab=range_slow}
-C {lab_pin.sym} 4220 170 0 0 {name=n81 lab=vss}
-C {lab_pin.sym} 4220 140 0 0 {name=n82 lab=vss}
+C {lab_pin.sym} 4220 110 0 0 {name=n85 lab=range_late_b}
+C {lab_pin.sym} 4180 140 0 0 {name=n86 lab=range_slow}
+C {lab_pin.sym} 4220 170 0 0 {name=n87 lab=vss}
+C {lab_pin.sym} 4220 140 0 0 {name=n88 lab=vss}
 T {half the pMOS width} 4260 130 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 280 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 310 0 0 {name=n83 lab=range_late}
-C {lab_pin.sym} 4180 280 0 0 {name=n84 lab=range_late_b}
-C {lab_pin.sym} 4220 250 0 0 {name=n85 lab=vdd}
-C {lab_pin.sym} 4220 280 0 0 {name=n86 lab=vdd}
+C {lab_pin.sym} 4220 310 0 0 {name=n89 lab=range_late}
+C {lab_pin.sym} 4180 280 0 0 {name=n90 lab=range_late_b}
+C {lab_pin.sym} 4220 250 0 0 {name=n91 lab=vdd}
+C {lab_pin.sym} 4220 280 0 0 {name=n92 lab=vdd}
 T {delayed range} 4260 270 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 420 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 390 0 0 {name=n87 lab=range_late}
-C {lab_pin.sym} 4180 420 0 0 {name=n88 lab=range_late_b}
-C {lab_pin.sym} 4220 450 0 0 {name=n89 lab=vss}
-C {lab_pin.sym} 4220 420 0 0 {name=n90 lab=vss}
+C {lab_pin.sym} 4220 390 0 0 {name=n93 lab=range_late}
+C {lab_pin.sym} 4180 420 0 0 {name=n94 lab=range_late_b}
+C {lab_pin.sym} 4220 450 0 0 {name=n95 lab=vss}
+C {lab_pin.sym} 4220 420 0 0 {name=n96 lab=vss}
 T {half the pMOS width} 4260 410 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 560 0 0 {name=M39 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 590 0 0 {name=n91 lab=running}
-C {lab_pin.sym} 4180 560 0 0 {name=n92 lab=timer}
-C {lab_pin.sym} 4220 530 0 0 {name=n93 lab=vdd}
-C {lab_pin.sym} 4220 560 0 0 {name=n94 lab=vdd}
+C {lab_pin.sym} 4220 590 0 0 {name=n97 lab=running}
+C {lab_pin.sym} 4180 560 0 0 {name=n98 lab=timer}
+C {lab_pin.sym} 4220 530 0 0 {name=n99 lab=vdd}
+C {lab_pin.sym} 4220 560 0 0 {name=n100 lab=vdd}
 T {long devices limit the crowbar current on the slow timer ramp} 4260 550 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 700 0 0 {name=M40 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 670 0 0 {name=n95 lab=running}
-C {lab_pin.sym} 4180 700 0 0 {name=n96 lab=timer}
-C {lab_pin.sym} 4220 730 0 0 {name=n97 lab=vss}
-C {lab_pin.sym} 4220 700 0 0 {name=n98 lab=vss}
+C {lab_pin.sym} 4220 670 0 0 {name=n101 lab=running}
+C {lab_pin.sym} 4180 700 0 0 {name=n102 lab=timer}
+C {lab_pin.sym} 4220 730 0 0 {name=n103 lab=vss}
+C {lab_pin.sym} 4220 700 0 0 {name=n104 lab=vss}
 T {trip near vdd/2} 4260 690 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 840 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 870 0 0 {name=n99 lab=closing_r}
-C {lab_pin.sym} 4180 840 0 0 {name=n100 lab=running}
-C {lab_pin.sym} 4220 810 0 0 {name=n101 lab=vdd}
-C {lab_pin.sym} 4220 840 0 0 {name=n102 lab=vdd}
+C {lab_pin.sym} 4220 870 0 0 {name=n105 lab=closing_r}
+C {lab_pin.sym} 4180 840 0 0 {name=n106 lab=running}
+C {lab_pin.sym} 4220 810 0 0 {name=n107 lab=vdd}
+C {lab_pin.sym} 4220 840 0 0 {name=n108 lab=vdd}
 T {closes the window through R9} 4260 830 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 980 0 0 {name=R9 w=0.5u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 950 0 0 {name=n103 lab=closing_r}
-C {lab_pin.sym} 4200 1010 0 0 {name=n104 lab=closing}
+C {lab_pin.sym} 4200 950 0 0 {name=n109 lab=closing_r}
+C {lab_pin.sym} 4200 1010 0 0 {name=n110 lab=closing}
 T {117 kohm with C19, 175 ns, so the short turns off slowly} 4260 970 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 1120 0 0 {name=C19 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 1090 0 0 {name=n105 lab=closing}
-C {lab_pin.sym} 4200 1150 0 0 {name=n106 lab=vss}
+C {lab_pin.sym} 4200 1090 0 0 {name=n111 lab=closing}
+C {lab_pin.sym} 4200 1150 0 0 {name=n112 lab=vss}
 T {1.5 pF} 4260 1110 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 -30 0 0 {name=n107 lab=closing}
-C {lab_pin.sym} 4780 0 0 0 {name=n108 lab=running}
-C {lab_pin.sym} 4820 30 0 0 {name=n109 lab=vss}
-C {lab_pin.sym} 4820 0 0 0 {name=n110 lab=vss}
+C {lab_pin.sym} 4820 -30 0 0 {name=n113 lab=closing}
+C {lab_pin.sym} 4780 0 0 0 {name=n114 lab=running}
+C {lab_pin.sym} 4820 30 0 0 {name=n115 lab=vss}
+C {lab_pin.sym} 4820 0 0 0 {name=n116 lab=vss}
 T {opens the window in a few ns} 4860 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 140 0 0 {name=M50 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 170 0 0 {name=n111 lab=settle}
-C {lab_pin.sym} 4780 140 0 0 {name=n112 lab=closing}
-C {lab_pin.sym} 4820 110 0 0 {name=n113 lab=vdd}
-C {lab_pin.sym} 4820 140 0 0 {name=n114 lab=vdd}
+C {lab_pin.sym} 4820 170 0 0 {name=n117 lab=settle}
+C {lab_pin.sym} 4780 140 0 0 {name=n118 lab=closing}
+C {lab_pin.sym} 4820 110 0 0 {name=n119 lab=vdd}
+C {lab_pin.sym} 4820 140 0 0 {name=n120 lab=vdd}
 T {settle high while the window is open, full rail for the core} 4860 130 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 280 0 0 {name=M51 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 250 0 0 {name=n115 lab=settle}
-C {lab_pin.sym} 4780 280 0 0 {name=n116 lab=closing}
-C {lab_pin.sym} 4820 310 0 0 {name=n117 lab=vss}
-C {lab_pin.sym} 4820 280 0 0 {name=n118 lab=vss}
+C {lab_pin.sym} 4820 250 0 0 {name=n121 lab=settle}
+C {lab_pin.sym} 4780 280 0 0 {name=n122 lab=closing}
+C {lab_pin.sym} 4820 310 0 0 {name=n123 lab=vss}
+C {lab_pin.sym} 4820 280 0 0 {name=n124 lab=vss}
 T {long for a slow edge on the short} 4860 270 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 420 0 0 {name=M52 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 450 0 0 {name=n119 lab=settle_b}
-C {lab_pin.sym} 4780 420 0 0 {name=n120 lab=settle}
-C {lab_pin.sym} 4820 390 0 0 {name=n121 lab=vdd}
-C {lab_pin.sym} 4820 420 0 0 {name=n122 lab=vdd}
+C {lab_pin.sym} 4820 450 0 0 {name=n125 lab=settle_b}
+C {lab_pin.sym} 4780 420 0 0 {name=n126 lab=settle}
+C {lab_pin.sym} 4820 390 0 0 {name=n127 lab=vdd}
+C {lab_pin.sym} 4820 420 0 0 {name=n128 lab=vdd}
 T {drives the pMOS half of the short} 4860 410 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 560 0 0 {name=M53 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 530 0 0 {name=n123 lab=settle_b}
-C {lab_pin.sym} 4780 560 0 0 {name=n124 lab=settle}
-C {lab_pin.sym} 4820 590 0 0 {name=n125 lab=vss}
-C {lab_pin.sym} 4820 560 0 0 {name=n126 lab=vss}
+C {lab_pin.sym} 4820 530 0 0 {name=n129 lab=settle_b}
+C {lab_pin.sym} 4780 560 0 0 {name=n130 lab=settle}
+C {lab_pin.sym} 4820 590 0 0 {name=n131 lab=vss}
+C {lab_pin.sym} 4820 560 0 0 {name=n132 lab=vss}
 T {half the pMOS width} 4860 550 0 0 0 0.2 0.2 {}
 T {varactor bias} 5340 -70 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 5400 0 0 0 {name=R10 w=0.5u l=30u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5400 -30 0 0 {name=n127 lab=plate}
-C {lab_pin.sym} 5400 30 0 0 {name=n128 lab=divider}
+C {lab_pin.sym} 5400 -30 0 0 {name=n133 lab=plate}
+C {lab_pin.sym} 5400 30 0 0 {name=n134 lab=divider}
 T {3 x 82 kohm, varbias at plate/3, 2.4 uA} 5460 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 140 0 0 {name=R11 w=0.5u l=30u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5400 110 0 0 {name=n129 lab=divider}
-C {lab_pin.sym} 5400 170 0 0 {name=n130 lab=varbias}
+C {lab_pin.sym} 5400 110 0 0 {name=n135 lab=divider}
+C {lab_pin.sym} 5400 170 0 0 {name=n136 lab=varbias}
 T {same as R10} 5460 130 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 5400 280 0 0 {name=R12 w=0.5u l=30u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5400 250 0 0 {name=n131 lab=varbias}
-C {lab_pin.sym} 5400 310 0 0 {name=n132 lab=vss}
+C {lab_pin.sym} 5400 250 0 0 {name=n137 lab=varbias}
+C {lab_pin.sym} 5400 310 0 0 {name=n138 lab=vss}
 T {same as R10} 5460 270 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5400 420 0 0 {name=C20 model=cap_cmim w=41u l=41u m=1 spiceprefix=X}
-C {lab_pin.sym} 5400 390 0 0 {name=n133 lab=varbias}
-C {lab_pin.sym} 5400 450 0 0 {name=n134 lab=vss}
+C {lab_pin.sym} 5400 390 0 0 {name=n139 lab=varbias}
+C {lab_pin.sym} 5400 450 0 0 {name=n140 lab=vss}
 T {2.5 pF decoupling, 2.25 pF at the low edge} 5460 410 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5400 560 0 0 {name=C21 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5400 530 0 0 {name=n135 lab=gate_rep}
-C {lab_pin.sym} 5400 590 0 0 {name=n136 lab=vss}
+C {lab_pin.sym} 5400 530 0 0 {name=n141 lab=gate_rep}
+C {lab_pin.sym} 5400 590 0 0 {name=n142 lab=vss}
 T {replica gate wiring} 5460 550 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5400 700 0 0 {name=C22 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 5400 670 0 0 {name=n137 lab=settle}
-C {lab_pin.sym} 5400 730 0 0 {name=n138 lab=vss}
+C {lab_pin.sym} 5400 670 0 0 {name=n143 lab=settle}
+C {lab_pin.sym} 5400 730 0 0 {name=n144 lab=vss}
 T {settle wiring across the core} 5460 690 0 0 0 0.2 0.2 {}
