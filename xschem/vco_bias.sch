@@ -356,10 +356,10 @@ C {lab_pin.sym} 6000 1370 0 0 {name=n51 lab=ln_in}
 C {lab_pin.sym} 6000 1430 0 0 {name=n52 lab=vss}
 T {switch wiring} 6060 1390 0 0 0 0.2 0.2 {}
 T {settling window} 3540 -70 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=R7 w=0.5u l=550u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=R7 w=0.5u l=700u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -30 0 0 {name=n53 lab=vdd}
 C {lab_pin.sym} 3600 30 0 0 {name=n54 lab=timer}
-T {1.8 Mohm with C17, window of 2 us at tt, 1.5 us at ff_cold, 3 us at ss_cold} 3660 -10 0 0 0 0.2 0.2 {}
+T {2.3 Mohm with C17, window of 2.5 us at tt, 1.9 us at ff_cold} 3660 -10 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 140 0 0 {name=C17 model=cap_cmim w=34.6u l=34.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 110 0 0 {name=n55 lab=timer}
 C {lab_pin.sym} 3600 170 0 0 {name=n56 lab=vss}
