@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l15 lab=su2}
 C {lab_pin.sym} -20 560 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 20 590 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 560 0 0 {name=l18 lab=vss}
-T {1.2 of the diode at its length, 60 uA, slews the 32 pF gates in about 300 ns} 60 550 0 0 0.2 0.2 {}
+T {1.2 of the diode at its length, 60 uA, slews both tail-gate filters at about 1 V/us} 60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l19 lab=su1}
 C {lab_pin.sym} -20 700 0 0 {name=l20 lab=en}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 3020 1150 0 0 {name=n23 lab=gate_rep}
 C {lab_pin.sym} 2980 1120 0 0 {name=n24 lab=en}
 C {lab_pin.sym} 3020 1090 0 0 {name=n25 lab=vdd}
 C {lab_pin.sym} 3020 1120 0 0 {name=n26 lab=vdd}
-T {both gates off with en low, through the open window} 3060 1110 0 0 0 0.2 0.2 {}
+T {tail gates off with en low, through the open window} 3060 1110 0 0 0 0.2 0.2 {}
 T {gate_ln filter} 5940 -70 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 0 0 0 {name=C23 model=cap_cmim w=46.5u l=46.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 6000 -30 0 0 {name=n27 lab=gate_ln}
