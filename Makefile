@@ -48,14 +48,14 @@ crossings: netlists
 	done; done
 	grep -E '^row |failed' build/crossings.log
 
-# drawn core: Magic draws it, EXTBlock is added over the resistors, and the schematic
-# for LVS drops the estimated wire loads that the drawn wires replace
+# drawn core: Magic draws it and writes the tank wiring beside the GDS, and EXTBlock is added over
+# the resistors; the netlist that the models configuration simulates has Magic's fingers merged and
+# the tank wiring in series with each branch
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/vco_core.gds build/layout/vco_core.wires build/layout/vco_core.spice
+layout: build/layout/vco_core.gds build/layout/vco_core.sim.spice
 
-# the script writes the tank wiring resistance next to the GDS
 build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
@@ -64,9 +64,11 @@ build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 build/layout/vco_core.wires: build/layout/vco_core.gds
 	@test -s $@
 
-build/layout/vco_core.spice: build/xschem/vco_core.spice
-	@mkdir -p $(@D)
-	sed '/ cparasitic /d' $< > $@
+build/extracted/vco_core.spice: build/layout/vco_core.gds build/xschem/vco_core.spice
+	signoff extract signoff/vco_core.toml vco_core
+
+build/layout/vco_core.sim.spice: build/extracted/vco_core.spice build/layout/vco_core.wires tcl/extracted.tcl
+	tclsh tcl/extracted.tcl build/extracted/vco_core.spice build/xschem/vco_core.spice build/layout/vco_core.wires $@
 
 doc/vco_core.png: build/layout/vco_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py

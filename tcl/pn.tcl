@@ -57,21 +57,29 @@ proc deck {name parameters body {hookup harness}} {
 proc simulate {name} {
     global folder
     set log [file join $folder $name.log]
+    set errors [file join $folder $name.err]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    set failed [catch {exec ngspice -b $name.sp > $log 2> $errors} message]
     cd $here
-    if {$failed} {
-        error "pn: ngspice failed on $name: $message; see $log"
+    # stderr goes to a file of its own, so that its notes never split a line of the results
+    set text {}
+    foreach path [list $log $errors] {
+        set channel [open $path]
+        append text [read $channel] \n
+        close $channel
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    if {$failed} {
+        error "pn: ngspice failed on $name: $message; see $log and $errors"
+    }
     foreach pattern {{(?im)^\s*error\b.*$} {(?i)timestep too small.*} {(?im)^.*measure.*failed.*$}} {
         if {[regexp $pattern $text found]} {
             error "pn: $name: $found"
         }
     }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
     return $text
 }
 

@@ -178,22 +178,6 @@ C {lab_pin.sym} 660 -410 0 0 {name=l107 lab=tapn}
 C {lab_pin.sym} 620 -380 0 0 {name=l108 lab=settle}
 C {lab_pin.sym} 660 -350 0 0 {name=l109 lab=varbias}
 C {lab_pin.sym} 660 -380 0 0 {name=l110 lab=vss}
-T {estimated wire loads} 700 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -480 0 0 {name=Cwtankp model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 700 -510 0 0 {name=l111 lab=tankp}
-C {lab_pin.sym} 700 -450 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -480 0 0 {name=Cwtankn model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 800 -510 0 0 {name=l113 lab=tankn}
-C {lab_pin.sym} 800 -450 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -480 0 0 {name=Cwsource model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 900 -510 0 0 {name=l115 lab=source}
-C {lab_pin.sym} 900 -450 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -480 0 0 {name=Cwgatelp model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1000 -510 0 0 {name=l117 lab=gate_lp}
-C {lab_pin.sym} 1000 -450 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -480 0 0 {name=Cwgateln model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 -510 0 0 {name=l119 lab=gate_ln}
-C {lab_pin.sym} 1100 -450 0 0 {name=l120 lab=vss}
 T {bank units: 78 fF, one code is under 2 % at the top of the low-noise range} -200 -200 0 0 0.2 0.2 {}
 T {switches: 108u a unit, three times the on-unit q of the first cut, for the low-power loop gain} -200 -180 0 0 0.2 0.2 {}
 T {plate resistors: 40 kohm, a light load on the tank} -200 -160 0 0 0.2 0.2 {}

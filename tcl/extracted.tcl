@@ -1,0 +1,254 @@
+# the drawn core as simulated: Magic's finger-by-finger extraction with the fingers of each device
+# merged, and the drawn tank wiring in series with every branch on the tank nets
+# usage: tclsh tcl/extracted.tcl EXTRACTED SCHEMATIC WIRES OUTPUT
+
+namespace eval extracted {
+    variable transistors {sg13_lv_nmos sg13_lv_pmos}
+}
+
+# a SPICE number with its scale suffix
+proc extracted::number {text} {
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $text -> value suffix]} {
+        error "extracted: '$text' is not a number"
+    }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suffix]]
+    return [expr {$value * $scale}]
+}
+
+# instances of a netlist's first subcircuit: a list of {name nodes model parameters}, the parameters a dict
+proc extracted::instances {text} {
+    variable transistors
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^[xX]} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set parameters {}
+        set positional {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                lappend positional $word
+            }
+        }
+        if {[llength $positional] < 2} {
+            error "extracted: '$line' has no model"
+        }
+        set model [lindex $positional end]
+        set nodes [lrange $positional 0 end-1]
+        if {$model in $transistors && [llength $nodes] != 4} {
+            error "extracted: transistor [lindex $words 0] has [llength $nodes] nodes, not 4"
+        }
+        lappend result [list [lindex $words 0] $nodes $model $parameters]
+    }
+    return $result
+}
+
+# the fingers of each transistor merged: equal model, gate, bulk, length and finger width, and the
+# same two diffusion nets in either order; areas and perimeters add, the width adds, ng counts fingers
+proc extracted::merge {instances} {
+    variable transistors
+    set groups {}
+    set order {}
+    set others {}
+    foreach instance $instances {
+        lassign $instance name nodes model parameters
+        if {$model ni $transistors} {
+            lappend others $instance
+            continue
+        }
+        lassign $nodes drain gate source bulk
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                error "extracted: transistor $name has no $key"
+            }
+        }
+        set fingers [expr {[dict exists $parameters ng] ? [dict get $parameters ng] : 1}]
+        set finger [format %.4g [expr {[number [dict get $parameters w]] / $fingers}]]
+        set key [list $model $gate $bulk [lsort [list $drain $source]] [dict get $parameters l] $finger]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict create name $name drain $drain gate $gate source $source bulk $bulk \
+                model $model l [dict get $parameters l] w 0.0 ng 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+        }
+        set group [dict get $groups $key]
+        set same [expr {$drain eq [dict get $group drain]}]
+        foreach {mine theirs} [list ad [expr {$same ? "ad" : "as"}] as [expr {$same ? "as" : "ad"}] \
+                pd [expr {$same ? "pd" : "ps"}] ps [expr {$same ? "ps" : "pd"}]] {
+            if {[dict exists $parameters $theirs]} {
+                dict set group $mine [expr {[dict get $group $mine] + [number [dict get $parameters $theirs]]}]
+            }
+        }
+        dict set group w [expr {[dict get $group w] + [number [dict get $parameters w]]}]
+        dict set group ng [expr {[dict get $group ng] + $fingers}]
+        dict set groups $key $group
+    }
+    set merged {}
+    foreach key $order {
+        set group [dict get $groups $key]
+        set parameters [dict create w [format %.6g [dict get $group w]] l [dict get $group l] ng [dict get $group ng]]
+        foreach area {ad as pd ps} {
+            dict set parameters $area [format %.6g [dict get $group $area]]
+        }
+        dict set parameters pre_layout 0
+        lappend merged [list [dict get $group name] [list [dict get $group drain] [dict get $group gate] \
+            [dict get $group source] [dict get $group bulk]] [dict get $group model] $parameters]
+    }
+    return [concat $merged $others]
+}
+
+# how a device sits on a net, with the net itself as *: transistors by gate, bulk and the two
+# diffusions in either order, other devices by their nodes in order
+proc extracted::signature {model nodes net} {
+    variable transistors
+    set marked [lmap node $nodes {expr {$node eq $net ? "*" : $node}}]
+    if {$model in $transistors} {
+        lassign $marked drain gate source bulk
+        return [list $model $gate $bulk [lsort [list $drain $source]]]
+    }
+    return [list $model $marked]
+}
+
+# wiring resistance of each branch: a dict of {net signature} to the ohms of every schematic
+# instance of that signature, from lines NET INSTANCE OHMS
+proc extracted::branches {wires schematic} {
+    set devices {}
+    foreach instance $schematic {
+        lassign $instance name nodes model
+        dict set devices [string range $name 1 end] [list $model $nodes]
+    }
+    set result {}
+    set count 0
+    foreach line [split $wires \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]] || [lindex $line 2] < 0} {
+            error "extracted: '$line' is not NET INSTANCE OHMS"
+        }
+        lassign $line net name ohms
+        if {![dict exists $devices $name]} {
+            error "extracted: the schematic has no instance $name"
+        }
+        lassign [dict get $devices $name] model nodes
+        if {$net ni $nodes} {
+            error "extracted: $name has no terminal on $net"
+        }
+        dict lappend result [list $net [signature $model $nodes $net]] $ohms
+        incr count
+    }
+    if {$count == 0} {
+        error "extracted: no wiring resistances"
+    }
+    return $result
+}
+
+# every device on a wired net gets its branch resistance in series; devices of one signature share
+# their schematic instances' resistances one to one when the counts agree, else in parallel
+proc extracted::wire {instances branches} {
+    set nets [lsort -unique [lmap key [dict keys $branches] {lindex $key 0}]]
+    set members {}
+    foreach instance $instances {
+        lassign $instance name nodes model
+        foreach net $nets {
+            if {$net in $nodes} {
+                dict lappend members [list $net [signature $model $nodes $net]] $name
+            }
+        }
+    }
+    dict for {key names} $members {
+        if {![dict exists $branches $key]} {
+            error "extracted: no wiring resistance for [join $names {, }] on [lindex $key 0] ([lindex $key 1])"
+        }
+    }
+    dict for {key ohms} $branches {
+        if {![dict exists $members $key]} {
+            error "extracted: the layout has no device on [lindex $key 0] like [lindex $key 1]"
+        }
+    }
+
+    set assigned {}
+    dict for {key names} $members {
+        set ohms [lsort -real [dict get $branches $key]]
+        set names [lsort -dictionary $names]
+        if {[llength $ohms] == [llength $names]} {
+            foreach name $names value $ohms {
+                dict set assigned [list [lindex $key 0] $name] $value
+            }
+        } else {
+            set conductance [tcl::mathop::+ {*}[lmap value $ohms {expr {1.0 / max($value, 1e-6)}}]]
+            foreach name $names {
+                dict set assigned [list [lindex $key 0] $name] [expr {[llength $names] / $conductance}]
+            }
+        }
+    }
+
+    set result {}
+    set resistors {}
+    set index 0
+    foreach instance $instances {
+        lassign $instance name nodes model parameters
+        foreach net $nets {
+            if {[dict exists $assigned [list $net $name]]} {
+                set inner ${net}__wire$index
+                lappend resistors "Rwire$index $net $inner [format %.4g [dict get $assigned [list $net $name]]]"
+                set nodes [lmap node $nodes {expr {$node eq $net ? $inner : $node}}]
+                incr index
+            }
+        }
+        lappend result [list $name $nodes $model $parameters]
+    }
+    return [list $result $resistors]
+}
+
+proc extracted::main {extractedPath schematicPath wiresPath outputPath} {
+    foreach path [list $extractedPath $schematicPath $wiresPath] {
+        if {![file readable $path]} {
+            error "extracted: no file $path"
+        }
+    }
+    set channel [open $extractedPath]
+    set text [read $channel]
+    close $channel
+    set channel [open $schematicPath]
+    set schematic [instances [read $channel]]
+    close $channel
+    set channel [open $wiresPath]
+    set branches [branches [read $channel] $schematic]
+    close $channel
+
+    set devices [instances $text]
+    if {[llength $devices] == 0} {
+        error "extracted: $extractedPath holds no devices"
+    }
+    lassign [wire [merge $devices] $branches] devices resistors
+
+    set lines [list "* vco_core extracted by Magic, fingers merged and tank wiring added by tcl/extracted.tcl"]
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt} $line]} {
+            lappend lines $line
+            foreach device $devices {
+                lassign $device name nodes model parameters
+                lappend lines "$name [join $nodes] $model [join [lmap {key value} $parameters {string cat $key = $value}]]"
+            }
+            lappend lines {*}$resistors
+        } elseif {[regexp {^[cCrR]} $line] || [regexp {^\.ends} $line]} {
+            lappend lines $line
+        } elseif {![regexp {^[xX*]} $line] && [string trim $line] ne ""} {
+            error "extracted: unexpected line '$line'"
+        }
+    }
+    set channel [open $outputPath w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "extracted.tcl"} {
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh tcl/extracted.tcl EXTRACTED SCHEMATIC WIRES OUTPUT"
+        exit 2
+    }
+    extracted::main {*}$argv
+}
