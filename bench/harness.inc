@@ -13,7 +13,8 @@ xloadn outn vss cap_cmim w=5.75u l=5.75u
 .param iseed=0.3u
 iseed xvco.tankp xvco.tankn dc 0 trrandom(2 100p 0 {iseed} 0)
 
-* opens the settling window at t = 0 for about 60 ns at typical (46 to 85 ns over the corners),
-* since at the DC point it is closed; closing charges from k vdd with about 180 ns towards the
-* settle inverter's trip near 0.47 vdd, so k = 1 - 0.53 exp(T / 180 ns) (0.07 vdd for 100 ns)
-.ic v(xvco.xbias.closing)={0.25*vdd}
+* opens the settling window at t = 0, since at the DC point it is closed; closing charges from
+* k vdd with about 180 ns towards the settle inverter's trip near 0.47 vdd, and settle then falls
+* over about 30 ns, so the window is shut by about 40 ns at typical and 65 ns at ss_cold, and the
+* replica gate has recovered from the closing charge by 80 ns at every corner
+.ic v(xvco.xbias.closing)={0.40*vdd}

@@ -7,7 +7,7 @@ istep 0 iref pwl(0 0 150n 0 150.1n 1u)
 
 .control
 save i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2)
-tran 2p 450n 100n 5p
+tran 2p 450n 100n 10p
 let core = i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)
 set wr_singlescale
 set wr_vecnames

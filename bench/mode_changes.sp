@@ -33,7 +33,7 @@ iseed xvco.tankp xvco.tankn dc 0 trrandom(2 100p 0 {iseed} 0)
 
 .control
 save i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2) xvco.tankp xvco.tankn
-tran 2p 5.7u 0 5p
+tran 2p 5.7u 0 10p
 let core = (i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)) * 1e3
 let swing = v(xvco.tankp) - v(xvco.tankn)
 

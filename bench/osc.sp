@@ -5,7 +5,7 @@ osc: the whole VCO from enable, low-noise mode, band code 4, Vtune 0.6 V
 
 .control
 save v(outp) v(outn)
-tran 2p 600n 550n 5p
+tran 2p 600n 550n 10p
 set wr_singlescale
 set wr_vecnames
 let vout = v(outp) - v(outn)

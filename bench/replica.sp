@@ -41,7 +41,7 @@ foreach mode 1 0
       let mean = v(source)
     else
       save source
-      tran 2p 150n 100n 5p
+      tran 2p 150n 100n 10p
       meas tran mean avg v(source) from=100n to=150n
     end
     set held = "$&mean"

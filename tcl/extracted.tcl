@@ -99,6 +99,83 @@ proc extracted::merge {instances} {
     return [concat $merged $others]
 }
 
+# shorted dummies dropped: a transistor whose four terminals are one net carries nothing
+proc extracted::active {instances} {
+    variable transistors
+    set result {}
+    foreach instance $instances {
+        lassign $instance name nodes model
+        if {$model in $transistors && [llength [lsort -unique $nodes]] == 1} {
+            continue
+        }
+        lappend result $instance
+    }
+    return $result
+}
+
+# chains of resistor segments merged: an inner net that joins exactly two segments of one model and
+# width, and no other device, is removed and the lengths add; returns {instances removedNets}
+proc extracted::chains {instances} {
+    set resistors {rhigh rppd}
+    set uses {}
+    foreach instance $instances {
+        foreach node [lsort -unique [lrange [lindex $instance 1] 0 1]] {
+            dict lappend uses $node [lindex $instance 0]
+        }
+        lassign $instance name nodes model
+        if {$model ni $resistors} {
+            foreach node [lrange $nodes 2 end] {
+                dict lappend uses $node $name
+            }
+        }
+    }
+    set byName {}
+    foreach instance $instances {
+        dict set byName [lindex $instance 0] $instance
+    }
+    set removed {}
+    set changed 1
+    while {$changed} {
+        set changed 0
+        dict for {node names} $uses {
+            if {[llength $names] != 2 || [regexp {^(vdd|vss|0)$} $node]} {
+                continue
+            }
+            lassign $names first second
+            if {![dict exists $byName $first] || ![dict exists $byName $second] || $first eq $second} {
+                continue
+            }
+            lassign [dict get $byName $first] name1 nodes1 model1 parameters1
+            lassign [dict get $byName $second] name2 nodes2 model2 parameters2
+            if {$model1 ni $resistors || $model1 ne $model2 || [lindex $nodes1 2] ne [lindex $nodes2 2]
+                    || [number [dict get $parameters1 w]] != [number [dict get $parameters2 w]]} {
+                continue
+            }
+            set outer1 [lindex [lsearch -inline -all -not -exact [lrange $nodes1 0 1] $node] 0]
+            set outer2 [lindex [lsearch -inline -all -not -exact [lrange $nodes2 0 1] $node] 0]
+            if {$outer1 eq "" || $outer2 eq ""} {
+                continue
+            }
+            set length [expr {[number [dict get $parameters1 l]] + [number [dict get $parameters2 l]]}]
+            dict set parameters1 l [format %.6g $length]
+            dict set byName $name1 [list $name1 [list $outer1 $outer2 [lindex $nodes1 2]] $model1 $parameters1]
+            dict unset byName $name2
+            dict set uses $outer2 [lmap use [dict get $uses $outer2] {expr {$use eq $name2 ? $name1 : $use}}]
+            dict unset uses $node
+            lappend removed $node
+            set changed 1
+            break
+        }
+    }
+    set result {}
+    foreach instance $instances {
+        if {[dict exists $byName [lindex $instance 0]]} {
+            lappend result [dict get $byName [lindex $instance 0]]
+        }
+    }
+    return [list $result $removed]
+}
+
 # how a device sits on a net, with the net itself as *: transistors by gate, bulk and the two
 # diffusions in either order, other devices by their nodes in order
 proc extracted::signature {model nodes net} {
@@ -203,7 +280,7 @@ proc extracted::wire {instances branches} {
     return [list $result $resistors]
 }
 
-proc extracted::main {extractedPath schematicPath wiresPath outputPath} {
+proc extracted::main {extractedPath schematicPath wiresPath outputPath {smallest 0.1e-15}} {
     foreach path [list $extractedPath $schematicPath $wiresPath] {
         if {![file readable $path]} {
             error "extracted: no file $path"
@@ -223,6 +300,7 @@ proc extracted::main {extractedPath schematicPath wiresPath outputPath} {
     if {[llength $devices] == 0} {
         error "extracted: $extractedPath holds no devices"
     }
+    lassign [chains [active $devices]] devices removed
     lassign [wire [merge $devices] $branches] devices resistors
 
     set lines [list "* vco_core extracted by Magic, fingers merged and tank wiring added by tcl/extracted.tcl"]
@@ -234,7 +312,17 @@ proc extracted::main {extractedPath schematicPath wiresPath outputPath} {
                 lappend lines "$name [join $nodes] $model [join [lmap {key value} $parameters {string cat $key = $value}]]"
             }
             lappend lines {*}$resistors
-        } elseif {[regexp {^[cCrR]} $line] || [regexp {^\.ends} $line]} {
+        } elseif {[regexp {^[cC]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
+            # coupling under 0.1 fF is left out: it holds under 0.5% of the wiring capacitance
+            # and a quarter of the run time, and nets removed with a resistor chain lose theirs
+            if {$first ni $removed && $second ni $removed && [number $value] >= $smallest} {
+                lappend lines $line
+            }
+        } elseif {[regexp {^[rR]} $line]} {
+            if {[lindex $line 1] ni $removed} {
+                lappend lines $line
+            }
+        } elseif {[regexp {^\.ends} $line]} {
             lappend lines $line
         } elseif {![regexp {^[xX*]} $line] && [string trim $line] ne ""} {
             error "extracted: unexpected line '$line'"

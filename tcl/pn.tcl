@@ -20,7 +20,7 @@ set bench [file join [file dirname $here] bench]
 set range [expr {$mode eq "ln" ? 1 : 0}]
 
 # settling and injection plan; runs from the DC point open the settling window at the start
-set settle 100e-9
+set settle 90e-9
 set window 8e-9
 set phases 16
 set noisePhases 64
@@ -31,8 +31,8 @@ set target 2.44e9
 set tunes {0.15 0.35 0.6 0.8 1.05}
 set pushStep 0.02
 set gateStep 0.5e-6
-set steadyFrom 50e-9
-set steadyStop 75e-9
+set steadyFrom 80e-9
+set steadyStop 105e-9
 set driftLimit 1e-3
 
 proc figure {name value} {
