@@ -173,3 +173,132 @@ at ss_hot, over the 790 fF that the schematic with its wire loads reaches there 
 between the tank and `source`, most of it the side coupling of the pair's interleaved
 stripes. Each stripe now reaches only its own band, which takes that coupling to 60 fF a
 node and the row to 753 to 781 fF over the corners (the same run on the committed layout).
+
+Swing at ff_cold against the low-power loop gain
+------------------------------------------------
+
+The adaptive bias holds the low-noise current in oscillation, so the swing is the current
+times the tank resistance. With the 7 nH coil the tank reaches 1995 ohm at ff_cold, code 0
+(a single-bench run of loopgain at ff_cold), and scratch runs of the whole VCO at ff_cold,
+code 0, Vtune 0.15 V gave 1.99 V peak differential at the nominal current and 2.09 V with
+the current 6% high, over the 1.65 V oxide rating on the pair's gate-drain. A 5 pF source
+capacitor alone moved it to 2.02 V, because the pair is already near its voltage limit
+there. A lower nominal current is no remedy, because the core-current rows measure the
+error from 2.0 mA and a 1.8 mA design reads 10% off.
+
+The swing cap and the low-power loop gain pull against each other, because the tank
+resistance spreads 2.4 times between ss_hot, code 7 and ff_cold, code 0. A 5 nH coil gave
+1.48 to 1.50 V but a low-power loop gain of 1.79 to 1.96 at ss_hot. A wider pair does not
+help, because the pair runs in weak inversion at 0.4 mA a side and adds about 2 fF of tank
+capacitance per micron: 420 um gave 1.91 and 0.18 um length 1.69 (scratch loopgain runs at
+ss_hot). A peak clamp of three diode-connected pMOS in series each way across the tank
+conducts only at the swing's peaks, where the impulse sensitivity is least. Three 120 um
+devices a string capped the swing at 1.52 V but took the loop gain to 1.93 through their
+capacitance. The core now has a 5.2 nH coil (Q 12, 6.64 ohm at 27 C), a 220 um pair,
+switches three times the first cut's width and a clamp of 60 um devices, which gave
+1.549 V with the current 6% high and a loop gain of 2.015 at ss_hot (a scratch run at
+ff_cold and a single-bench run of loopgain at ss_hot).
+
+Drain-source voltage of the pair
+--------------------------------
+
+The pair's drain-source peak is the source node plus the single-ended swing. With the
+pair's wells on vdd it read 1.504 V at ff_cold over every code and Vtune end, over the
+1.5 V rating (a single-bench run of tune_ln at ff_cold with the stress figures). Tying the
+wells to `source` lowers the pair's threshold and so the source node: the same run gave
+1.447 V. The cost is 2% of low-power loop gain, 2.015 to 1.974 at ss_hot (single-bench runs
+of loopgain at ss_hot), because the weaker reverse body bias raises the pair's
+subthreshold slope factor.
+
+Tail and varactors for noise
+----------------------------
+
+The first cut's 72/0.5 um tail units ran at a gm/Id of 9.5, and the tail set two thirds of
+the tank term. The units are now 60/1.5 um at a gm/Id of 5.3 with 90 um2 of gate each, at
+the cost of a source-gate voltage of 0.70 V at typical and 0.75 V at ss_cold (scratch
+operating-point runs). The replica is a whole unit at 200 uA, so the replica sink has four
+16/4 um devices. The kit's varactor model gives no usable AC quality factor (thousands by
+default, 3 to 5 with rfmode=1, whatever the length), so the varactor length of 0.25 um
+comes from the 1/L^2 scaling of the channel resistance, about four times the Q of 0.5 um
+at a C ratio of 2.5 rather than 3.4.
+
+Varactor gate bias
+------------------
+
+Each varactor gate is AC coupled through 2.4 pF and biased from `varbias` through an 18 um
+rhigh (about 49 kohm) to a tap with 54 fF to vss, and from the tap through a 600 um rhigh
+(1.3 Mohm at the resistor's low edge). The settle switch sits at the tap, which the swing
+reaches only attenuated, so no switch junction sees the tank. A scratch .noise of the whole
+VCO at typical, code 4, Vtune 0.6 V put 3.45 nV/rtHz of common mode on the gates at 1 MHz,
+with a gate sensitivity of 244 MHz/V from two settled runs at varbias plus and minus 10 mV,
+about -124.5 dBc/Hz by hand against the budget's -123.
+
+Tail-gate filter, settling window and start-up
+----------------------------------------------
+
+The bias was rebuilt around a separate replica gate and filtered tail gates. The failures
+met on the way, each from scratch bias runs at the named corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - failure
+     - cause and fix
+   * - the tail gates sat 0.84 mV above the replica gate through a 1 Mohm filter (typical)
+     - gate tunnelling of the ten tail units and about 0.4 mV of leakage from the window's
+       short switches; the filter is now 0.81 Mohm, the switches are long and the en pull-ups
+       on the tail gates are gone, so the worst offset is 0.5 mV
+   * - 22 degrees of replica margin at 49 MHz with 1 pF on the replica gate, 36 degrees with
+       2.4 pF (typical)
+     - the replica gate no longer has the tail capacitance; 5.4 pF with a 1 kohm zero
+       resistor gives 84 degrees at 24 MHz
+   * - the replica bench read 180 degrees at low frequency
+     - the tail's own path (filter, tail, `source`, OTA) is a positive loop with gain over 1
+       below about 100 kHz; the bench holds `source`, so only the replica loop is measured
+   * - start-up took 609 ns at typical with a 30 uA sink into 32 pF
+     - the start-up sink is now 60 uA, 289 ns
+   * - an OTA boost switched on by `settle` latched the loop at ss_cold with repd at 1 V
+     - it pulled the OTA mirror to 0.32 V and the input pair into triode; the boost is gone
+   * - `gate_lp` lagged the replica gate by 0.13 V for 300 ns at ss_cold
+     - body effect nearly turned off a 4/8 um short at 0.48 V; the short is now 20/40 um
+       with the pMOS well on `gate_lp`
+   * - 107 pA/rtHz of core-current noise at 1 MHz (typical) from the range switch between
+       `gate_ln` and the shared filter capacitor
+     - `gate_ln` has a filter of its own (0.81 Mohm into 22.7 pF), which gives 35.5 pA/rtHz
+       at typical and 35.7 at ff_cold; the ten tail units' channel noise is about 33 pA of it
+   * - a 1.46 us window at ff_cold was under twice the ss_cold settling (about 0.85 us)
+     - the window resistor grew from 550 to 700 um, so the window lasts 1.8 us at ff_cold,
+       2.5 us at typical and 3.9 us at ss_cold
+
+Drawn core in simulation
+------------------------
+
+Magic extracts every finger as a device of its own, 1334 transistors for the core, and an
+80 ns run from the DC point at typical took 26.7 CPU seconds against about 13 for the
+schematic (scratch runs outside CI). The simulated netlist (tcl/extracted.tcl) merges the
+fingers of each device, joins the 16 straight segments of each bias resistor, drops the
+shorted dummies and leaves out coupling under 0.1 fF, which holds 99.7% of Magic's 2058 fF.
+The same run then took 15.2 CPU seconds. It also puts the drawn tank wiring, 0.15 to
+0.33 ohm to each capacitor and up to 2.4 ohm to the pair gates, in series with each branch.
+
+Settled runs from the DC point
+------------------------------
+
+Benches that start from the DC point open the settling window with an .ic on its timing
+node. With the window closing at about 80 ns at typical, a record from 50 to 80 ns took in
+its close: the replica gate kicked by 4 mV and the varactor gates drifted by 1.1 mV, which
+failed the drift limit (a single-bench run of current_ln at typical, and a scratch record of
+its state from 0 to 250 ns). The oscillation itself settles within 20 ns at typical. The
+window now closes by about 40 ns at typical and 65 ns at ss_cold, and every such bench
+records from 80 to 105 ns (scratch records at typical and ss_cold). The varactor gates
+keep a few millivolts of the swing's shift when the window closes, because their window
+path still has about 150 ns of time constant, and it decays over microseconds; that is
+about 1 to 3 MHz of carrier in the benches.
+
+Noise notes split a result line
+-------------------------------
+
+The phase-noise bench read the held-phase noise from ngspice's output, with stderr in the
+same file, and a note written to stderr split the line of one phase (a single-bench run of
+pn_ln at typical). Standard error now goes to a file of its own.
