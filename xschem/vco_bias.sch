@@ -56,19 +56,19 @@ C {lab_pin.sym} -20 420 0 0 {name=l12 lab=casc_bias}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=sink_d}
 C {lab_pin.sym} 20 420 0 0 {name=l14 lab=vss}
 T {cascode holds the sink drain near nbias, ng=4 halves the drain load on repd} 60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M4 l=4u w=19.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M4 l=4u w=57.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l15 lab=su2}
 C {lab_pin.sym} -20 560 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 20 590 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 560 0 0 {name=l18 lab=vss}
-T {1.2 of the diode at its length, 60 uA, slews both tail-gate filters at about 1 V/us} 60 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.6 of the diode at its length, 180 uA, slews both tail-gate filters and the eleven 60u/1.5u gates at about 2.8 V/us} 60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l19 lab=su1}
 C {lab_pin.sym} -20 700 0 0 {name=l20 lab=en}
 C {lab_pin.sym} 20 730 0 0 {name=l21 lab=su2}
 C {lab_pin.sym} 20 700 0 0 {name=l22 lab=vss}
 T {off with en low} 60 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l23 lab=gate_rep}
 C {lab_pin.sym} -20 840 0 0 {name=l24 lab=starve}
 C {lab_pin.sym} 20 870 0 0 {name=l25 lab=su1}
