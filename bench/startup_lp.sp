@@ -19,7 +19,7 @@ foreach tune 0.15 1.05
   alterparam vt = $tune
   reset
   save v(outp) v(outn)
-  tran 2p 900n 0 10p
+  tran 2p 600n 0 10p
   let vout = v(outp) - v(outn)
   wrdata startup_{$tune}.txt vout
   destroy all

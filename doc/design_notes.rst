@@ -302,3 +302,14 @@ Noise notes split a result line
 The phase-noise bench read the held-phase noise from ngspice's output, with stderr in the
 same file, and a note written to stderr split the line of one phase (a single-bench run of
 pn_ln at typical). Standard error now goes to a file of its own.
+
+Start-up with the larger tail
+-----------------------------
+
+With the 60/1.5 um tail units and both tail-gate filters to slew, the 60 uA start-up sink
+took the low-noise start to 613 ns at typical, and osc, which measures from 550 ns, read a
+VCO still starting at half its current, at 2609.4 MHz (single-bench runs of startup_ln and
+osc at typical on the drawn core). The sink is now 180 uA. The start then takes 218 ns at
+typical and 257 ns at ss_cold, and osc reads 2531.7 MHz, the same as a run settled from the
+DC point (single-bench runs of startup_ln at typical and ss_cold and of osc at typical). The
+start-up runs now stop at 600 ns rather than 900 ns.
