@@ -35,6 +35,15 @@ clean:
 iref-step: netlists
 	signoff sim signoff/vco.toml iref_step --corner $(CORNER)
 
+# en and range toggled while the VCO runs, at the slow and the fast corner
+mode-changes: netlists layout
+	@mkdir -p build
+	for corner in ss_cold ff_cold; do \
+		signoff sim signoff/vco.toml mode_changes --corner $$corner --out build/mode_changes_$$corner \
+			> build/mode_changes_$$corner.log 2>&1 & \
+	done; wait
+	cat build/mode_changes_ss_cold.log build/mode_changes_ff_cold.log
+
 # each block's shortest benches at the crossings of the specification's ranges; misses are recorded, not fatal
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_cap_wcs ss_hot_cap_bcs
 CROSSING_BENCHES := loopgain replica buffer current_ln osc

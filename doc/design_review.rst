@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases by hand from the kit's model files and found the faults
-below. A second review of the plan added cases S1 to S4. Each row names the failing
-case, its severity, the fix and the test or run that covers it, with its result so
-far. Results name the run that gave them.
+below. A second review of the plan added cases S1 to S4. After the first cut was measured
+at typical, the plan was amended (R11 to R15, from one-off runs of the first cut) and the
+amended plan was reviewed once more by a reviewer who had no part in it (R16 to R20). Each
+row names the failing case, its severity, the fix and the test or run that covers it, with
+its result so far. Results name the run that gave them; "the session runs" are the
+single-bench runs of this design on the drawn core at the named corner, listed in the
+design notes.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +51,9 @@ far. Results name the run that gave them.
        well voltage nears 1.65 V.
      - device limits broken in normal use
      - off plates held at about vdd/2 through rppd; varactor gates AC coupled
-     - stress bench at ff_cold, low-noise mode (not built yet, listed in signoff/pending)
-       (one-off design runs of the core at typical, outside CI: varactor gate to well -1.32 to +0.66 V with AC-coupled gates; off plates reach -0.10 V, a slight forward bias, at code 0 in low-noise mode)
+     - the stress rows, from the tuning benches at every corner in both modes (the session
+       runs: largest varactor gate-to-well 1.35 V and bank switch gate-drain 1.33 V at
+       ff_cold)
    * - R6
      - In low-power mode the tail-gate capacitance falls by a third and the phase margin
        with it; a range change lifts the gate by more than the tail overdrive.
@@ -91,12 +96,16 @@ far. Results name the run that gave them.
      - Phase noise is judged at Vtune 0.6 V only, where varactor pushing is small.
      - may hide a miss at the Vtune ends
      - pushing at several Vtune values, the estimate at the worst
-     - not built yet, listed in signoff/pending
+     - pn_ln and pn_lp take pushing and gate sensitivity at Vtune 0.15, 0.35, 0.6, 0.8 and
+       1.05 V and print the total at the worst (the session runs at typical: worst at
+       0.35 V in low-noise mode, 0.6 V in low-power mode)
    * - S3
      - A capacitance-only extraction hides the tank wiring resistance.
      - optimistic loop gain, noise and swing after layout
      - tank-net resistance in series with the capacitor branches in the extracted benches
-     - not built yet (the core is not drawn), listed in signoff/pending
+     - the layout script writes each branch's drawn wiring resistance and tcl/extracted.tcl
+       puts it in series in the simulated netlist of the drawn core, which every bench of
+       the models configuration uses
    * - S4
      - The replica phase margin is taken at the operating point that does not oscillate.
      - optimistic margin
@@ -105,3 +114,87 @@ far. Results name the run that gave them.
      - replica rows in the clean-clone sign-off run of 2026-12-22: 80.2 and 78.7 degrees at typical; the iref step at
        typical, outside CI and before the last bias change, settled with 0.8% overshoot in
        low-noise mode and 0.7% in low-power mode
+   * - R11
+     - Typical, low-noise, Vtune 0.6 V: the varactor gates hung on 40 kohm from an
+       undecoupled divider, with 21.8 nV/rtHz of common mode at 1 MHz and 237 MHz/V of
+       sensitivity, -108.7 dBc/Hz that the estimate did not count.
+     - blocks phase_noise_ln
+     - gates AC coupled through 2.4 pF and biased through 1.3 Mohm rhigh from a decoupled
+       `varbias`; a varactor-gate term in the estimate, from separate settled runs at varbias
+       plus and minus an offset and the gate common-mode noise from .noise
+     - pn_ln and pn_lp print the gate term at five Vtune values; isf.test checks it with a
+       known answer (the session runs at typical: 3.4 to 3.7 nV/rtHz, -124.97 dBc/Hz at
+       Vtune 0.6 V in low-noise mode, -119.1 dBc/Hz in low-power mode)
+   * - R12
+     - The reference chain reached the tail with a ratio of 20 through a loop several MHz
+       wide: about 230 pA/rtHz of core current at 1 MHz on -62 MHz/mA, -101 dBc/Hz.
+     - blocks phase_noise_ln
+     - the OTA drives a replica gate of its own; each tail gate takes it through 0.81 Mohm
+       rhigh into 22.7 to 25.9 pF, with a settling window that shorts the filters
+     - pn_ln prints the core-current term; startup and replica rows with the filters in
+       (the session runs at typical: 20.7 pA/rtHz, core-current term -118.1 dBc/Hz at the
+       worst Vtune)
+   * - R13
+     - The tank term was 9 to 11 dB above a clean tank: the tail set 67% of it, the ISF
+       has an rms of 1.0, and 0.5 um varactors lost as much as the coil.
+     - erodes phase-noise margin
+     - 5 pF source capacitor, tail units of 60/1.5 um at a gm/Id of 5.3, 0.25 um varactors
+     - pn prints the tank term at every corner (the session runs at typical: -112.5 dBc/Hz
+       in low-noise mode, short of the budget's -116 because the 5.2 nH coil of R14 lowers
+       the tank resistance)
+   * - R14
+     - The adaptive bias holds the current, so the low-noise swing is the current times the
+       tank resistance: 1.99 V peak differential at ff_cold, code 0, over the pair's
+       1.65 V oxide rating.
+     - device limits broken in normal use
+     - 5.2 nH coil, 220 um pair, a peak clamp of three diode-connected pMOS each way, pair
+       wells on `source`
+     - the stress rows at every corner (the session runs: 1.447 V oxide and drain at
+       ff_cold with the pair on `source`)
+   * - R15
+     - The whole sign-off took 46.5 minutes on 8 cores; a 2-core machine would pass CI's
+       120-minute stop.
+     - CI time-out
+     - trapezoidal integration at 10 ps, runs from the DC point measured from 80 to 105 ns,
+       the drawn core simulated with its fingers merged, collapsed buffer sinks
+     - the README's CPU table from the clean-clone run
+   * - R16
+     - ff_cold, code 0: a current capped at 1.8 mA still gives 1.65 to 1.83 V; an inverted
+       channel shields the well, so a transistor's oxide sees gate-source and gate-drain.
+     - would leave the stress row failing
+     - the stress figures judge gate-source and gate-drain of transistors and gate-to-well
+       of varactors; the cap comes from the coil and clamp, not the current, because the
+       core-current rows measure the error from 2.0 mA
+     - stress rows at every corner
+   * - R17
+     - A fixed bypass after en covers neither a range edge nor a re-enable 200 ns after a
+       disable, and may close before the slowest start.
+     - blocks start-up rows and mode changes
+     - a settling window opened by every en rise and range edge and reset at once by en
+       low, 1.8 us at ff_cold to 3.9 us at ss_cold
+     - startup rows (the session runs: 218 ns at typical, 257 ns at ss_cold in low-noise
+       mode); make mode-changes, recorded in doc/mode_changes.rst
+   * - R18
+     - Benches from the DC point read transients: lagging tail gates and megohm varactor
+       gates that hold their charge for microseconds.
+     - blocks current and coverage rows
+     - benches open the window with an .ic on its timing node and record from 80 to 105 ns;
+       every such bench prints the drift of the tail and varactor gate means and fails
+       above 1 mV; the gate sensitivity comes from separate settled runs
+     - tune, current, buffer, power and pn benches (the session runs at typical: drift
+       under 0.5 mV); the varactor gates keep a few millivolts of swing shift at the
+       window's close, about 1 to 3 MHz, listed in the design notes
+   * - R19
+     - The budget lines summed to -112.8 dBc/Hz with nothing left for layout, the filter
+       gave 1.8 to 2.0 nV/rtHz, and at 100 kHz the resistor terms rise 40 dB a decade.
+     - erodes the -110 margin
+     - lines of -116, -121 and -123; filters of 22.7 and 25.9 pF at 0.81 Mohm; the 100 kHz
+       stretch row printed with its reason
+     - pn prints each term (the session runs at typical: -111.3 dBc/Hz in low-noise mode on
+       the drawn core, -83.5 dBc/Hz at 100 kHz)
+   * - R20
+     - At about 290 CPU seconds per simulated microsecond the first cut already used 66 us
+       of oscillation, and the new pushing and gate runs would add about 95 us.
+     - CI time-out
+     - as R15, with the CPU table written before the benches were added
+     - the README's CPU table from the clean-clone run
