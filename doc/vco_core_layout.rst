@@ -5,9 +5,12 @@ Drawn core
 generators. Every device size and the floor-plan spacings are variables at the top of the
 script, so a change of the pair, clamp or switch sizes is an edit of numbers. `make layout`
 draws build/layout/vco_core.gds, adds EXTBlock (and nSD on rhigh) over the resistors with
-`layout/extblock.py`, writes the tank wiring resistance to build/layout/vco_core.wires and
-copies the schematic netlist for LVS without its estimated wire loads. `make layout-plot`
-draws doc/vco_core.png. The cell passes the kit's KLayout DRC and matches the schematic in
+`layout/extblock.py` and writes the tank wiring resistance to build/layout/vco_core.wires.
+It then runs `signoff extract` and `tcl/extracted.tcl`, which put that resistance in series
+with each tank branch of the extracted netlist (build/layout/vco_core.sim.spice). LVS
+compares against the schematic netlist build/xschem/vco_core.spice as written by `make
+netlists`, because the schematic has no estimated wire loads left. `make layout-plot` draws
+doc/vco_core.png. The cell passes the kit's KLayout DRC and matches the schematic in
 `signoff run signoff/vco_core.toml`, with an area of 36,698 um2.
 
 Floor plan
@@ -26,7 +29,7 @@ From the top:
    * - tail
      - ten tail units and the replica in one row (ln lp ln lp ln rep ln lp ln lp ln) with a dummy at each end, in a vdd well, and the gate tracks of gate_rep, gate_lp and gate_ln below it
    * - pair
-     - Mpairp and Mpairn in two segments each, common centroid (a b b a) with end dummies, in a well on `source`
+     - Mpairp and Mpairn in two segments each, common centroid (a b b a) with end dummies, in a well on `source`, with the fixed capacitors Cfixp (left) and Cfixn (right) outside the well
    * - clamp
      - the six clamp devices, ordered so that each side's tank ends sit on that side's trunk, in a vdd well
    * - varactors
@@ -43,8 +46,21 @@ From the top:
 The tank nets rise from the pair's metal3 drain bands to topmetal1 straps, and a 3 um
 topmetal1 trunk on each side carries them down over the clamp straps, the coupling
 capacitors and the bank strap. The ports sit where each trunk meets its pair strap, which
-is where the coil lands. Rbias is drawn as 16 straight rhigh segments in series, because
-netgen adds series lengths and a bent resistor would read long in LVS.
+is where the coil lands.
+
+Cfixp and Cfixn sit beside the pair, 1 um outside its well ring and mirrored about the
+axis, in space that the wider tail and clamp rows leave free, and add no area. Each top
+plate hangs on a 2 um topmetal1 tab from its own trunk at the height of the tankn strap,
+which keeps the tankn tab clear of the end of the tankp strap on that side. The bottom
+plates are joined by a 1.6 um metal5 bar across the axis, midway between the clamp strap
+and the tabs, and a 1 um metal5 lane runs down the axis between the coupling and bank
+capacitors to the first vss rail. The differential current flows through the bar from
+plate to plate, and the lane carries only the common mode. The capacitor side is
+`fixed_side` at the top of the script, and a larger capacitor grows outward and upward
+from the same inner and lower edges.
+
+Rbias is drawn as 16 straight rhigh segments in series, because netgen adds series
+lengths and a bent resistor would read long in LVS.
 
 Each pair segment and each clamp device reaches only its own bands on metal2: the drain
 stripes cover 45% (pair) or 40% (clamp) of the finger at the drain band's end and the
@@ -56,9 +72,9 @@ Tank wiring resistance
 build/layout/vco_core.wires has one line a branch, `NET INSTANCE OHMS`. NET is tankp or
 tankn, INSTANCE is the schematic instance name without its leading X, and OHMS is the
 resistance of the drawn wiring from that net's port to the terminal. Every terminal on a
-tank net has a line: each coupling and bank capacitor, the tank end of each clamp device,
-and the drain and the gate of each pair device, so Mpairp and Mpairn appear once on each
-net. The figure is meant to go in series with that branch of the extracted netlist.
+tank net has a line: each coupling, bank and fixed capacitor, the tank end of each clamp
+device, and the drain and the gate of each pair device, so Mpairp and Mpairn appear once
+on each net. The figure is meant to go in series with that branch of the extracted netlist.
 
 The script computes it while it draws, with the typical values of the kit's Magic
 extraction rules:
@@ -80,11 +96,13 @@ extraction rules:
      - 2.2 ohm a cut
 
 Runs are taken along the drawn centre lines at the drawn width. Where a trunk crosses a
-coupling capacitor, the run takes the width of the top plate. A metal3 band counts from
-its via stack to the middle of the device it feeds. The number of cuts in a via rectangle
-follows the squares rules of Magic's GDS output (0.19 um cuts at 0.22 um spacing for Via1
-to Via4, 0.29 um in arrays of 1.43 um or more, 0.42 um TopVia1 cuts at 0.42 um spacing
-with a 0.1 um border), which matched the written GDS within one column of cuts a stack.
+coupling capacitor, the run takes the width of the top plate. A fixed capacitor counts
+down the trunk to the middle of its tab and along the tab to the middle of the capacitor.
+A metal3 band counts from its via stack to the middle of the device it feeds. The number
+of cuts in a via rectangle follows the squares rules of Magic's GDS output (0.19 um cuts at
+0.22 um spacing for Via1 to Via4, 0.29 um in arrays of 1.43 um or more, 0.42 um TopVia1
+cuts at 0.42 um spacing with a 0.1 um border), which matched the written GDS within one
+column of cuts a stack.
 Parallel paths are combined: the two stacks of a pair segment, then the two segments of a
 side. A pair gate is reached through the nearest stack of its net and its metal4 lane.
 The file holds typical values and does not follow the corner.
@@ -107,6 +125,9 @@ The file holds typical values and does not follow the corner.
    * - Cb2p1 to Cb2p4, Cb2n1 to Cb2n4
      - 0.263 to 0.330
      - 0.234 to 0.300
+   * - Cfixp, Cfixn
+     - 0.132
+     - 0.103
    * - Mclamppn1, Mclampnp3
      - 1.852, 1.864
      - 
@@ -130,29 +151,32 @@ Tank capacitance row
 signoff/vco_core.toml has one row, `core_tank_cap`: the differential capacitance of the
 extracted core alone at 2.44 GHz, band code 4, Vtune 0.6 V, with the tail at 2 mA
 (bench/core_tank.sp, which subtracts a second coil's admittance). Its limits come from the
-schematic run through the same bench at the row's three corners, rounded outward to 10 fF:
+schematic run through the same bench at the row's three corners (`signoff sim
+signoff/vco_core.toml core_tank --corner CORNER --schematic`):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - schematic without wire loads
-     - schematic with wire loads
+     - schematic
      - extracted
+     - drawn wiring
    * - tt
-     - 723.3 fF
-     - 773.3 fF
-     - 764.3 fF
+     - 791.8 fF
+     - 834.9 fF
+     - 43.2 fF
    * - ss_hot
-     - 732.6 fF
-     - 787.6 fF
-     - 781.3 fF
+     - 807.9 fF
+     - 858.7 fF
+     - 50.9 fF
    * - ff_cold
-     - 721.0 fF
-     - 766.0 fF
-     - 753.0 fF
+     - 782.7 fF
+     - 816.8 fF
+     - 34.1 fF
 
-The lower limit (720 fF) is the schematic without its tank wire loads at ff_cold, and the
-upper limit (790 fF) the schematic with them at ss_hot. The drawn wiring adds 32 to 49 fF
-differential, against the schematic's estimate of 45 to 55 fF (100 fF a node of cparasitic,
-which follows the corner).
+The lower limit (780 fF) is the schematic at ff_cold. The upper limit (860 fF) is the
+schematic at ss_hot plus an allowance of 50 fF for the drawn wiring, which is the most that
+the layout before the fixed capacitors added over the same schematic without them (32 to
+49 fF over the corners). Both are rounded outward to 10 fF. The fixed capacitors' tabs,
+bar and lane add about 2 fF more, so the extracted core is 1.3 fF inside the upper limit at
+ss_hot. A larger allowance will be needed if the tank wiring grows.

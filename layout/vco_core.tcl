@@ -30,6 +30,7 @@ set var_segments 2
 set source_side 57.7
 set couple_side 40.0
 set tap_side 6.0
+set fixed_side 9.5
 set bank_side 7.2
 set bank_units {1 2 4}
 
@@ -350,6 +351,7 @@ lassign [small sg13_lv_pmos $inverter_w $inverter_l] inverter_p_cell inverter_p_
 set source_cell [generate cap_cmim w $source_side l $source_side wmax 75 lmax 75]
 set couple_cell [generate cap_cmim w $couple_side l $couple_side wmax 75 lmax 75]
 set tap_cell [generate cap_cmim w $tap_side l $tap_side]
+set fixed_cell [generate cap_cmim w $fixed_side l $fixed_side]
 set bank_cell [generate cap_cmim w $bank_side l $bank_side]
 
 set bias_length [expr {[lindex $bias_res 2] / double($bias_segments)}]
@@ -625,6 +627,25 @@ set trunk_top [dict create tankp [expr {[dict get $pair_strap tankp] + $strap_he
 set tank_pin(tankp) [list [expr {-$tank_x}] [dict get $pair_strap tankp]]
 set tank_pin(tankn) [list $tank_x [dict get $pair_strap tankn]]
 
+# fixed tank capacitors beside the pair, on topmetal1 tabs from the trunks at the tankn strap height
+set fixed_size [expr {$fixed_side + 1.2}]
+set fixed_x [expr {$pair_ring_x2 + 1.0 + $fixed_size / 2.0}]
+set fixed_y [expr {[lindex $clamp_strap 1] + 2.0 + $fixed_size / 2.0}]
+set fixed_tab [list [expr {[dict get $pair_strap tankn] - $strap_height / 2}] [dict get $trunk_top tankn]]
+foreach side {-1 1} {
+    set x [expr {$side * $fixed_x}]
+    box values $x $fixed_y $x $fixed_y
+    getcell $fixed_cell child 0 0 parent $x $fixed_y
+    set trunk [expr {$side * $tank_x}]
+    rect metal6 [expr {min($trunk, $x)}] [lindex $fixed_tab 0] [expr {max($trunk, $x)}] [lindex $fixed_tab 1]
+}
+
+# bottom plates joined by a metal5 bar, centred between the clamp strap and the tabs to keep it
+# out of the tank straps' fringe field
+set fixed_gap [expr {([lindex $clamp_strap 1] + [lindex $fixed_tab 0]) / 2}]
+set fixed_bar [list [expr {$fixed_gap - 0.8}] [expr {$fixed_gap + 0.8}]]
+rect metal5 [expr {-$fixed_x}] [lindex $fixed_bar 0] $fixed_x [lindex $fixed_bar 1]
+
 # varactor row in its own vtune well, gate bars down
 set var_ring_y2 [expr {min($clamp_ring_y1 - 0.6 - $well_gap, [dict get $clamp_tracks clamp_np2] - 1.0)}]
 set var_y [expr {$var_ring_y2 - 0.6 - 0.8 - $var_w / 2.0}]
@@ -858,6 +879,12 @@ foreach side {-1 1} {
     via $cap_x [lindex $rails 0] 2 4
 }
 
+# fixed capacitor plates down the axis to the first vss rail, clear of the band lanes at negative x
+set rail_y [lindex $rails 0]
+rect metal5 -0.5 [expr {$rail_y - 0.4}] 0.5 [lindex $fixed_bar 0]
+rect metal5 -0.5 [expr {$rail_y - 0.4}] 1.55 [expr {$rail_y + 0.4}]
+stack 0.1 [expr {$rail_y - 0.35}] 1.5 [expr {$rail_y + 0.35}] 2 5
+
 # channel below the last rail
 set channel [expr {$row_top - 0.2}]
 set low_track [dict create]
@@ -993,6 +1020,10 @@ foreach name {tankp tankn} side {-1 1} suffix {p n} {
             branch $name Cb$bit$suffix$index [expr {$to_bank + [run_ohms metal6 [expr {$x - $port_x}] [expr {2 * $strap_half}]]}]
         }
     }
+
+    set tab_mid [expr {([lindex $fixed_tab 0] + [lindex $fixed_tab 1]) / 2}]
+    branch $name Cfix$suffix [expr {[run_ohms metal6 [expr {$port_y - $tab_mid}] $tank_width] \
+        + [run_ohms metal6 [expr {$side * $fixed_x - $port_x}] [expr {[lindex $fixed_tab 1] - [lindex $fixed_tab 0]}]]}]
 
     set clamp_mid [expr {([lindex $clamp_strap 0] + [lindex $clamp_strap 1]) / 2}]
     set to_clamp [run_ohms metal6 [expr {$port_y - $clamp_mid}] $tank_width]
