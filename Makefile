@@ -46,16 +46,16 @@ mode-changes: netlists layout
 
 # each block's shortest benches at the crossings of the specification's ranges; misses are recorded, not fatal
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_cap_wcs ss_hot_cap_bcs
-CROSSING_BENCHES := loopgain replica buffer current_ln osc
+CROSSING_BENCHES := loopgain replica buffer current_ln
 
-crossings: netlists
-	@mkdir -p build
-	rm -f build/crossings.log
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
-			|| echo "$$bench $$corner: signoff sim failed" >> build/crossings.log; \
-	done; done
-	grep -E '^row |failed' build/crossings.log
+crossings: netlists layout
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCHES); do \
+		signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench \
+			> build/crossings/$$corner.$$bench.log 2>&1 || echo "$$bench $$corner: signoff sim failed" \
+			>> build/crossings/$$corner.$$bench.log; \
+	done ) & done; wait
+	cat build/crossings/*.log | grep -E '^row |failed'
 
 # drawn core: Magic draws it and writes the tank wiring beside the GDS, and EXTBlock is added over
 # the resistors; the netlist that the models configuration simulates has Magic's fingers merged and

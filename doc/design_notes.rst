@@ -313,3 +313,18 @@ osc at typical on the drawn core). The sink is now 180 uA. The start then takes 
 typical and 257 ns at ss_cold, and osc reads 2531.7 MHz, the same as a run settled from the
 DC point (single-bench runs of startup_ln at typical and ss_cold and of osc at typical). The
 start-up runs now stop at 600 ns rather than 900 ns.
+
+Band centre on the drawn core
+-----------------------------
+
+The first band plan of the new core relied on the schematic's 100 fF wire load on each tank
+node. On the drawn core, which has less, code 4 at Vtune 0.6 V ran at 2531.7 MHz at typical,
+and low-power mode ran about 3% above low-noise mode, so no low-power code reached 2400 MHz
+(a single-bench run of osc and of tune_lp at typical: coverage -36.7 MHz). Fixed
+capacitors of 9.5 um a side put osc at 2425.2 MHz and met every coverage, overlap and stress
+row at the four corners in both modes (single-bench runs of osc, tune_ln and tune_lp at each
+corner), but the low-power loop gain at ss_hot fell to 1.997, because the lowest band's
+frequency sets the coil's parallel resistance (a single-bench run of loopgain at ss_hot).
+At 9 um a side osc runs at 2435.1 MHz and the low-power loop gain at ss_hot is 2.012
+(single-bench runs of osc at typical and loopgain at ss_hot). The margin is thin: the
+crossing at ff, 85 C and 1.08 V gave 1.991 with the 9.5 um capacitors.

@@ -126,8 +126,8 @@ The file holds typical values and does not follow the corner.
      - 0.263 to 0.330
      - 0.234 to 0.300
    * - Cfixp, Cfixn
-     - 0.132
-     - 0.103
+     - 0.130
+     - 0.101
    * - Mclamppn1, Mclampnp3
      - 1.852, 1.864
      - 
@@ -162,21 +162,21 @@ signoff/vco_core.toml core_tank --corner CORNER --schematic`):
      - extracted
      - drawn wiring
    * - tt
-     - 791.8 fF
-     - 834.9 fF
-     - 43.2 fF
+     - 784.8 fF
+     - 827.9 fF
+     - 43.1 fF
    * - ss_hot
-     - 807.9 fF
-     - 858.7 fF
-     - 50.9 fF
+     - 800.2 fF
+     - 851.0 fF
+     - 50.8 fF
    * - ff_cold
-     - 782.7 fF
-     - 816.8 fF
+     - 776.4 fF
+     - 810.4 fF
      - 34.1 fF
 
-The lower limit (780 fF) is the schematic at ff_cold. The upper limit (860 fF) is the
+The lower limit (770 fF) is the schematic at ff_cold. The upper limit (860 fF) is the
 schematic at ss_hot plus an allowance of 50 fF for the drawn wiring, which is the most that
 the layout before the fixed capacitors added over the same schematic without them (32 to
 49 fF over the corners). Both are rounded outward to 10 fF. The fixed capacitors' tabs,
-bar and lane add about 2 fF more, so the extracted core is 1.3 fF inside the upper limit at
+bar and lane add about 2 fF more, so the extracted core is 9 fF inside the upper limit at
 ss_hot. A larger allowance will be needed if the tank wiring grows.

@@ -30,7 +30,7 @@ set var_segments 2
 set source_side 57.7
 set couple_side 40.0
 set tap_side 6.0
-set fixed_side 9.5
+set fixed_side 9.0
 set bank_side 7.2
 set bank_units {1 2 4}
 

@@ -305,10 +305,10 @@ C {lab_pin.sym} 380 780 0 0 {name=l206 lab=band2}
 C {lab_pin.sym} 420 810 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 420 780 0 0 {name=l208 lab=vss}
 T {bit 2 inverter, minimum size, carries only leakage} 460 660 0 0 0.2 0.2 {}
-T {fixed: 135 fF a node centres code 4 at Vtune 0.6 V on the channels, extracted} 300 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=Cfixp model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
+T {fixed: 122 fF a node centres code 4 at Vtune 0.6 V on the channels, extracted} 300 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 350 -480 0 0 {name=Cfixp model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 350 -510 0 0 {name=l211 lab=tankp}
 C {lab_pin.sym} 350 -450 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=Cfixn model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=Cfixn model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -510 0 0 {name=l213 lab=tankn}
 C {lab_pin.sym} 500 -450 0 0 {name=l214 lab=vss}
