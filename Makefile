@@ -14,7 +14,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-osc: netlists
+osc: netlists layout
 	signoff sim signoff/vco.toml osc --corner $(CORNER)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,7 +32,7 @@ clean:
 	rm -rf build
 
 # one-off records outside CI
-iref-step: netlists
+iref-step: netlists layout
 	signoff sim signoff/vco.toml iref_step --corner $(CORNER)
 
 # en and range toggled while the VCO runs, at the slow and the fast corner
