@@ -7,9 +7,8 @@ below. A second review of the plan added cases S1 to S4. After the first cut was
 at typical, the plan was amended (R11 to R15, from one-off runs of the first cut) and the
 amended plan was reviewed once more by a reviewer who had no part in it (R16 to R20). Each
 row names the failing case, its severity, the fix and the test or run that covers it, with
-its result so far. Results name the run that gave them; "the session runs" are the
-single-bench runs of this design on the drawn core at the named corner, listed in the
-design notes.
+its result so far. Results name the run that gave them; the single-bench runs named
+there are listed in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -28,44 +27,43 @@ design notes.
      - start-up sink of about 30 uA on the tail gate, gated by en and by a skewed
        inverter on repd
      - startup_ln and startup_lp from en low at DC with no .ic on bias nodes
-       (the clean-clone sign-off run of 2026-12-22: t90 276 and 294 ns at typical, worst 363 and 375 ns at ss_cold, limit 1000 ns)
+       (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): worst t90 279 ns in low-noise and 169 ns in low-power mode, both at ss_hot, limit 1000 ns)
    * - R2
      - Low-power mode at ss_hot, code 7, Vtune 1.05 V: with a 5 nH coil the loop gain is
        1.5 to 1.8.
      - blocks loop_gain_lp
      - 7 nH coil at Q 12, pair sized for gm/Id near 18 at 85 C
-     - loopgain at every corner, printing the tank parallel resistance (the clean-clone sign-off run of 2026-12-22: least low-power loop gain 2.31 at ss_hot, least tank parallel resistance 813 ohm there)
+     - loopgain at every corner, printing the tank parallel resistance (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): least low-power loop gain 2.01 at ss_hot, where the coil sets the tank resistance)
    * - R3
      - The first band grid put code 4 at Vtune 0.6 V near 2.36 GHz, off the channels.
      - blocks function_typical
      - band plan anchored on code 4 at 0.6 V at 2.44 GHz
-     - osc at tt (the clean-clone sign-off run of 2026-12-22: 2441.8 MHz at typical)
+     - osc at tt (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 2435.1 MHz at typical)
    * - R4
      - In low-noise oscillation the source node can fall toward the OTA's input floor.
      - erodes current accuracy
      - weak-inversion OTA input pair with a floor near 0.3 V; currents measured in
        oscillation
-     - current_ln and current_lp in settled oscillation (the clean-clone sign-off run of 2026-12-22: worst error 0.85% in low-noise mode and 1.59% in low-power mode over corners, supply and temperature; 1.84% and 2.23% over 30 mismatch samples)
+     - current_ln and current_lp in settled oscillation (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): worst error 2.43% in low-noise and 3.75% in low-power mode over corners, supply and temperature, at ff_cold, 85 C, 1.08 V; 2.35% and 2.69% over 30 mismatch samples)
    * - R5
      - Off bank plates held at vdd follow the swing past 1.65 V; the varactor gate to
        well voltage nears 1.65 V.
      - device limits broken in normal use
      - off plates held at about vdd/2 through rppd; varactor gates AC coupled
-     - the stress rows, from the tuning benches at every corner in both modes (the session
-       runs: largest varactor gate-to-well 1.35 V and bank switch gate-drain 1.33 V at
-       ff_cold)
+     - the stress rows, from the tuning benches at every corner in both modes (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted):
+       met, largest oxide voltage 1.41 V)
    * - R6
      - In low-power mode the tail-gate capacitance falls by a third and the phase margin
        with it; a range change lifts the gate by more than the tail overdrive.
      - blocks replica_margin_lp
      - equal tail-gate capacitance in both modes, a fixed capacitor eight times the
        switched gates
-     - replica bench, both modes (the clean-clone sign-off run of 2026-12-22: worst 73.6 and 71.4 degrees at ff_cold; a one-off range change at typical while running, outside CI, moved the gate by 48 and 40 mV against a 90 mV half overdrive)
+     - replica bench, both modes (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): worst 65.6 and 73.5 degrees at ff_cold; the tail gates now keep their capacitance in both modes, each with a filter of its own, and make mode-changes records the range edges in doc/mode_changes.rst)
    * - R7
      - A symmetric netlist need not start, and when it starts depends on rounding.
      - figures not repeatable
      - every oscillating bench seeds the tank with a seeded random current
-     - every oscillating bench; fixed seeds (osc at typical gave 2441.8 MHz and 1306 mV in a single-bench run and again in the clean-clone sign-off run of 2026-12-22)
+     - every oscillating bench; fixed seeds (osc at typical gave 2435.1 MHz and 1263 mV in a single-bench run and 2435.1 MHz and 1264 mV in the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted))
    * - R8
      - A polynomial model fitted around the varactor step misses Vtune 0.6 V by 1.2 to
        1.8%.
@@ -79,26 +77,26 @@ design notes.
      - .noise at 64 phases with the ISF interpolated from 16 injections; pushing term
        printed and added
      - isf.test: a narrow window moves by under 0.3 dB on a half-step grid shift
-       (passes); pn_ln and pn_lp print tank and pushing parts (the clean-clone sign-off run of 2026-12-22: tank term -114 to -117 dBc/Hz, pushing term -100 to -102.5 dBc/Hz in low-noise mode; the row is open)
+       (passes); pn_ln and pn_lp print tank and pushing parts (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): in low-noise mode the tank term is -112.4 to -113.8 dBc/Hz, the core-current term -118.3 to -119.0 and the varactor-gate term -127.5 to -132.0, for -111.3 to -112.5 dBc/Hz, met)
    * - R10
      - About 137 runs of up to 5 CPU minutes per simulated microsecond overrun the run
        limit.
      - CI time-out
      - oscillating benches start from the DC point with the loop closed; start-up runs
        stop at 1.2 us
-     - CPU time per bench in the README (the clean-clone sign-off run of 2026-12-22: 46.5 minutes on 8 cores, over the 40-minute budget)
+     - CPU time per bench in the README (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores, over the 25-minute budget, open)
    * - S1
      - The plan's coil resistance of 7.5 ohm gives Q 14.3, not the required Q 12.
      - optimistic loop gain and noise
      - coil series resistance 8.94 ohm at 27 C (Q 12 at 2.44 GHz with 7 nH), tc1 3.9e-3/K
-     - coil model (coil_q row, the clean-clone sign-off run of 2026-12-22: Q 12.00)
+     - coil model (coil_q row, the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): Q 12.00 for the 5.2 nH coil)
    * - S2
      - Phase noise is judged at Vtune 0.6 V only, where varactor pushing is small.
      - may hide a miss at the Vtune ends
      - pushing at several Vtune values, the estimate at the worst
      - pn_ln and pn_lp take pushing and gate sensitivity at Vtune 0.15, 0.35, 0.6, 0.8 and
-       1.05 V and print the total at the worst (the session runs at typical: worst at
-       0.35 V in low-noise mode, 0.6 V in low-power mode)
+       1.05 V and print the total at the worst (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): the worst is at 0.35 V
+       in low-noise mode and at 0.6 V in low-power mode, at every corner)
    * - S3
      - A capacitance-only extraction hides the tank wiring resistance.
      - optimistic loop gain, noise and swing after layout
@@ -111,7 +109,7 @@ design notes.
      - optimistic margin
      - the replica bench also runs with the source node held at its settled oscillating
        mean and prints the worse margin; a 2% iref step while running (make iref-step)
-     - replica rows in the clean-clone sign-off run of 2026-12-22: 80.2 and 78.7 degrees at typical; the iref step at
+     - replica rows in the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 65.6 and 73.5 degrees at ff_cold, the worst corner; the iref step at
        typical, outside CI and before the last bias change, settled with 0.8% overshoot in
        low-noise mode and 0.7% in low-power mode
    * - R11
@@ -123,8 +121,9 @@ design notes.
        `varbias`; a varactor-gate term in the estimate, from separate settled runs at varbias
        plus and minus an offset and the gate common-mode noise from .noise
      - pn_ln and pn_lp print the gate term at five Vtune values; isf.test checks it with a
-       known answer (the session runs at typical: 3.4 to 3.7 nV/rtHz, -124.97 dBc/Hz at
-       Vtune 0.6 V in low-noise mode, -119.1 dBc/Hz in low-power mode)
+       known answer (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 2.7 to 3.8 nV/rtHz of gate common mode at 1 MHz; at the worst
+       Vtune the gate term is -127.5 to -132.0 dBc/Hz in low-noise and -119.1 to
+       -124.0 dBc/Hz in low-power mode)
    * - R12
      - The reference chain reached the tail with a ratio of 20 through a loop several MHz
        wide: about 230 pA/rtHz of core current at 1 MHz on -62 MHz/mA, -101 dBc/Hz.
@@ -132,16 +131,16 @@ design notes.
      - the OTA drives a replica gate of its own; each tail gate takes it through 0.81 Mohm
        rhigh into 22.7 to 25.9 pF, with a settling window that shorts the filters
      - pn_ln prints the core-current term; startup and replica rows with the filters in
-       (the session runs at typical: 20.7 pA/rtHz, core-current term -118.1 dBc/Hz at the
-       worst Vtune)
+       (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 19.7 to 21.1 pA/rtHz at 1 MHz, core-current term -118.3 to -119.0 dBc/Hz at
+       the worst Vtune, against the budget's -121; startup and replica rows met)
    * - R13
      - The tank term was 9 to 11 dB above a clean tank: the tail set 67% of it, the ISF
        has an rms of 1.0, and 0.5 um varactors lost as much as the coil.
      - erodes phase-noise margin
      - 5 pF source capacitor, tail units of 60/1.5 um at a gm/Id of 5.3, 0.25 um varactors
-     - pn prints the tank term at every corner (the session runs at typical: -112.5 dBc/Hz
-       in low-noise mode, short of the budget's -116 because the 5.2 nH coil of R14 lowers
-       the tank resistance)
+     - pn prints the tank term at every corner (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): -112.4 to -113.8 dBc/Hz in
+       low-noise mode, short of the budget's -116, because the 5.2 nH coil of R14 lowers the
+       tank resistance)
    * - R14
      - The adaptive bias holds the current, so the low-noise swing is the current times the
        tank resistance: 1.99 V peak differential at ff_cold, code 0, over the pair's
@@ -149,15 +148,15 @@ design notes.
      - device limits broken in normal use
      - 5.2 nH coil, 220 um pair, a peak clamp of three diode-connected pMOS each way, pair
        wells on `source`
-     - the stress rows at every corner (the session runs: 1.447 V oxide and drain at
-       ff_cold with the pair on `source`)
+     - the stress rows at every corner (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): largest oxide voltage 1.41 V and largest
+       drain-source voltage 1.41 V, both on the pair at ss_cold)
    * - R15
      - The whole sign-off took 46.5 minutes on 8 cores; a 2-core machine would pass CI's
        120-minute stop.
      - CI time-out
      - trapezoidal integration at 10 ps, runs from the DC point measured from 80 to 105 ns,
        the drawn core simulated with its fingers merged, collapsed buffer sinks
-     - the README's CPU table from the clean-clone run
+     - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores, over the budget, open
    * - R16
      - ff_cold, code 0: a current capped at 1.8 mA still gives 1.65 to 1.83 V; an inverted
        channel shields the well, so a transistor's oxide sees gate-source and gate-drain.
@@ -165,15 +164,15 @@ design notes.
      - the stress figures judge gate-source and gate-drain of transistors and gate-to-well
        of varactors; the cap comes from the coil and clamp, not the current, because the
        core-current rows measure the error from 2.0 mA
-     - stress rows at every corner
+     - stress rows at every corner (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): met)
    * - R17
      - A fixed bypass after en covers neither a range edge nor a re-enable 200 ns after a
        disable, and may close before the slowest start.
      - blocks start-up rows and mode changes
      - a settling window opened by every en rise and range edge and reset at once by en
        low, 1.8 us at ff_cold to 3.9 us at ss_cold
-     - startup rows (the session runs: 218 ns at typical, 257 ns at ss_cold in low-noise
-       mode); make mode-changes, recorded in doc/mode_changes.rst
+     - startup rows (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): worst 279 ns at ss_hot); make mode-changes, recorded in
+       doc/mode_changes.rst (every edge recovered within 1 us at ss_cold and ff_cold)
    * - R18
      - Benches from the DC point read transients: lagging tail gates and megohm varactor
        gates that hold their charge for microseconds.
@@ -181,20 +180,21 @@ design notes.
      - benches open the window with an .ic on its timing node and record from 80 to 105 ns;
        every such bench prints the drift of the tail and varactor gate means and fails
        above 1 mV; the gate sensitivity comes from separate settled runs
-     - tune, current, buffer, power and pn benches (the session runs at typical: drift
-       under 0.5 mV); the varactor gates keep a few millivolts of swing shift at the
-       window's close, about 1 to 3 MHz, listed in the design notes
+     - tune, current, buffer, power and pn benches (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): no bench failed its drift
+       check); the varactor gates keep a few millivolts of swing shift at the window's
+       close, about 1 to 3 MHz, described in the design notes
    * - R19
      - The budget lines summed to -112.8 dBc/Hz with nothing left for layout, the filter
        gave 1.8 to 2.0 nV/rtHz, and at 100 kHz the resistor terms rise 40 dB a decade.
      - erodes the -110 margin
      - lines of -116, -121 and -123; filters of 22.7 and 25.9 pF at 0.81 Mohm; the 100 kHz
        stretch row printed with its reason
-     - pn prints each term (the session runs at typical: -111.3 dBc/Hz in low-noise mode on
-       the drawn core, -83.5 dBc/Hz at 100 kHz)
+     - pn prints each term (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): -111.3 dBc/Hz at the worst corner in low-noise mode,
+       -112.3 in low-power mode, and -83.6 dBc/Hz at 100 kHz at typical, unmet)
    * - R20
      - At about 290 CPU seconds per simulated microsecond the first cut already used 66 us
        of oscillation, and the new pushing and gate runs would add about 95 us.
      - CI time-out
      - as R15, with the CPU table written before the benches were added
-     - the README's CPU table from the clean-clone run
+     - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): about 263 minutes of wall time per run summed over
+       the benches, over the 200 planned, open
