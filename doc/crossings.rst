@@ -69,6 +69,6 @@ crossing.
 The low-power loop gain at ff_hot_low holds by 0.2%. An earlier run with fixed capacitors of
 9.5 um a side gave 1.991 there, and the capacitors were cut to 9 um, which raises the lowest
 band's frequency and with it the coil's parallel resistance (design notes, band centre on
-the drawn core). The case stays in this record rather than as a row of its own, because the
-locked ss_hot corner, with the same process and temperature at the same supply, sets the
-same limit (2.012 in the clean-clone run).
+the drawn core). The coil's resistance at 85 C sets this margin, so the locked ss_hot corner,
+at the same supply and temperature, is as thin (2.012 in the clean-clone run of that commit).
+No row was missed at a crossing, so no crossing became a row of its own.
