@@ -121,11 +121,13 @@ current-pushing term sets the figure: the frequency moves by about -62 MHz/mA of
 current, because the low-noise swing grows with the current and the varactors' mean
 capacitance grows with the swing, and the bias loop passes the noise of the reference
 chain (the iref diode, the replica sink and the replica) to the tail with the tail's
-current ratio of 20. The row stays open. The remedies under study are a lower pushing
-figure (a swing limited by the supply rather than by the current, or a varactor bias
-where the mean capacitance does not follow the swing) and less core-current noise at
-1 MHz (a narrower bias loop once start-up is handled by the start-up sink, or a
-filtered reference).
+current ratio of 20. The row stayed open in the first cut. The tail gates now take a filtered copy of a
+separate replica gate, the tail runs at a lower gm/Id, and the varactor gates are biased
+through megohms from a decoupled node (the entries below). On the drawn core the estimate is
+-111.3 to -112.5 dBc/Hz in low-noise mode over the corners, with about 20 pA/rtHz of
+core-current noise at 1 MHz (the clean-clone sign-off run of 2026-12-23). The pushing itself
+is still -56 to -69 MHz/mA at Vtune 0.6 V, and its split into varactor, pair and bank parts
+is open.
 
 Plan figures that the first cut could not reach
 -----------------------------------------------
@@ -146,7 +148,7 @@ The low-noise swing is limited by the current rather than by the source node, si
 tank's parallel resistance is 0.8 to 1.3 kohm rather than 600 ohm (loopgain, CI run).
 Core block runs at typical put 1.3 to 1.67 V peak differential on the tank, which is also the pair's
 gate-to-drain voltage, and let off bank plates dip about 0.1 V below ground at code 0.
-The stress bench that will judge this is not built yet and is listed in signoff/pending.
+The stress rows, built since from the tuning benches, judge this (the entries below).
 
 Integration method and step
 ---------------------------
