@@ -84,7 +84,7 @@ there are listed in the design notes.
      - CI time-out
      - oscillating benches start from the DC point with the loop closed; start-up runs
        stop at 1.2 us
-     - CPU time per bench in the README (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores, over the 25-minute budget, open)
+     - CPU time per bench in the README (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores, and 32.0 minutes in the clean-clone run of commit 7826d24, over the 25-minute budget, open)
    * - S1
      - The plan's coil resistance of 7.5 ohm gives Q 14.3, not the required Q 12.
      - optimistic loop gain and noise
@@ -156,7 +156,7 @@ there are listed in the design notes.
      - CI time-out
      - trapezoidal integration at 10 ps, runs from the DC point measured from 80 to 105 ns,
        the drawn core simulated with its fingers merged, collapsed buffer sinks
-     - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores, over the budget, open
+     - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores (32.0 in the run of commit 7826d24), over the budget, open
    * - R16
      - ff_cold, code 0: a current capped at 1.8 mA still gives 1.65 to 1.83 V; an inverted
        channel shields the well, so a transistor's oxide sees gate-source and gate-drain.
@@ -197,4 +197,4 @@ there are listed in the design notes.
      - CI time-out
      - as R15, with the CPU table written before the benches were added
      - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): about 263 minutes of wall time per run summed over
-       the benches, over the 200 planned, open
+       the benches (243 in the run of commit 7826d24), over the 200 planned, open

@@ -32,7 +32,8 @@ every bench simulates it extracted.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit 8f97bfe on 2026-12-23 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
+commit 7826d24 on 2026-12-23 (an earlier clean-clone run of commit 8f97bfe, which differs
+only in documents and the open items, gave the same figures) (`signoff run signoff/vco.toml`), with `vco_core` drawn and
 extracted (fingers merged, coupling of 0.1 fF and more, and the drawn tank wiring in series
 with each branch) and `vco_bias` and `vco_buffer` from their schematics with estimated wire
 loads. "Worst" is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
@@ -131,8 +132,8 @@ crossings of the specification's ranges, doc/crossings.rst), `make iref-step` an
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone took 34.5 minutes of wall time on 8 cores (commit
-8f97bfe, 2026-12-23), over the 25 minutes that it is meant to take; the item is open in
+The whole `.ci/run` on a clean clone took 32.0 minutes of wall time on 8 cores (commit
+7826d24, 2026-12-23), over the 25 minutes that it is meant to take; the item is open in
 `signoff/pending`. The table gives each bench's wall seconds per run from the same run, summed
 over its runs, with more simulations than cores running at most times, so these are upper
 figures of its CPU time. One ngspice thread a run, trapezoidal integration with a 10 ps
@@ -140,22 +141,21 @@ maximum step.
 
 | bench | runs | simulated per run | wall s, all runs | wall s per us |
 |---|---|---|---|---|
-| pn_ln, pn_lp | 8 | about 3.3 us in 27 transient runs, then .noise | 6307 | 239 |
-| tune_ln, tune_lp | 8 | 16 runs of 105 ns | 4256 | 317 |
-| current_ln, current_lp | 92 | 105 ns | 2182 | 226 |
-| startup_ln, startup_lp | 8 | 2 runs of 600 ns | 1685 | 176 |
-| osc | 4 | 600 ns | 885 | 369 |
-| replica | 4 | 2 runs of 150 ns, then .ac | 197 | 164 |
-| buffer | 4 | 2 runs of 105 ns | 156 | 186 |
+| pn_ln, pn_lp | 8 | about 3.3 us in 27 transient runs, then .noise | 6437 | 244 |
+| tune_ln, tune_lp | 8 | 16 runs of 105 ns | 3266 | 243 |
+| current_ln, current_lp | 92 | 105 ns | 2063 | 214 |
+| startup_ln, startup_lp | 8 | 2 runs of 600 ns | 1805 | 188 |
+| osc | 4 | 600 ns | 519 | 216 |
+| replica | 4 | 2 runs of 150 ns, then .ac | 195 | 163 |
+| buffer | 4 | 2 runs of 105 ns | 155 | 185 |
 | power | 1 | 2 runs of 105 ns | 41 | 195 |
-| loopgain, coil | 5 | .ac only | 30 | |
-| planted faults (both configurations) | 2 | current_ln at every corner; LVS | 52 | |
+| loopgain, coil | 5 | .ac only | 32 | |
+| planted faults (both configurations) | 2 | current_ln at every corner; LVS | 57 | |
 
-The sum is about 263 minutes of wall time per run against the 200 CPU minutes planned.
+The sum is about 243 minutes of wall time per run against the 200 CPU minutes planned.
 The phase-noise benches cost most: each runs the code search, the plan and three injection
 runs (about 0.23 us each) and 20 settled runs of 105 ns for the pushing and gate sensitivity
-at five Vtune values. The tuning benches come next, and they started with the phase-noise
-benches, when the machine was most oversubscribed.
+at five Vtune values. The tuning benches come next.
 
 ## Design notes and review
 
