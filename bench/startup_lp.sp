@@ -1,27 +1,4 @@
 startup_lp: enable to 90% of the final buffer amplitude, low-power mode, band code 7, both Vtune ends
 
 .param vt=0.15 code=7 rng=0 en0=0 ten=20n irefv=50u
-.include ../spice/vco.spice
-.include ../spice/coil.spice
-.include drive.inc
-
-* the hookup of harness.inc without its .ic, so nothing but en sets the bias nodes
-xvco vdd vss vtune band0 band1 band2 range en iref outp outn vco
-xloadp outp vss cap_cmim w=5.75u l=5.75u
-xloadn outn vss cap_cmim w=5.75u l=5.75u
-.param iseed=0.3u
-iseed xvco.tankp xvco.tankn dc 0 trrandom(2 100p 0 {iseed} 0)
-
-.control
-set wr_singlescale
-set wr_vecnames
-foreach tune 0.15 1.05
-  alterparam vt = $tune
-  reset
-  save v(outp) v(outn)
-  tran 2p 600n 0 10p
-  let vout = v(outp) - v(outn)
-  wrdata startup_{$tune}.txt vout
-  destroy all
-end
-.endc
+.include startup.inc

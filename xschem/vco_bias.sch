@@ -67,13 +67,13 @@ C {lab_pin.sym} 20 670 0 0 {name=l19 lab=su1}
 C {lab_pin.sym} -20 700 0 0 {name=l20 lab=en}
 C {lab_pin.sym} 20 730 0 0 {name=l21 lab=su2}
 C {lab_pin.sym} 20 700 0 0 {name=l22 lab=vss}
-T {off with en low} 60 690 0 0 0.2 0.2 {}
+T {off with en low, 4u so the 180 uA sink keeps its headroom} 60 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l23 lab=gate_rep}
 C {lab_pin.sym} -20 840 0 0 {name=l24 lab=starve}
 C {lab_pin.sym} 20 870 0 0 {name=l25 lab=su1}
 C {lab_pin.sym} 20 840 0 0 {name=l26 lab=vss}
-T {pulls the replica gate, off once repd passes about 0.2 V} 60 830 0 0 0.2 0.2 {}
+T {pulls the replica gate, off once repd passes about 0.2 V, 4u like M5} 60 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=M7 l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l27 lab=starve}
 C {lab_pin.sym} -20 980 0 0 {name=l28 lab=vss}
