@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot
+.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model
 
 all: osc
 
@@ -14,12 +14,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-osc: netlists layout
+osc: netlists layout model
 	signoff sim signoff/vco.toml osc --corner $(CORNER)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout
+test: netlists layout model
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -28,15 +28,21 @@ test: netlists layout
 unit: netlists
 	tclsh tests/all.tcl
 
+model: build/model/vco.osdi
+
+build/model/vco.osdi: model/vco.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 clean:
 	rm -rf build
 
 # one-off records outside CI
-iref-step: netlists layout
+iref-step: netlists layout model
 	signoff sim signoff/vco.toml iref_step --corner $(CORNER)
 
 # en and range toggled while the VCO runs, at the slow and the fast corner
-mode-changes: netlists layout
+mode-changes: netlists layout model
 	@mkdir -p build
 	for corner in ss_cold ff_cold; do \
 		signoff sim signoff/vco.toml mode_changes --corner $$corner --out build/mode_changes_$$corner \
@@ -48,7 +54,7 @@ mode-changes: netlists layout
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_cap_wcs ss_hot_cap_bcs
 CROSSING_BENCHES := loopgain replica buffer current_ln
 
-crossings: netlists layout
+crossings: netlists layout model
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCHES); do \
 		signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner.$$bench \

@@ -9,7 +9,7 @@ set wr_vecnames
 
 * code 0 at Vtune 0.15 V, the top of the range
 save outp outn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-tran 2p 105n 80n 10p
+tran 2p 72n 60n 10p
 let vout = v(outp) - v(outn)
 wrdata buffer_top.txt vout v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
 destroy all
@@ -19,7 +19,7 @@ alterparam code = 7
 alterparam vt = 1.05
 reset
 save outp outn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-tran 2p 105n 80n 10p
+tran 2p 72n 60n 10p
 let vout = v(outp) - v(outn)
 wrdata buffer_bottom.txt vout v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
 .endc

@@ -1,20 +1,14 @@
-* the VCO with its drivers, divider loads and tank seed
+* the hookup for runs from the DC point, which measure the settled oscillation and not its start
 
-.include ../spice/vco.spice
-.include ../spice/coil.spice
-.include drive.inc
+.include hookup.inc
 
-xvco vdd vss vtune band0 band1 band2 range en iref outp outn vco
-xloadp outp vss cap_cmim w=5.75u l=5.75u
-xloadn outn vss cap_cmim w=5.75u l=5.75u
-
-* seed: a gaussian current between the tank nodes, held 100 ps at a time, so its density near the
-* carrier, 2 iseed^2 100 ps, is the tank's own noise current 4kT/Rp (Rp about 900 ohm at typical)
-.param iseed=0.3u
-iseed xvco.tankp xvco.tankn dc 0 trrandom(2 100p 0 {iseed} 0)
+* kick: 4 fC between the tank nodes at t = 0, about 5 mV of swing, so the oscillation is full
+* within 20 ns at every corner; a random seed would put a time-step breakpoint every 100 ps,
+* which costs a fifth of the run's time steps
+ikick xvco.tankn xvco.tankp dc 0 pulse(0 20u 0 50p 50p 150p 1)
 
 * opens the settling window at t = 0, since at the DC point it is closed; closing charges from
-* k vdd with about 180 ns towards the settle inverter's trip near 0.47 vdd, and settle then falls
-* over about 30 ns, so the window is shut by about 40 ns at typical and 65 ns at ss_cold, and the
-* replica gate has recovered from the closing charge by 80 ns at every corner
+* k vdd towards the settle inverter's trip near 0.47 vdd, and settle then falls, so the window
+* shuts by about 30 ns at typical, 50 ns at ss_cold and ss_hot and before 20 ns at ff_cold, and
+* the tail gates hold within 0.05 mV from 55 ns at every corner; records start at 60 ns
 .ic v(xvco.xbias.closing)={0.40*vdd}

@@ -26,7 +26,7 @@ xvco vdd vss vtune band0 band1 band2 range en iref outp outn vco
 xloadp outp vss cap_cmim w=5.75u l=5.75u
 xloadn outn vss cap_cmim w=5.75u l=5.75u
 
-* seed and window as in harness.inc
+* seed as in seeded.inc; the window opened longer than in harness.inc
 .param iseed=0.3u
 iseed xvco.tankp xvco.tankn dc 0 trrandom(2 100p 0 {iseed} 0)
 .ic v(xvco.xbias.closing)={0.25*vdd}

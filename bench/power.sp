@@ -10,7 +10,7 @@ foreach mode 1 0
   alterparam rng = $mode
   reset
   save outp outn vdd i(vsupply) xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-  tran 2p 105n 80n 10p
+  tran 2p 72n 60n 10p
   let vout = v(outp) - v(outn)
   let supply = -i(vsupply) * v(vdd)
   wrdata power_{$mode}.txt vout supply v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)

@@ -6,7 +6,7 @@ set wr_singlescale
 set wr_vecnames
 save outp outn vdd xvco.tankp xvco.tankn i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2) i(vsupply)
 save xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-tran 2p 105n 80n 10p
+tran 2p 72n 60n 10p
 let vout = v(outp) - v(outn)
 let core = i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)
 let supply = -i(vsupply) * v(vdd)

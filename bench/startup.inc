@@ -1,14 +1,8 @@
-* the hookup of harness.inc without its .ic, so nothing but en sets the bias nodes
+* start-up from enable at code 7, both Vtune ends, with no .ic, so nothing but en sets the bias nodes;
+* from 400 to 600 ns the amplitude moved by at most 1.1% and the 90% time by under 2 ns at every
+* corner (the start-up records of the clean-clone run of 7826d24), so 420 ns shows it settled
 
-.include ../spice/vco.spice
-.include ../spice/coil.spice
-.include drive.inc
-
-xvco vdd vss vtune band0 band1 band2 range en iref outp outn vco
-xloadp outp vss cap_cmim w=5.75u l=5.75u
-xloadn outn vss cap_cmim w=5.75u l=5.75u
-.param iseed=0.3u
-iseed xvco.tankp xvco.tankn dc 0 trrandom(2 100p 0 {iseed} 0)
+.include seeded.inc
 
 .control
 set wr_singlescale
@@ -17,7 +11,7 @@ foreach tune 0.15 1.05
   alterparam vt = $tune
   reset
   save v(outp) v(outn)
-  tran 2p 600n 0 10p
+  tran 2p 420n 0 10p
   let vout = v(outp) - v(outn)
   wrdata startup_{$tune}.txt vout
   destroy all

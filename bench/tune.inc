@@ -14,7 +14,7 @@ foreach band 0 1 2 3 4 5 6 7
     save xvco.xcore.bot0p xvco.xcore.bot0n xvco.xcore.bot1p xvco.xcore.bot1n xvco.xcore.bot2p xvco.xcore.bot2n
     save xvco.xcore.hold0 xvco.xcore.hold1 xvco.xcore.hold2
     save xvco.xbuffer.gp xvco.xbuffer.gn xvco.xbuffer.sinkg
-    tran 2p 105n 80n 10p
+    tran 2p 72n 60n 10p
     let vout = v(outp) - v(outn)
     wrdata tune_{$band}_{$tune}.txt vout v(outp) v(outn) v(vdd) v(vtune) v(xvco.plate) v(band0) v(band1) v(band2)
 +     v(xvco.tankp) v(xvco.tankn) v(xvco.source) v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.gate_rep) v(xvco.repd)

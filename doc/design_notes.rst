@@ -330,3 +330,85 @@ frequency sets the coil's parallel resistance (a single-bench run of loopgain at
 At 9 um a side osc runs at 2435.1 MHz and the low-power loop gain at ss_hot is 2.012
 (single-bench runs of osc at typical and loopgain at ss_hot). The margin is thin: the
 crossing at ff, 85 C and 1.08 V gave 1.991 with the 9.5 um capacitors.
+
+Settled runs shortened for the CI budget
+----------------------------------------
+
+The clean-clone sign-off run of 7826d24 took 32.0 minutes on 8 cores against 25. Scratch
+records from the DC point at tt, ss_cold, ss_hot and ff_cold (both modes, codes 0, 4 and 7,
+Vtune 0.15, 0.6 and 1.05 V, 90 to 150 ns each) showed that the window shuts by about 30 ns
+at typical, 50 ns at the slow corners and before 20 ns at ff_cold, and that the tail gates
+hold within 0.05 mV from 55 ns at every corner. The settled benches now record from 60 to
+72 ns in place of 80 to 105 ns. The random seed, which put a breakpoint every 100 ps, was
+replaced by a 4 fC kick at t = 0 in the benches that start from the DC point, which cut the
+time steps of a run by 23% (a power run at typical, 13657 against 10525 time points). The
+seed stays in osc and the start-up benches, where the growth from noise is the figure. From
+400 to 600 ns the start-up amplitude moved by at most 1.1% at every corner (the start-up
+records of the run of 7826d24), so the start-up runs and osc stop at 420 ns. The
+phase-noise bench injects from 62 ns and takes the pushing and the gate sensitivity from
+three runs a Vtune value in place of four. Single-bench runs at one corner each gave the
+same figures as the run of 7826d24 within its drift: tune_ln at ss_cold (coverage 17.3
+against 17.5 MHz), pn_ln at ss_cold (-112.0 dBc/Hz both), startup_ln at ss_hot (277 ns)
+and osc at typical (2435.7 against 2435.1 MHz). KLU in place of the default solver saved
+only 5% (a power run at typical), because the device models, not the matrix, take the time.
+
+Split of the current pushing
+----------------------------
+
+The cross-coupled pair causes almost all of the pushing. Seen from the drain side of each
+pair device, its large-signal capacitance rises by about 79 fF per mA of core current at
+every Vtune. The varactors, bank switches and clamps oppose it slightly at mid and high
+Vtune, and at Vtune 0.15 V the varactors add about 15% to it.
+
+.. table:: Pushing parts in low-noise mode, code 4, tt (MHz/mA, share of the total)
+
+   ================  ==============  ==============  ==============
+   Part              Vtune 0.15 V    Vtune 0.6 V     Vtune 1.05 V
+   ================  ==============  ==============  ==============
+   Total             -83.7           -63.4           -52.9
+   Varactors         -12.8 (15%)     +1.1 (-2%)      +4.3 (-8%)
+   Bank switches     +0.2 (0%)       +0.1 (0%)       +0.3 (-1%)
+   Clamps            +0.6 (-1%)      +0.6 (-1%)      +0.6 (-1%)
+   Pair and rest     -71.8 (86%)     -65.2 (103%)    -58.0 (110%)
+   Residual          +0.1            +0.1            0.0
+   ================  ==============  ==============  ==============
+
+The pushing is the frequency step between runs at 49 and 51 uA of reference over the step in
+mean core current, both measured from 60 to 72 ns. A part is the base pushing less the pushing
+with that group frozen, each of its devices replaced by a linear capacitor and conductance
+equal to its fundamental admittance at the base point, which keeps the frequency within
+0.05%. The pair part is the pushing with all three groups frozen, so it also holds the buffer
+input (+0.8 MHz/mA at 0.6 V) and the wiring. The resolution is about 0.2 MHz/mA, so the bank
+part is not resolved. A cross-check from each device's own capacitance change, weighted by its
+share of the stored energy, gave the pair -64.5 MHz/mA at 0.6 V. The varactor part at 0.6 V
+grows to 1.5 MHz/mA in a 188 to 200 ns window, because the varactor gates are still moving.
+A real cut in the pushing must come from the pair. Linear varactors would make it worse at mid
+and high Vtune and would gain at most 15% at the low end. Source: one-off runs at typical on
+the extracted core (40 transients, tt only).
+
+Behavioural model fit
+---------------------
+
+The model's varactor is a tanh C-V charge, which alone cannot give the 3 to 5% by which
+low-noise mode runs below low-power mode at the same code and Vtune: the difference is
+46 to 65 fF a node at every Vtune (scratch runs at typical, 30 states), most of it the pair's
+capacitance growing with the current (previous entry). The model has a low-noise
+capacitance of its own, fitted on two low-noise points at Vtune 0.35 and 0.85 V. A first
+fit that took each tank node as a sine matched its points within 0.08% in closed form, but the
+simulated model, whose current is a square wave, read up to 0.41% low at the fit points and
+0.53% off at Vtune 0.6 V (a single-bench run of the model bench at typical). Three
+Gauss-Newton steps on simulated runs of the model now refine the capacitances and the C-V,
+which leaves residuals within 0.19% and errors of 0.40% at typical, 0.49% at ss_cold and
+0.51% at ss_hot (single-bench runs of the model bench).
+
+Varactor gate current at ff_cold
+--------------------------------
+
+At ff_cold in low-power mode, code 0 and Vtune 0.6 V, the varactor gates drift by 1.1 mV over
+the 12 ns record, which fails the drift limit, so the model bench stops there (a single-bench
+run at ff_cold). A 600 ns scratch record of that state shows the gates sinking about 17 nA,
+and more as they fall, through the 1.6 Mohm bias: they sit 31 mV below varbias at 550 ns and
+still fall by about 0.05 mV/ns, about 9 MHz/us of carrier. Neither a longer settling window
+(opened to 40 and 60 ns) nor a bias resistor a quarter as long (1.1 against 0.79 mV) settles
+it within a bench. In the product the carrier keeps moving for microseconds after the window
+closes in this state. The fix is open: a stiffer gate bias costs gate-term noise.

@@ -5,6 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here isf.tcl]
+source [file join $here runs.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {ln lp}} {
@@ -15,12 +16,13 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         error "pn: $name is not set"
     }
 }
+set tag pn
 set folder $env(SIGNOFF_DIR)
 set bench [file join [file dirname $here] bench]
 set range [expr {$mode eq "ln" ? 1 : 0}]
 
 # settling and injection plan; runs from the DC point open the settling window at the start
-set settle 90e-9
+set settle 62e-9
 set window 8e-9
 set phases 16
 set noisePhases 64
@@ -31,56 +33,12 @@ set target 2.44e9
 set tunes {0.15 0.35 0.6 0.8 1.05}
 set pushStep 0.02
 set gateStep 0.5e-6
-set steadyFrom 80e-9
-set steadyStop 105e-9
+set steadyFrom 60e-9
+set steadyStop 72e-9
 set driftLimit 1e-3
 
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
-}
-
-# a deck: the cells, the harness with the given parameters, and the analysis
-proc deck {name parameters body {hookup harness}} {
-    global env folder bench
-    set lines [list "pn $name" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
-    set values [dict merge {vt 0.6 code 4 rng 1 en0 1 ten 5n irefv 50u} $parameters]
-    lappend lines ".param [join [lmap {key value} $values {string cat $key = $value}]]"
-    lappend lines ".include [file join $bench $hookup.inc]" $body ".end"
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
-
-# runs a deck in the run folder; any ngspice error, failed measure or time-step stop is fatal
-proc simulate {name} {
-    global folder
-    set log [file join $folder $name.log]
-    set errors [file join $folder $name.err]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp > $log 2> $errors} message]
-    cd $here
-    # stderr goes to a file of its own, so that its notes never split a line of the results
-    set text {}
-    foreach path [list $log $errors] {
-        set channel [open $path]
-        append text [read $channel] \n
-        close $channel
-    }
-    if {$failed} {
-        error "pn: ngspice failed on $name: $message; see $log and $errors"
-    }
-    foreach pattern {{(?im)^\s*error\b.*$} {(?i)timestep too small.*} {(?im)^.*measure.*failed.*$}} {
-        if {[regexp $pattern $text found]} {
-            error "pn: $name: $found"
-        }
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc columns {name} {
@@ -282,21 +240,25 @@ set points100k {}
 foreach tune $tunes {
     set label [string map {. {}} $tune]
     set here [dict merge $parameters [list vt $tune]]
+    # three runs in place of four: each figure is a difference between two runs that differ in
+    # its own input alone, so the pushing is taken with the varbias offset up and the gate
+    # sensitivity with iref up
     set runs {}
+    set up "igate 0 xvco.varbias dc $gateStep"
+    set down "igate 0 xvco.varbias dc -$gateStep"
     foreach {run extra irefv} [list \
-            iref_low {} [expr {50e-6 * (1 - $pushStep)}] \
-            iref_high {} [expr {50e-6 * (1 + $pushStep)}] \
-            gate_low "igate 0 xvco.varbias dc -$gateStep" 50e-6 \
-            gate_high "igate 0 xvco.varbias dc $gateStep" 50e-6] {
+            high $up [expr {50e-6 * (1 + $pushStep)}] \
+            iref_low $up [expr {50e-6 * (1 - $pushStep)}] \
+            gate_low $down [expr {50e-6 * (1 + $pushStep)}]] {
         dict set runs $run [steady ${run}_$label [dict merge $here [list irefv $irefv]] $extra]
     }
-    set pushing [expr {([dict get $runs iref_high frequency] - [dict get $runs iref_low frequency]) / \
-        ([dict get $runs iref_high core] - [dict get $runs iref_low core])}]
-    set gateShift [expr {[dict get $runs gate_high varbias] - [dict get $runs gate_low varbias]}]
+    set pushing [expr {([dict get $runs high frequency] - [dict get $runs iref_low frequency]) / \
+        ([dict get $runs high core] - [dict get $runs iref_low core])}]
+    set gateShift [expr {[dict get $runs high varbias] - [dict get $runs gate_low varbias]}]
     if {abs($gateShift) < 1e-3} {
         error "pn: the varbias offset moved it by only [format %.3g [expr {$gateShift * 1e3}]] mV at Vtune $tune"
     }
-    set gate [expr {([dict get $runs gate_high frequency] - [dict get $runs gate_low frequency]) / $gateShift}]
+    set gate [expr {([dict get $runs high frequency] - [dict get $runs gate_low frequency]) / $gateShift}]
     set noise [densities noise_$label $here]
     set push1m [isf::fm_term $pushing [dict get $noise i1m] 1e6]
     set gate1m [isf::fm_term $gate [dict get $noise g1m] 1e6]
