@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model
+.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model records tuning-curves pn-offsets startup-record plots gnuplot results-table
 
 all: osc
 
@@ -89,3 +89,57 @@ doc/vco_core.png: build/layout/vco_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py
 
 layout-plot: doc/vco_core.png
+
+# records for the datasheet, outside CI: the model's tuning curves at every corner, the
+# phase-noise estimate against offset and the start-up at typical; a failed run is recorded
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold
+
+records: tuning-curves pn-offsets startup-record
+
+tuning-curves: netlists layout model
+	@mkdir -p build/records doc/records
+	for corner in $(RECORD_CORNERS); do ( \
+		signoff sim signoff/vco.toml model --corner $$corner --out build/records/model_$$corner \
+			> build/records/model_$$corner.log 2>&1 || echo "model bench at $$corner failed" >> build/records/model_$$corner.log; \
+		tclsh tcl/curves.tcl build/records/model_$$corner/spec/model/$$corner $$corner doc/records/tuning_$$corner.txt \
+			>> build/records/model_$$corner.log 2>&1 ) & \
+	done; wait
+	grep -h -E '^row |failed' build/records/model_*.log
+
+pn-offsets: netlists layout model
+	@mkdir -p build/records doc/records
+	for bench in pn_ln pn_lp; do ( \
+		signoff sim signoff/vco.toml $$bench --corner tt --out build/records/$$bench > build/records/$$bench.log 2>&1; \
+		tclsh tcl/records.tcl offsets build/records/$$bench/spec/$$bench/tt doc/records/$${bench}_tt.txt ) & \
+	done; wait
+	grep -h '^row ' build/records/pn_l?.log
+
+startup-record: netlists layout model
+	@mkdir -p build/records doc/records
+	for bench in startup_ln startup_lp; do ( \
+		signoff sim signoff/vco.toml $$bench --corner tt --out build/records/$$bench > build/records/$$bench.log 2>&1; \
+		tclsh tcl/records.tcl startup build/records/$$bench/spec/$$bench/tt doc/records/$${bench}_tt.txt ) & \
+	done; wait
+	grep -h '^row ' build/records/startup_l?.log
+
+# plots from the committed records; gnuplot comes from Debian's gnuplot-nox
+PLOTS := doc/tuning.png doc/phase_noise.png doc/startup.png
+
+plots: $(PLOTS)
+
+gnuplot:
+	command -v gnuplot > /dev/null || (apt-get update -q && apt-get install -y -q gnuplot-nox)
+
+doc/tuning.png: doc/plots/tuning.gp doc/records/tuning_tt.txt | gnuplot
+	gnuplot $<
+
+doc/phase_noise.png: doc/plots/phase_noise.gp doc/records/pn_ln_tt.txt doc/records/pn_lp_tt.txt | gnuplot
+	gnuplot $<
+
+doc/startup.png: doc/plots/startup.gp doc/records/startup_ln_tt.txt doc/records/startup_lp_tt.txt | gnuplot
+	gnuplot $<
+
+
+# the datasheet's results table from a sign-off run's values: make results-table VALUES=... RUN="..."
+results-table:
+	tclsh tcl/datasheet.tcl signoff/vco.limits.toml,signoff/vco.toml $(VALUES) "$(RUN)" doc/results.rst

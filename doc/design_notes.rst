@@ -401,14 +401,33 @@ Gauss-Newton steps on simulated runs of the model now refine the capacitances an
 which leaves residuals within 0.19% and errors of 0.40% at typical, 0.49% at ss_cold and
 0.51% at ss_hot (single-bench runs of the model bench).
 
-Varactor gate current at ff_cold
---------------------------------
+Varactor gate drift from the simulator's tolerance
+--------------------------------------------------
 
-At ff_cold in low-power mode, code 0 and Vtune 0.6 V, the varactor gates drift by 1.1 mV over
-the 12 ns record, which fails the drift limit, so the model bench stops there (a single-bench
-run at ff_cold). A 600 ns scratch record of that state shows the gates sinking about 17 nA,
-and more as they fall, through the 1.6 Mohm bias: they sit 31 mV below varbias at 550 ns and
-still fall by about 0.05 mV/ns, about 9 MHz/us of carrier. Neither a longer settling window
-(opened to 40 and 60 ns) nor a bias resistor a quarter as long (1.1 against 0.79 mV) settles
-it within a bench. In the product the carrier keeps moving for microseconds after the window
-closes in this state. The fix is open: a stiffer gate bias costs gate-term noise.
+At ff_cold in low-power mode, code 0 and Vtune 0.6 V, the varactor gates drifted by 1.1 mV
+over the 12 ns record, which failed the drift limit and stopped the model bench there (a
+single-bench run at ff_cold). In a 600 ns scratch record the gates kept falling, 31 mV below
+varbias at 550 ns. Ammeters on every terminal at the gate and tap nodes showed 110 to 150 nA
+flowing out of the gate into the varactor, and nothing else of note. That current is not
+physical. One varactor alone under a 0.3 V, 2.5 GHz swing draws a mean of 20 to 234 nA at
+ngspice's default reltol of 1e-3, growing as the maximum step shrinks, but -3 to 6.5 nA at
+reltol 1e-4 and -0.7 nA at 1e-5, against -0.23 nA at DC. A built-in diode shows the same
+error, so the PSP and OSDI models are not the cause: each cycle a fixed charge is lost while
+the nonlinear capacitance's stored charge is accepted off its converged value. At reltol 1e-4
+the same state drifts by 0.05 mV over the record, and runs at 1e-4 and 1e-5 agree within
+0.01 mV (one-off runs at ff_cold). Every bench now runs at reltol 1e-4, which costs about 20%
+of the run time (a power run at typical, 27.4 against 22.9 s). The real gate current, tunnelling
+from the well, is 0.75 nA at this state and pushes the gate up. What remains is the 11 mV by
+which the gates leave the window above varbias. The bench's window shuts within 20 ns at
+ff_cold, and the gate reaches its tap through 49 kohm with about 130 ns of time constant, so
+the rest decays over about 4.6 us, about 2 MHz of carrier.
+
+Error lines missed by the command benches
+-----------------------------------------
+
+The phase-noise bench looked for ngspice's error lines with a word boundary written as
+``\b``, which Tcl's regular expressions read as a backspace, so an ``Error:`` line never
+matched. It came to light when a new noise sweep of the bench read a vector from the wrong
+plot and the bench went on to fail only at a missing file (a single-bench run of pn_ln at
+typical). The pattern now uses ``\y``. The .err files of the clean-clone run of 7826d24 hold
+no error line, so no earlier figure rested on a failed analysis.

@@ -62,7 +62,7 @@ there are listed in the design notes.
    * - R7
      - A symmetric netlist need not start, and when it starts depends on rounding.
      - figures not repeatable
-     - every oscillating bench seeds the tank with a seeded random current
+     - the benches from enable seed the tank with a seeded random current as large as its own noise, and the benches from the DC point kick it with 4 fC at t = 0
      - every oscillating bench; fixed seeds (osc at typical gave 2435.1 MHz and 1263 mV in a single-bench run and 2435.1 MHz and 1264 mV in the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted))
    * - R8
      - A polynomial model fitted around the varactor step misses Vtune 0.6 V by 1.2 to

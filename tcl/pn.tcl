@@ -180,6 +180,7 @@ for {set index 0} {$index < $noisePhases} {incr index} {
 set sensitivity [isf::resample $double $noisePhases]
 set tank1m [isf::tank_term $sensitivity $noise 1e6]
 set tank100k [isf::tank_term $sensitivity $noise 1e5]
+set heldNoise $noise
 
 # slow paths to the frequency at every tuning point: the core current (pushing) and the varactor-gate
 # common mode, each from two separate settled runs, with their noise from .noise at the DC point
@@ -222,6 +223,12 @@ proc densities {name parameters} {
         lappend body "noise v($output) vcentre lin 1 $offset $offset" \
             "let density = onoise_spectrum" "echo $quantity \$&density" "destroy all"
     }
+
+    # spectra from 10 kHz to 10 MHz for the record of noise against offset
+    foreach {quantity output} {core centre_sense gate gate_common} {
+        lappend body "noise v($output) vcentre dec 5 10k 10meg" "setplot noise1" "let density = onoise_spectrum" \
+            "set wr_singlescale" "set wr_vecnames" "wrdata ${name}_$quantity.txt density" "destroy all"
+    }
     lappend body ".endc"
     deck $name $parameters [join $body \n] pn_hookup
     set text [simulate $name]
@@ -237,6 +244,7 @@ proc densities {name parameters} {
 
 set points1m {}
 set points100k {}
+set slopes {}
 foreach tune $tunes {
     set label [string map {. {}} $tune]
     set here [dict merge $parameters [list vt $tune]]
@@ -271,6 +279,7 @@ foreach tune $tunes {
     figure push_l1m_${label}_dbchz $push1m
     figure gate_l1m_${label}_dbchz $gate1m
     figure l1m_${label}_dbchz [isf::sum_db $tank1m $push1m $gate1m]
+    dict set slopes $tune [list $pushing $gate]
     dict set points1m $tune [list $tank1m $push1m $gate1m]
     dict set points100k $tune [list $tank100k $push100k $gate100k]
 }
@@ -286,3 +295,21 @@ figure l1m_dbchz $total
 lassign [isf::worst $points100k] worst100k total100k
 figure worst_vtune_100k $worst100k
 figure l100k_dbchz $total100k
+
+# noise against offset at the worst tuning point, for the record (make pn-offsets)
+lassign [dict get $slopes $worst] pushing gate
+set label [string map {. {}} $worst]
+set spectra {}
+foreach quantity {core gate} {
+    lassign [columns noise_${label}_$quantity] offsets densities
+    dict set spectra $quantity $densities
+}
+set channel [open [file join $folder offsets.txt] w]
+puts $channel "# offset_hz tank push gate total (dBc/Hz), Vtune $worst V, code $code, an estimate"
+foreach offset $offsets core [dict get $spectra core] gateNoise [dict get $spectra gate] {
+    set tank [isf::tank_term $sensitivity $heldNoise $offset]
+    set push [isf::fm_term $pushing [expr {$core ** 2}] $offset]
+    set gateTerm [isf::fm_term $gate [expr {$gateNoise ** 2}] $offset]
+    puts $channel [format "%.6g %.2f %.2f %.2f %.2f" $offset $tank $push $gateTerm [isf::sum_db $tank $push $gateTerm]]
+}
+close $channel

@@ -34,7 +34,7 @@ proc simulate {name} {
     if {$failed} {
         error "$tag: ngspice failed on $name: $message; see $log and $errors"
     }
-    foreach pattern {{(?im)^\s*error\b.*$} {(?i)timestep too small.*} {(?im)^.*measure.*failed.*$}} {
+    foreach pattern {{(?im)^\s*error\y.*$} {(?i)timestep too small.*} {(?im)^.*measure.*failed.*$}} {
         if {[regexp $pattern $text found]} {
             error "$tag: $name: $found"
         }

@@ -96,14 +96,25 @@ Two commands do everything on a fresh machine, from the repository's root:
 The project needs `signoff`, the sign-off command installed on this machine. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the list of open items, `signoff/pending`, which `make test` prints. It also needs ngspice 45,
-xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`), tclsh 8.6 with tcltest, GNU
-make and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs tclsh and make from
-Debian's packages where they are missing and fails where one of the others is.
+OpenVAF (for the Verilog-A model), xschem, Magic, KLayout with its Python module
+(`$PYTHON_EXE`), tclsh 8.6 with tcltest, GNU make and the IHP SG13G2 kit under `$PDK_ROOT`.
+`.ci/run` installs tclsh and make from Debian's packages where they are missing and fails
+where one of the others is.
 
-Records outside CI are make targets: `make mode-changes` (en and range toggled while the
-VCO runs, doc/mode_changes.rst), `make crossings` (each block's shortest benches at the
-crossings of the specification's ranges, doc/crossings.rst), `make iref-step` and
-`make layout-plot` (doc/vco_core.png).
+Records outside CI are make targets, and their results are committed in doc/:
+
+| target | record |
+|---|---|
+| `make tuning-curves` | the model fitted at each corner, and its tuning curves of every code in both modes (doc/records/tuning_*.txt) |
+| `make pn-offsets` | the phase-noise estimate against offset at typical (doc/records/pn_l?_tt.txt) |
+| `make startup-record` | the output amplitude after enable at typical (doc/records/startup_l?_tt.txt) |
+| `make plots` | doc/tuning.png, doc/phase_noise.png and doc/startup.png from those records, with gnuplot (Debian's gnuplot-nox, which the target installs) |
+| `make results-table VALUES=... RUN=...` | doc/results.rst, the datasheet's results table, from a sign-off run's values.csv |
+| `make mode-changes` | en and range toggled while the VCO runs (doc/mode_changes.rst) |
+| `make crossings` | each block's shortest benches at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make iref-step`, `make layout-plot` | the core current after a reference step; doc/vco_core.png |
+
+The datasheet is doc/datasheet.rst.
 
 ## Pins
 
@@ -123,12 +134,13 @@ crossings of the specification's ranges, doc/crossings.rst), `make iref-step` an
 |---|---|
 | `xschem/` | the leaf cells `vco_core`, `vco_bias` and `vco_buffer`, schematics and symbols |
 | `spice/` | the hand-written top level `vco` and the coil model |
+| `model/` | the Verilog-A model `vco.va` and `vco.spice`, which puts it in place of the transistor-level `vco` |
 | `layout/` | the Magic script that draws `vco_core`, the EXTBlock step and the layout plot |
 | `bench/` | ngspice testbenches, one a file, the shared harness and run bodies they include, and the crossings configuration |
-| `tcl/` | measurements: waveforms, tuning, stress, drift, loop gain and stability (`measure.tcl`), the phase-noise estimator (`isf.tcl`, `pn.tcl`), the benches' post-processing (`post.tcl`) and the drawn core's simulated netlist (`extracted.tcl`) |
+| `tcl/` | measurements: waveforms, tuning, stress, drift, loop gain and stability (`measure.tcl`), the phase-noise estimator (`isf.tcl`, `pn.tcl`), the model's fit and bench (`fit.tcl`, `model.tcl`), the command benches' decks (`runs.tcl`), the benches' post-processing (`post.tcl`), the drawn core's simulated netlist (`extracted.tcl`) and the records (`curves.tcl`, `records.tcl`, `datasheet.tcl`) |
 | `signoff/` | the sign-off configurations (`vco.toml` of kind models, `vco_core.toml` of kind analog), the locked limits and the open items |
 | `tests/` | tcltest cases of the measurement code, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the drawn core, records and the layout plot |
+| `doc/` | the datasheet, design review, design notes, the drawn core, records (`doc/records/`), plots and their gnuplot scripts (`doc/plots/`) |
 
 ## Simulation time
 
