@@ -3,6 +3,7 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// defaults: the fit at tt in the clean-clone sign-off run of commit 829153b
 module vco(vdd, vss, vtune, band0, band1, band2, range, en, iref, outp, outn);
     inout vdd, vss, vtune, band0, band1, band2, range, en, iref, outp, outn;
     electrical vdd, vss, vtune, band0, band1, band2, range, en, iref, outp, outn;
@@ -14,35 +15,35 @@ module vco(vdd, vss, vtune, band0, band1, band2, range, en, iref, outp, outn);
     parameter real inductance = 5.2e-9 from (0:inf);
 
     // capacitance on each tank node
-    parameter real c_fixed = 1281e-15 from [0:inf);
+    parameter real c_fixed = 1270e-15 from [0:inf);
     parameter real c_code0 = 0.0;
-    parameter real c_code1 = 35e-15;
-    parameter real c_code2 = 70e-15;
-    parameter real c_code3 = 105e-15;
-    parameter real c_code4 = 146e-15;
-    parameter real c_code5 = 181e-15;
-    parameter real c_code6 = 217e-15;
-    parameter real c_code7 = 252e-15;
-    parameter real c_low_noise = 109e-15;
+    parameter real c_code1 = 35.4e-15;
+    parameter real c_code2 = 70.7e-15;
+    parameter real c_code3 = 106.1e-15;
+    parameter real c_code4 = 146.1e-15;
+    parameter real c_code5 = 181.4e-15;
+    parameter real c_code6 = 216.8e-15;
+    parameter real c_code7 = 252.2e-15;
+    parameter real c_low_noise = 108.9e-15;
 
     // varactor: C falls from c_swing to 0 as v(tank) - vtune rises through v_step
-    parameter real c_swing = 233e-15 from [0:inf);
-    parameter real v_step = -0.611;
-    parameter real v_width = 0.07 from (0:inf);
+    parameter real c_swing = 235.0e-15 from [0:inf);
+    parameter real v_step = -0.568;
+    parameter real v_width = 0.112 from (0:inf);
 
     // negative conductance and tank loss of each mode, currents at 50 uA into iref
-    parameter real i_low_noise = 1.97e-3 from [0:inf);
+    parameter real i_low_noise = 1.970e-3 from [0:inf);
     parameter real i_low_power = 0.787e-3 from [0:inf);
-    parameter real r_low_noise = 430.0 from (0:inf);
-    parameter real r_low_power = 620.0 from (0:inf);
+    parameter real r_low_noise = 424.8 from (0:inf);
+    parameter real r_low_power = 615.2 from (0:inf);
     parameter real v_limit = 0.1 from (0:inf);
-    parameter real supply_low_noise = 2.9e-3 from [0:inf);
-    parameter real supply_low_power = 1.7e-3 from [0:inf);
+    parameter real supply_low_noise = 2.895e-3 from [0:inf);
+    parameter real supply_low_power = 1.701e-3 from [0:inf);
 
     // reference pin, buffer and enable kick
-    parameter real v_iref = 0.6 from (0:inf);
-    parameter real out_level = 0.48;
-    parameter real out_gain = 0.6;
+    parameter real v_iref = 0.441 from (0:inf);
+    parameter real out_level = 0.505;
+    parameter real out_gain = 0.703;
     parameter real out_resistance = 200.0 from (0:inf);
     parameter real kick = 10e-15;
     parameter real logic_width = 0.03 from (0:inf);

@@ -46,19 +46,26 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# one ngspice run through every point, each from its own start
-proc sweep {name points hookup parameters stop from probes lets columns {extra {}}} {
-    set body [list {*}$extra ".control" "set wr_singlescale" "set wr_vecnames"]
-    foreach point $points {
-        lassign $point mode code tune
-        lappend body "alterparam rng = $mode" "alterparam code = $code" "alterparam vt = $tune" "reset" \
-            "save $probes" "tran 2p $stop $from 10p" {*}$lets \
-            "let outdiff = v(outp) - v(outn)" "let outcm = (v(outp) + v(outn)) / 2" \
-            "wrdata ${name}_[label $point].txt $columns" "destroy all"
+# ngspice runs through the points, each point from its own start, split into parts that run
+# side by side
+proc sweep {name points hookup parameters stop from probes lets columns {extra {}} {parts 1}} {
+    set decks {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set body [list {*}$extra ".control" "set wr_singlescale" "set wr_vecnames"]
+        foreach point [lrange $points [expr {$part * [llength $points] / $parts}] \
+                [expr {($part + 1) * [llength $points] / $parts - 1}]] {
+            lassign $point mode code tune
+            lappend body "alterparam rng = $mode" "alterparam code = $code" "alterparam vt = $tune" "reset" \
+                "save $probes" "tran 2p $stop $from 10p" {*}$lets \
+                "let outdiff = v(outp) - v(outn)" "let outcm = (v(outp) + v(outn)) / 2" \
+                "wrdata ${name}_[label $point].txt $columns" "destroy all"
+        }
+        lappend body ".endc"
+        set deckName [expr {$parts == 1 ? $name : "${name}_part$part"}]
+        deck $deckName $parameters [join $body \n] $hookup
+        lappend decks $deckName
     }
-    lappend body ".endc"
-    deck $name $parameters [join $body \n] $hookup
-    simulate $name
+    simulate {*}$decks
 }
 
 # frequency, differential amplitude (peak) and means of one record
@@ -104,7 +111,9 @@ set columns "vout outdiff outcm v(iref) core supply v(xvco.gate_lp) v(xvco.gate_
     v(xvco.xcore.vargp) v(xvco.xcore.vargn)"
 set lets [list "let vout = v(xvco.tankp) - v(xvco.tankn)" "let core = i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)" \
     "let supply = -i(vsupply)"]
-sweep transistors [concat $fitPoints $checkPoints] harness {} 72n 60n $probes $lets $columns
+# two runs side by side, because this bench is the last of a sign-off run and would otherwise
+# hold it up alone
+sweep transistors [concat $fitPoints $checkPoints] harness {} 72n 60n $probes $lets $columns {} 2
 set measured {}
 foreach point [concat $fitPoints $checkPoints] {
     dict set measured [label $point] [reading transistors $point]

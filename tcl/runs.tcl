@@ -15,33 +15,41 @@ proc deck {name parameters body {hookup harness}} {
     return $path
 }
 
-# runs a deck in the run folder; any ngspice error, failed measure or time-step stop is fatal
-proc simulate {name} {
+# runs decks in the run folder, side by side, one ngspice thread each; any ngspice error,
+# failed measure or time-step stop is fatal
+proc simulate {args} {
     global folder tag
-    set log [file join $folder $name.log]
-    set errors [file join $folder $name.err]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $name.sp > $log 2> $errors} message]
+    set pipes {}
+    foreach name $args {
+        dict set pipes $name [open "|ngspice -b $name.sp > $name.log 2> $name.err" w]
+    }
     cd $here
-    # stderr goes to a file of its own, so that its notes never split a line of the results
-    set text {}
-    foreach path [list $log $errors] {
-        set channel [open $path]
-        append text [read $channel] \n
+    set results {}
+    dict for {name pipe} $pipes {
+        set failed [catch {close $pipe} message]
+        set log [file join $folder $name.log]
+        set errors [file join $folder $name.err]
+
+        # stderr goes to a file of its own, so that its notes never split a line of the results
+        set text {}
+        foreach path [list $log $errors] {
+            set channel [open $path]
+            append text [read $channel] \n
+            close $channel
+        }
+        if {$failed} {
+            error "$tag: ngspice failed on $name: $message; see $log and $errors"
+        }
+        foreach pattern {{(?im)^\s*error\y.*$} {(?i)timestep too small.*} {(?im)^.*measure.*failed.*$}} {
+            if {[regexp $pattern $text found]} {
+                error "$tag: $name: $found"
+            }
+        }
+        set channel [open $log]
+        lappend results [read $channel]
         close $channel
     }
-    if {$failed} {
-        error "$tag: ngspice failed on $name: $message; see $log and $errors"
-    }
-    foreach pattern {{(?im)^\s*error\y.*$} {(?i)timestep too small.*} {(?im)^.*measure.*failed.*$}} {
-        if {[regexp $pattern $text found]} {
-            error "$tag: $name: $found"
-        }
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [expr {[llength $args] == 1 ? [lindex $results 0] : $results}]
 }
-

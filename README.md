@@ -116,6 +116,24 @@ Records outside CI are make targets, and their results are committed in doc/:
 
 The datasheet is doc/datasheet.rst.
 
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and a row or check
+must fail on it. Each patch's first lines say that it is a deliberate test bug.
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/ota_inputs_swapped.patch` | the bias OTA's inputs swapped, so the replica loop is positive feedback | the low-noise current row (signoff/vco.toml) |
+| `tests/faults/bank_bit2_doubled.patch` | bit 2 of the band bank drawn with eight capacitors a side in place of four, in the schematic and the layout alike | the low-power overlap row (signoff/vco.toml); the model bench fits CODE4 for code 4 in place of 146 fF |
+| `tests/faults/pair_gate_to_own_drain.patch` | the gates of half the pair wired to their own drain in the layout | LVS (signoff/vco_core.toml) |
+
+The bank fault fails the low-power overlap row at every corner (-19.8% at tt, -30.8% at
+ss_cold, -34.8% at ss_hot and -4.4% at ff_cold, against 20% or more), because codes 3 and 4
+no longer meet. The low-power coverage row fails too at tt and ff_cold, and the low-noise
+overlap row at every corner (single-bench runs of tune_lp and tune_ln at each corner and of
+the model bench at typical on a patched copy; tune_ln ran before the benches moved to
+reltol 1e-4).
+
 ## Pins
 
 | pin | direction | meaning |
