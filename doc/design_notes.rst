@@ -398,8 +398,11 @@ fit that took each tank node as a sine matched its points within 0.08% in closed
 simulated model, whose current is a square wave, read up to 0.41% low at the fit points and
 0.53% off at Vtune 0.6 V (a single-bench run of the model bench at typical). Three
 Gauss-Newton steps on simulated runs of the model now refine the capacitances and the C-V,
-which leaves residuals within 0.19% and errors of 0.40% at typical, 0.49% at ss_cold and
-0.51% at ss_hot (single-bench runs of the model bench).
+which leaves residuals within 0.2% and worst errors at Vtune 0.6 V of 0.40% at typical,
+0.56% at ss_cold, 0.52% at ss_hot and 0.79% at ff_cold (the clean-clone sign-off run of
+829153b). The largest error is in low-noise mode at code 0 or 7, because the model's low-noise
+capacitance and tank loss are one figure each, fitted at code 4, while the transistors' swing
+and pair capacitance change with the code.
 
 Varactor gate drift from the simulator's tolerance
 --------------------------------------------------

@@ -124,7 +124,7 @@ must fail on it. Each patch's first lines say that it is a deliberate test bug.
 | patch | slip | caught by |
 |---|---|---|
 | `tests/faults/ota_inputs_swapped.patch` | the bias OTA's inputs swapped, so the replica loop is positive feedback | the low-noise current row (signoff/vco.toml) |
-| `tests/faults/bank_bit2_doubled.patch` | bit 2 of the band bank drawn with eight capacitors a side in place of four, in the schematic and the layout alike | the low-power overlap row (signoff/vco.toml); the model bench fits CODE4 for code 4 in place of 146 fF |
+| `tests/faults/bank_bit2_doubled.patch` | bit 2 of the band bank drawn with eight capacitors a side in place of four, in the schematic and the layout alike | the low-power overlap row (signoff/vco.toml); the model bench fits 399 fF for code 4 in place of 146 fF |
 | `tests/faults/pair_gate_to_own_drain.patch` | the gates of half the pair wired to their own drain in the layout | LVS (signoff/vco_core.toml) |
 
 The bank fault fails the low-power overlap row at every corner (-19.8% at tt, -30.8% at
