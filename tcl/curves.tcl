@@ -43,7 +43,7 @@ deck curves {en0 0 ten 1n} [join $body \n] model_hookup
 simulate curves
 
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-if {[string trim [exec git -C $root status --porcelain]] ne ""} {
+if {[string trim [exec git -C $root status --porcelain -- . :(exclude)doc]] ne ""} {
     append commit " with uncommitted changes"
 }
 set channel [open $record w]

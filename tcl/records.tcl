@@ -7,7 +7,7 @@ source [file join $here measure.tcl]
 lassign $argv kind run record
 set root [file dirname $here]
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
-if {[string trim [exec git -C $root status --porcelain]] ne ""} {
+if {[string trim [exec git -C $root status --porcelain -- . :(exclude)doc]] ne ""} {
     append commit " with uncommitted changes"
 }
 set bench [file tail [file dirname $run]]
