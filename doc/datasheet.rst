@@ -102,7 +102,7 @@ tuning-curves, doc/records/tuning_*.txt holds every corner). The grey band is 24
 because the pair's capacitance grows with the core current, so each mode uses its own code.
 The varactor's C-V step lies near Vtune 0.6 V, where the gain is largest. Between Vtune 0.35
 and 0.85 V it averages about 210 MHz/V at code 4 in low-noise mode at typical. Every code overlaps its neighbours by 75% or more, and the best
-code covers the whole band with at least 17 MHz to spare at every corner.
+code covers the whole band with at least 18 MHz to spare at every corner.
 
 Phase noise
 -----------
@@ -151,9 +151,10 @@ each corner from 20 transistor runs of the extracted core: low-power mode at cod
 starts three Gauss-Newton steps on simulated runs of the model. The bench prints the
 parameters, the residual at each fit point and the error at each check point.
 
-At ff_cold the bench fails because one of its check points is not settled: in low-power
-mode at code 0 and Vtune 0.6 V the varactor gates keep drifting after the settling window
-shuts (doc/design_notes.rst). The row is listed as open in signoff/pending.
+The worst error at Vtune 0.6 V is 0.40% at typical, 0.56% at ss_cold, 0.52% at ss_hot and
+0.79% at ff_cold, against the specification's 1%. It is largest in low-noise mode at code 0
+or 7, because the model's low-noise capacitance and tank loss are one figure each, fitted at
+code 4.
 
 Layout
 ------
@@ -168,6 +169,7 @@ at the top of the two topmetal1 trunks.
 Sign-off status
 ---------------
 
-`signoff run signoff/vco_core.toml` ends in SIGNOFF PASS. `signoff run signoff/vco.toml`
-ends in SIGNOFF OPEN. The items still open are listed, with their reasons, in
-signoff/pending.
+`signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` both end in SIGNOFF
+PASS in the clean-clone run of commit d219512, and signoff/pending is empty. The 100 kHz
+phase-noise figure, a stretch goal of the specification, is printed as unmet (-83.6 against
+-85 dBc/Hz) and gates nothing.

@@ -350,7 +350,12 @@ three runs a Vtune value in place of four. Single-bench runs at one corner each 
 same figures as the run of 7826d24 within its drift: tune_ln at ss_cold (coverage 17.3
 against 17.5 MHz), pn_ln at ss_cold (-112.0 dBc/Hz both), startup_ln at ss_hot (277 ns)
 and osc at typical (2435.7 against 2435.1 MHz). KLU in place of the default solver saved
-only 5% (a power run at typical), because the device models, not the matrix, take the time.
+only 5% (a power run at typical), because the device models, not the matrix, take the time. The
+clean-clone run of commit d219512, with the model bench and reltol 1e-4, took 23.7 minutes on
+8 cores. Its model bench runs its 20 transistor states as two ngspice runs side by side,
+because its row is the last that signoff schedules and the bench would otherwise hold up the
+end of the run alone, and the bank fault is judged by the low-power overlap row, whose bench
+is shorter than the low-noise one.
 
 Split of the current pushing
 ----------------------------

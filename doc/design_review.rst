@@ -69,7 +69,7 @@ there are listed in the design notes.
        1.8%.
      - blocks model_frequency
      - varactor as a charge with a tanh C-V, fitted on low-power points
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench, with 0.6 V held out in both modes (the clean-clone sign-off run of commit d219512: worst error 0.40% at tt, 0.56% at ss_cold, 0.52% at ss_hot, 0.79% at ff_cold)
    * - R9
      - The estimator loses the flicker term, misses bias noise that acts by pushing, and
        misreads a conduction window narrower than its 16-point grid.
@@ -84,7 +84,7 @@ there are listed in the design notes.
      - CI time-out
      - oscillating benches start from the DC point with the loop closed; start-up runs
        stop at 1.2 us
-     - CPU time per bench in the README (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores, and 32.0 minutes in the clean-clone run of commit 7826d24, over the 25-minute budget, open)
+     - CPU time per bench in the README (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores, and 32.0 minutes in the clean-clone run of commit 7826d24, over the 25-minute budget; 23.7 minutes in the clean-clone run of commit d219512)
    * - S1
      - The plan's coil resistance of 7.5 ohm gives Q 14.3, not the required Q 12.
      - optimistic loop gain and noise
@@ -156,7 +156,7 @@ there are listed in the design notes.
      - CI time-out
      - trapezoidal integration at 10 ps, runs from the DC point measured from 80 to 105 ns,
        the drawn core simulated with its fingers merged, collapsed buffer sinks
-     - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores (32.0 in the run of commit 7826d24), over the budget, open
+     - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 34.5 minutes on 8 cores (32.0 in the run of commit 7826d24), over the budget; 23.7 minutes in the clean-clone run of commit d219512, with the model bench
    * - R16
      - ff_cold, code 0: a current capped at 1.8 mA still gives 1.65 to 1.83 V; an inverted
        channel shields the well, so a transistor's oxide sees gate-source and gate-drain.
@@ -177,7 +177,7 @@ there are listed in the design notes.
      - Benches from the DC point read transients: lagging tail gates and megohm varactor
        gates that hold their charge for microseconds.
      - blocks current and coverage rows
-     - benches open the window with an .ic on its timing node and record from 80 to 105 ns;
+     - benches open the window with an .ic on its timing node and record from 60 to 72 ns at reltol 1e-4;
        every such bench prints the drift of the tail and varactor gate means and fails
        above 1 mV; the gate sensitivity comes from separate settled runs
      - tune, current, buffer, power and pn benches (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): no bench failed its drift
@@ -197,4 +197,4 @@ there are listed in the design notes.
      - CI time-out
      - as R15, with the CPU table written before the benches were added
      - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): about 263 minutes of wall time per run summed over
-       the benches (243 in the run of commit 7826d24), over the 200 planned, open
+       the benches (243 in the run of commit 7826d24), over the 200 planned; about 149 in the clean-clone run of commit d219512

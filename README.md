@@ -32,8 +32,7 @@ every bench simulates it extracted.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit 7826d24 on 2026-12-23 (an earlier clean-clone run of commit 8f97bfe, which differs
-only in documents and the open items, gave the same figures) (`signoff run signoff/vco.toml`), with `vco_core` drawn and
+commit d219512 on 2026-12-23 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
 extracted (fingers merged, coupling of 0.1 fF and more, and the drawn tank wiring in series
 with each branch) and `vco_bias` and `vco_buffer` from their schematics with estimated wire
 loads. "Worst" is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
@@ -41,27 +40,28 @@ loads. "Worst" is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 noise analysis, so they combine .noise at 64 held phases of the cycle, weighted by an
 impulse sensitivity function from charge injection at 16 phases, with the core-current and
 varactor-gate terms from settled runs and .noise, taken at the worst of five Vtune values.
+doc/datasheet.rst holds the full table at every corner.
 
 | row | limit | typical | worst |
 |---|---|---|---|
-| carrier, low-noise, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2435.1 MHz | (typical only) |
-| buffer output from enable, low-noise | 300 mV pp or more | 1264 mV | 1071 mV (ss_hot) |
-| band coverage margin, low-noise / low-power | 0 MHz or more | 29.3 / 38.8 MHz | 17.5 MHz (ss_cold) / 23.4 MHz (ff_cold) |
+| carrier, low-noise, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2437.0 MHz | (typical only) |
+| buffer output from enable, low-noise | 300 mV pp or more | 1262 mV | 1063 mV (ss_hot) |
+| band coverage margin, low-noise / low-power | 0 MHz or more | 22.9 / 38.1 MHz | 18.6 MHz (ss_cold) / 24.1 MHz (ff_cold) |
 | least band overlap, low-noise / low-power | 20% or more | 79.4 / 81.0% | 75.5% (ss_cold) / 77.8% (ss_hot) |
-| phase noise at 1 MHz, low-noise (estimate) | -110 dBc/Hz or better | -111.3 dBc/Hz | -111.3 dBc/Hz (tt) |
-| phase noise at 1 MHz, low-power (estimate) | -104 dBc/Hz or better | -114.1 dBc/Hz | -112.3 dBc/Hz (ff_cold) |
+| phase noise at 1 MHz, low-noise (estimate) | -110 dBc/Hz or better | -111.7 dBc/Hz | -111.7 dBc/Hz (tt) |
+| phase noise at 1 MHz, low-power (estimate) | -104 dBc/Hz or better | -114.1 dBc/Hz | -112.2 dBc/Hz (ff_cold) |
 | phase noise at 100 kHz, low-noise (estimate, stretch) | -85 dBc/Hz or better | -83.6 dBc/Hz, unmet | (typical only) |
-| core current error over supply and temperature, low-noise / low-power | 6% or less | | 2.43% / 3.75% (ff_cold, 85 C, 1.08 V) |
+| core current error over supply and temperature, low-noise / low-power | 6% or less | 1.87 / 2.44% | 2.44% / 3.76% (ff_cold) |
 | core current error over 30 mismatch samples, low-noise / low-power | 6% or less | 2.35 / 2.69% | (typical only) |
-| small-signal loop gain, low-noise / low-power | 2 or more | | 3.77 / 2.01 (ss_hot) |
-| enable to 90% amplitude, low-noise / low-power | 1000 ns or less | | 279 / 169 ns (ss_hot) |
-| replica loop phase margin, low-noise / low-power | 50 degrees or more | | 65.6 / 73.5 degrees (ff_cold) |
-| buffer output, low-power, worse tuning extreme | 300 mV pp or more | | 618 mV (ss_hot) |
+| small-signal loop gain, low-noise / low-power | 2 or more | 5.16 / 2.77 | 3.77 / 2.01 (ss_hot) |
+| enable to 90% amplitude, low-noise / low-power | 1000 ns or less | 220 / 130 ns | 277 / 168 ns (ss_hot) |
+| replica loop phase margin, low-noise / low-power | 50 degrees or more | 73.9 / 79.4 degrees | 65.7 / 73.5 degrees (ff_cold) |
+| buffer output, low-power, worse tuning extreme | 300 mV pp or more | 812 mV | 619 mV (ss_hot) |
 | supply power, low-noise / low-power | 9 / 6 mW or less | 3.47 / 2.04 mW | (typical only) |
+| model frequency error at Vtune 0.6 V, codes 0, 4, 7, both modes | 1% or less | 0.40% | 0.79% (ff_cold) |
 | largest oxide voltage, low-noise / low-power (the project's own row) | 1.65 V or less | 1.30 / 1.20 V | 1.41 V (ss_cold) / 1.32 V (ff_cold) |
-| largest drain-source voltage, low-noise / low-power (the project's own row) | 1.5 V or less | | 1.41 V (ss_cold) / 1.00 V (ff_cold) |
+| largest drain-source voltage, low-noise / low-power (the project's own row) | 1.5 V or less | 1.21 / 0.94 V | 1.41 V (ss_cold) / 1.00 V (ff_cold) |
 | coil Q at 2.44 GHz, 27 C (the project's own row) | 11.9 to 12.1 | 12.00 | |
-| model frequency error | 1% or less | not built yet | |
 
 The stress rows are taken from the tuning runs, over every code at both Vtune ends, and
 judge the SG13G2 Process Specification's ratings (sections 2.1 and 2.2): a transistor's
@@ -70,17 +70,16 @@ and drain-source against 1.5 V. The loop gain is the ratio of the net negative c
 the biased pair to the loss of the tank with the VCO disabled, both from .ac at the DC point
 at the frequency where the active tank's susceptance is zero.
 
-In low-noise mode the phase-noise estimate is set by the tank term (-112.4 to -113.8 dBc/Hz
-over the corners) and the core-current term (-118.3 to -119.0 dBc/Hz at Vtune 0.35 V, with
-about 20 pA/rtHz of core-current noise at 1 MHz), and the varactor-gate term is -127.5 to
--132.0 dBc/Hz. In low-power mode the varactor-gate term (-119.1 to -124.0 dBc/Hz at Vtune
-0.6 V) is the second largest. The stretch row at 100 kHz stays unmet because the noise of
+In low-noise mode the phase-noise estimate is set by the tank term (-112.8 to -113.8 dBc/Hz
+over the corners) and the core-current term (-118.3 to -119.1 dBc/Hz at the worst Vtune,
+0.35 V or 0.15 V), and the varactor-gate term is -127.8 to -132.9 dBc/Hz. In low-power mode
+the varactor-gate term (-119.2 to -124.1 dBc/Hz at Vtune 0.6 V) is the second largest. The stretch row at 100 kHz stays unmet because the noise of
 the bias resistors above their RC corner falls only as 1/f, so both slow terms rise by
 40 dB a decade below 1 MHz.
 
-`signoff run signoff/vco.toml` ends in SIGNOFF OPEN: every row is met except the model row,
-which is open in `signoff/pending` with the other parts not built yet (the model, the
-datasheet and the model's planted fault). `signoff run signoff/vco_core.toml` ends in
+`signoff run signoff/vco.toml` ends in SIGNOFF PASS: every row is met at every corner and
+both planted circuit faults are caught, and `signoff/pending` is empty. The 100 kHz stretch
+row is printed as unmet and gates nothing. `signoff run signoff/vco_core.toml` ends in
 SIGNOFF PASS (DRC clean in the kit's KLayout deck, LVS matched, the core's tank capacitance
 row met and the planted layout fault caught).
 
@@ -162,30 +161,32 @@ reltol 1e-4).
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone took 32.0 minutes of wall time on 8 cores (commit
-7826d24, 2026-12-23), over the 25 minutes that it is meant to take; the item is open in
-`signoff/pending`. The table gives each bench's wall seconds per run from the same run, summed
-over its runs, with more simulations than cores running at most times, so these are upper
-figures of its CPU time. One ngspice thread a run, trapezoidal integration with a 10 ps
-maximum step.
+The whole `.ci/run` on a clean clone took 23.7 minutes of wall time on 8 cores (commit
+d219512, 2026-12-23): 20.3 minutes for the VCO's rows, 3.1 minutes for its two planted
+faults, and under a minute for the build, the unit tests and the drawn core's configuration.
+The table gives each bench's wall seconds per run from the same run, summed over its runs,
+with more simulations than cores running at most times, so these are upper figures of its CPU
+time. One ngspice thread a run, trapezoidal integration with a 10 ps maximum step, reltol 1e-4.
 
-| bench | runs | simulated per run | wall s, all runs | wall s per us |
-|---|---|---|---|---|
-| pn_ln, pn_lp | 8 | about 3.3 us in 27 transient runs, then .noise | 6437 | 244 |
-| tune_ln, tune_lp | 8 | 16 runs of 105 ns | 3266 | 243 |
-| current_ln, current_lp | 92 | 105 ns | 2063 | 214 |
-| startup_ln, startup_lp | 8 | 2 runs of 600 ns | 1805 | 188 |
-| osc | 4 | 600 ns | 519 | 216 |
-| replica | 4 | 2 runs of 150 ns, then .ac | 195 | 163 |
-| buffer | 4 | 2 runs of 105 ns | 155 | 185 |
-| power | 1 | 2 runs of 105 ns | 41 | 195 |
-| loopgain, coil | 5 | .ac only | 32 | |
-| planted faults (both configurations) | 2 | current_ln at every corner; LVS | 57 | |
+| bench | runs | simulated per run | wall s, all runs |
+|---|---|---|---|
+| pn_ln, pn_lp | 8 | about 2 us in 22 transient runs, then .noise | 3355 |
+| tune_ln, tune_lp | 8 | 16 runs of 72 ns | 1799 |
+| model | 4 | 20 runs of 72 ns in two ngspice runs side by side, then the model | 716 (about 1400 CPU s) |
+| current_ln, current_lp | 92 | 72 ns | 1229 |
+| startup_ln, startup_lp | 8 | 2 runs of 420 ns | 1087 |
+| osc | 4 | 420 ns | 322 |
+| replica | 4 | 2 runs of 150 ns, then .ac | 270 |
+| buffer | 4 | 2 runs of 72 ns | 91 |
+| power | 1 | 2 runs of 72 ns | 30 |
+| loopgain, coil | 5 | .ac only | 24 |
+| planted faults (vco.toml) | 2 | current_ln at every corner; tune_lp at every corner after a layout build | 186 of wall time |
 
-The sum is about 243 minutes of wall time per run against the 200 CPU minutes planned.
-The phase-noise benches cost most: each runs the code search, the plan and three injection
-runs (about 0.23 us each) and 20 settled runs of 105 ns for the pushing and gate sensitivity
-at five Vtune values. The tuning benches come next.
+The benches sum to about 149 minutes of wall time, or about 160 CPU minutes with the model
+bench's second process and about 170 with the faults, under the 200 planned. A 2-core machine
+would need about 90 minutes, inside CI's 120-minute stop. The phase-noise benches cost most:
+each runs the code search, the plan and three injection runs of about 200 ns and 15 settled
+runs of 72 ns for the pushing and gate sensitivity at five Vtune values.
 
 ## Design notes and review
 
