@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model records tuning-curves pn-offsets startup-record plots gnuplot results-table
+.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model records tuning-curves pn-offsets startup-record plots gnuplot results-table long-record
 
 all: osc
 
@@ -121,6 +121,20 @@ startup-record: netlists layout model
 		tclsh tcl/records.tcl startup build/records/$$bench/spec/$$bench/tt doc/records/$${bench}_tt.txt ) & \
 	done; wait
 	grep -h '^row ' build/records/startup_l?.log
+
+# the whole VCO from enable to 12 us at code 4, Vtune 0.6 V, at every corner in both modes, about
+# 45 CPU minutes a run; LONG_JOBS runs side by side, and a failed run is recorded
+LONG_JOBS ?= 3
+
+long-record: netlists layout model
+	@mkdir -p build/records doc/records
+	for corner in $(RECORD_CORNERS); do for mode in ln lp; do echo $$corner $$mode; done; done | \
+	xargs -P $(LONG_JOBS) -L 1 sh -c 'rng=$$( [ $$1 = ln ] && echo 1 || echo 0 ); run=build/records/long_$$0_$$1; \
+		signoff sim signoff/vco.toml long_record --corner $$0 --at rng=$$rng -j 1 --out $$run > $$run.log 2>&1 \
+			|| echo "long_record at $$0 in mode $$1 failed" >> $$run.log; \
+		tclsh tcl/records.tcl long $$run/spec/long_record/$${0}_rng_$$rng.0 doc/records/long_$$0_$$1.txt >> $$run.log 2>&1 \
+			|| { echo "long_record at $$0 in mode $$1 failed" > doc/records/long_$$0_$$1.txt; cat $$run.log >> doc/records/long_$$0_$$1.txt; }'
+	grep -h -E 'failed|closed' doc/records/long_*.txt
 
 # plots from the committed records; gnuplot comes from Debian's gnuplot-nox
 PLOTS := doc/tuning.png doc/phase_noise.png doc/startup.png

@@ -1,5 +1,5 @@
 # records for the datasheet from a bench's run folder
-# usage: tclsh tcl/records.tcl startup|offsets RUN_FOLDER RECORD
+# usage: tclsh tcl/records.tcl startup|offsets|long RUN_FOLDER RECORD
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
@@ -35,8 +35,43 @@ switch -- $kind {
         close $source
         puts -nonewline $channel $text
     }
+    long {
+        # the deck prints the time at which the settling window closed and one line a window
+        set source [open [file join $run run.log]]
+        set text [read $source]
+        close $source
+        if {![regexp -line {^closed (\S+)$} $text -> closed] || ![string is double -strict $closed]} {
+            error "records: $run has no time at which the settling window closed"
+        }
+        puts $channel [format "# settling window closed at %.3f us" [expr {$closed * 1e6}]]
+        puts $channel "# start_us carrier_mhz tank_pp_mv out_pp_mv core_ma gate_rep_mv gate_lp_mv gate_ln_mv varactor_gate_mv varbias_mv source_mv"
+        set windows 0
+        foreach line [split $text \n] {
+            if {![string match "window *" $line]} {
+                continue
+            }
+            set values [lrange $line 1 end]
+            if {[llength $values] != 11} {
+                error "records: a window line of $run has [llength $values] values: $line"
+            }
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "records: '$value' in a window line of $run is not a number"
+                }
+            }
+            lassign $values start carrier tank out core rep low high varactor varbias source
+            puts $channel [format "%.2f %.3f %.1f %.1f %.4f %.3f %.3f %.3f %.3f %.3f %.1f" \
+                [expr {$start * 1e6}] [expr {$carrier / 1e6}] [expr {$tank * 1e3}] [expr {$out * 1e3}] \
+                [expr {$core * 1e3}] [expr {$rep * 1e3}] [expr {$low * 1e3}] [expr {$high * 1e3}] \
+                [expr {$varactor * 1e3}] [expr {$varbias * 1e3}] [expr {$source * 1e3}]]
+            incr windows
+        }
+        if {$windows < 47} {
+            error "records: $run has $windows windows, not the 47 from 0.25 to 11.75 us"
+        }
+    }
     default {
-        error "records: the kind is startup or offsets, not '$kind'"
+        error "records: the kind is startup, offsets or long, not '$kind'"
     }
 }
 close $channel
