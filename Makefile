@@ -1,9 +1,9 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := vco_core vco_bias vco_buffer
+CELLS := vco_core vco_bias vco_ota vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model records tuning-curves pn-offsets startup-record plots gnuplot results-table long-record
+.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model records tuning-curves pn-offsets startup-record plots gnuplot results-table long-record mismatch-record
 
 all: osc
 
@@ -136,6 +136,15 @@ long-record: netlists layout model
 			|| { echo "long_record at $$0 in mode $$1 failed" > doc/records/long_$$0_$$1.txt; cat $$run.log >> doc/records/long_$$0_$$1.txt; }'
 	grep -h -E 'failed|closed' doc/records/long_*.txt
 
+# 30 mismatch samples of each current row at its worst grid point, ff process at 85 C and 1.08 V
+mismatch-record: netlists layout model
+	@mkdir -p build/records doc/records
+	signoff sim signoff/vco.toml current_ln current_lp --corner ff_cold --at temp=85 --at vdd=1.08 --samples 30 \
+		-j 2 --out build/records/mismatch > build/records/mismatch.log 2>&1 || echo "mismatch run failed" >> build/records/mismatch.log
+	tclsh tcl/records.tcl mismatch build/records/mismatch/spec doc/records/mismatch_worst_grid.txt \
+		|| { echo "mismatch record failed" > doc/records/mismatch_worst_grid.txt; cat build/records/mismatch.log >> doc/records/mismatch_worst_grid.txt; }
+	grep -E '^row |failed' build/records/mismatch.log; grep '^#' doc/records/mismatch_worst_grid.txt
+
 # plots from the committed records; gnuplot comes from Debian's gnuplot-nox
 PLOTS := doc/tuning.png doc/phase_noise.png doc/startup.png
 
@@ -157,3 +166,52 @@ doc/startup.png: doc/plots/startup.gp doc/records/startup_ln_tt.txt doc/records/
 # the datasheet's results table from a sign-off run's values: make results-table VALUES=... RUN="..."
 results-table:
 	tclsh tcl/datasheet.tcl signoff/vco.limits.toml,signoff/vco.toml $(VALUES) "$(RUN)" doc/results.rst
+
+# the phase-noise estimate's tank term at Vtune 0.15 to 1.05 V and at the codes nearest 2402 and
+# 2480 MHz, every corner in both modes; TANK_JOBS runs side by side, and a failed run is recorded
+TANK_JOBS ?= 2
+
+.PHONY: tank-record
+
+tank-record: netlists layout model
+	@mkdir -p build/records doc/records
+	for mode in ln lp; do for corner in $(RECORD_CORNERS); do echo $$corner $$mode; done; done | \
+	xargs -P $(TANK_JOBS) -L 1 sh -c 'run=build/records/tank_$$0_$$1; \
+		signoff sim signoff/vco.toml tank_$$1 --corner $$0 -j 1 --out $$run > $$run.log 2>&1 \
+			|| echo "tank_$$1 at $$0 failed" >> $$run.log; \
+		tclsh tcl/tank_record.tcl $$run/spec/tank_$$1/$$0 $$run.log doc/records/tank_$$0_$$1.txt || true'
+	grep -H -E 'failed|^[0-9]' doc/records/tank_*.txt
+
+# the settled carrier at a maximum time step of 10 ps and of 2 ps, band code 4, Vtune 0.6 V, both
+# modes, at every corner; STEP_JOBS runs side by side, and a failed run is recorded
+STEP_JOBS ?= 2
+
+.PHONY: step-error settled-point
+
+step-error: netlists layout model
+	@mkdir -p build/records doc/records
+	for corner in $(RECORD_CORNERS); do echo $$corner; done | \
+	xargs -P $(STEP_JOBS) -L 1 sh -c 'run=build/records/accuracy_$$0; \
+		signoff sim bench/accuracy.toml accuracy --corner $$0 -j 1 --out $$run > $$run.log 2>&1 \
+			|| echo "accuracy at $$0 failed" >> $$run.log'
+	tclsh tcl/bench_record.tcl step-error doc/records/step_error.txt \
+		$(foreach corner,$(RECORD_CORNERS),build/records/accuracy_$(corner)/spec/accuracy/$(corner)); \
+	cat doc/records/step_error.txt
+
+# the core current and the tail gates' offset above gate_rep at the running state, from the current
+# benches: the current rows' worst grid point (low-power mode, ff, 85 C, 1.08 V) and each corner at
+# its own supply and temperature in both modes
+SETTLED_POINTS := ff_cold:85:1.08:current_lp tt:27:1.2:current_ln tt:27:1.2:current_lp \
+	ss_cold:-20:1.08:current_ln ss_cold:-20:1.08:current_lp ss_hot:85:1.08:current_ln \
+	ss_hot:85:1.08:current_lp ff_cold:-20:1.32:current_ln ff_cold:-20:1.32:current_lp
+
+settled-point: netlists layout model
+	@mkdir -p build/records doc/records
+	for point in $(SETTLED_POINTS); do echo $$point | tr : ' '; done | \
+	xargs -P $(STEP_JOBS) -L 1 sh -c 'run=build/records/settled_$$0_$$1_$$2_$$3; \
+		signoff sim signoff/vco.toml $$3 --corner $$0 --at temp=$$1 --at vdd=$$2 --samples 0 -j 1 --out $$run \
+			> $$run.log 2>&1 || echo "$$3 at $$0, $$1 C, $$2 V failed" >> $$run.log'
+	tclsh tcl/bench_record.tcl settled-point doc/records/settled_point.txt \
+		$$(for point in $(SETTLED_POINTS); do echo $$point | tr : ' '; done | \
+			while read corner temp vdd bench; do echo build/records/settled_$${corner}_$${temp}_$${vdd}_$$bench/spec/$$bench/*; done)
+	cat doc/records/settled_point.txt

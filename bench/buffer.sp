@@ -6,20 +6,21 @@ buffer: differential output into 50 fF a side, low-power mode, at the two tuning
 .control
 set wr_singlescale
 set wr_vecnames
+set maxstep = 10p
 
 * code 0 at Vtune 0.15 V, the top of the range
-save outp outn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-tran 2p 72n 60n 10p
+save outp outn
+.include start.ctl
 let vout = v(outp) - v(outn)
-wrdata buffer_top.txt vout v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
+wrdata buffer_top.txt vout tail_lp tail_ln varactor_p varactor_n
 destroy all
 
 * code 7 at Vtune 1.05 V, the bottom of the range
 alterparam code = 7
 alterparam vt = 1.05
 reset
-save outp outn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-tran 2p 72n 60n 10p
+save outp outn
+.include start.ctl
 let vout = v(outp) - v(outn)
-wrdata buffer_bottom.txt vout v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
+wrdata buffer_bottom.txt vout tail_lp tail_ln varactor_p varactor_n
 .endc

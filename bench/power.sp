@@ -6,14 +6,15 @@ power: supply power in settled oscillation, both modes, band code 4, Vtune 0.6 V
 .control
 set wr_singlescale
 set wr_vecnames
+set maxstep = 10p
 foreach mode 1 0
   alterparam rng = $mode
   reset
-  save outp outn vdd i(vsupply) xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-  tran 2p 72n 60n 10p
+  save outp outn vdd i(vsupply)
+  .include start.ctl
   let vout = v(outp) - v(outn)
   let supply = -i(vsupply) * v(vdd)
-  wrdata power_{$mode}.txt vout supply v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
+  wrdata power_{$mode}.txt vout supply tail_lp tail_ln varactor_p varactor_n
   destroy all
 end
 .endc

@@ -1,14 +1,15 @@
-* one run from the DC point, recorded once the settling window has closed: the carrier, the core
-* current through the coil's centre tap, the supply current and the slow nodes that must hold still
+* one run from the DC point, recorded from 60 ns, after the start's holds have let go: the carrier,
+* the core current through the coil's centre tap, the supply current and the slow nodes against
+* their running values
 
 .control
 set wr_singlescale
 set wr_vecnames
+set maxstep = 10p
 save outp outn vdd xvco.tankp xvco.tankn i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2) i(vsupply)
-save xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn
-tran 2p 72n 60n 10p
+.include start.ctl
 let vout = v(outp) - v(outn)
 let core = i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)
 let supply = -i(vsupply) * v(vdd)
-wrdata settled.txt vout core supply v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)
+wrdata settled.txt vout core supply tail_lp tail_ln varactor_p varactor_n
 .endc

@@ -28,9 +28,10 @@ the crossings.
      - ss, 1.08 V, 85 C
      - bcs
 
-The figures come from one run of the target on the design of commit 8f97bfe (drawn core
-extracted, fixed capacitors of 9 um a side) on 2026-12-23. Every row is met at every
-crossing.
+The figures come from one run of the target on the shipped design (drawn core extracted,
+fixed capacitors of 9 um a side, the bias OTA as a cell of its own, benches started at the
+running state with the settling window shut) on the tree of 2026-12-23 that followed commit
+4c27f85. Every row is met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -50,25 +51,31 @@ crossing.
      - 2.004
      - 3.44
      - 2.19
-   * - replica margin, low-noise / low-power
+   * - bias loop margin, low-noise / low-power
      - 69.7 / 70.7 degrees
-     - 83.0 / 88.0 degrees
+     - 83.0 / 88.1 degrees
      - 68.6 / 78.1 degrees
      - 73.6 / 79.7 degrees
+   * - tail ratio of the sign condition, low-noise / low-power (at most 1)
+     - 0.029 / 0.025
+     - 0.063 / 0.054
+     - 0.034 / 0.028
+     - 0.042 / -0.003
    * - core current error, low-noise, worst of the grid
-     - 1.70%
-     - 2.43%
-     - 2.33%
-     - 1.80%
+     - 2.53%
+     - 3.92%
+     - 4.85%
+     - 2.50%
    * - buffer output, low-power
-     - 954 mV
-     - 611 mV
-     - 884 mV
-     - 680 mV
+     - 948 mV
+     - 598 mV
+     - 873 mV
+     - 673 mV
 
-The low-power loop gain at ff_hot_low holds by 0.2%. An earlier run with fixed capacitors of
-9.5 um a side gave 1.991 there, and the capacitors were cut to 9 um, which raises the lowest
-band's frequency and with it the coil's parallel resistance (design notes, band centre on
-the drawn core). The coil's resistance at 85 C sets this margin, so the locked ss_hot corner,
-at the same supply and temperature, is as thin (2.012 in the clean-clone run of that commit).
-No row was missed at a crossing, so no crossing became a row of its own.
+The low-power loop gain at ff_hot_low holds by 0.2%. The coil's resistance at 85 C sets
+this margin, so the locked ss_hot corner, at the same supply and temperature, is as thin.
+The low-noise current error rose by 1.4 to 2.5 points at ff_hot_low and ff_cold_cap_wcs
+against the run with the bench window open, because the tail gates now start at their
+leakage offset above `gate_rep`. The low-power current, whose worst grid point is the
+open item of the current rows, was not run at the crossings. No row was missed at a
+crossing, so no crossing became a row of its own.

@@ -439,3 +439,124 @@ matched. It came to light when a new noise sweep of the bench read a vector from
 plot and the bench went on to fail only at a missing file (a single-bench run of pn_ln at
 typical). The pattern now uses ``\y``. The .err files of the clean-clone run of 7826d24 hold
 no error line, so no earlier figure rested on a failed analysis.
+
+Bias OTA as a leaf cell
+-----------------------
+
+The replica bench broke the bias loop in the replica gate wire and held `source`, so the
+tail's own path (filters, tail, `source`, sense filter, OTA) was never part of the measured
+loop. Both paths meet only at the OTA's output, which sat inside vco_bias. The
+five-transistor OTA is now the cell vco_ota, placed beside vco_bias at the top level with
+its sizes and their reasons unchanged. vco_bias passes out `obias_n` and `source_filt`, and
+the OTA output joins `gate_rep` only at the top level, so the replica bench breaks the loop
+there, apart from the replica gate, the tail-gate filters and their switches. Single-bench
+runs of current_ln and replica at typical before and after the move gave the same figures
+to five digits (1.8723% at 85 C and 1.08 V, 73.921 and 79.394 degrees).
+
+Broken at the OTA output with both paths live, the whole loop's margin at the DC point
+equals the replica loop's within 0.02 degree at every corner. The tail path lowers the loop
+gain at 10 Hz from 475.5 to 473 (low-noise mode, typical) and has no effect near the
+crossover. The worst margin is 65.7 degrees, for the replica loop alone at the oscillating
+point in low-noise mode at ff_cold (single-bench runs of replica at each corner).
+
+Sign of the bias loop in oscillation
+------------------------------------
+
+The first sign figure, the change in `repd` over the change in `source` after a 1 mV step
+at the OTA output, read -81 in low-power mode at ss_hot. There `source` rose 0.18 mV as the
+gates went up, because less current gives less swing and less rectification, so the tail
+path is negative feedback and cannot latch the loop. The figure is now the change in
+`source` over the change in `repd`, at most 1, which is continuous through zero. The OTA
+sees half their difference through the two sense resistors (`source_filt` moved within
+0.12 mV of their mean). It reads 0.024 to 0.039 at every corner and -0.012 in low-power mode
+at ss_hot (single-bench runs of replica at each corner).
+
+With `gate_rep` held by a source, the window's turn-off charge left the tail gates 0.65 mV
+above it (typical, low-noise mode), where the closed loop ends with them level. A
+closed-loop run compared with a held run would count that charge as part of the step, so
+both sign runs hold the gates, at the closed loop's mean and 1 mV above it, and the charge
+cancels. The tail-gate step reads 0.998 to 1.001 mV.
+
+Varactor gates off their running mean
+-------------------------------------
+
+The benches' 30 ns window left the varactor gates 4 to 18 mV above their running mean,
+because the gate path takes about 6.6 us to settle, and the carrier read about 3 MHz high at
+mid-Vtune. Runs from the DC point now keep the settling window shut, as it is in the running
+VCO, and bench sources hold the slow nodes until 44 ns and let go by 50 ns (bench/start.inc,
+bench/start.ctl). The tail gates are held at `gate_rep` plus their offset at the DC point,
+which is the filter leakage with the window shut. The varactor gates are held at `varbias`
+plus the gate path's resistance times the gate current in oscillation, read at 36 ns. The
+hold senses the gate through two 0.8 ns poles and returns its current to ground. In every
+run the gates leave within 0.12 mV of that mean (single-bench runs at every corner). A first
+hold, 2 kohm straight onto the gate, loaded the carrier and moved the gate by 2 mV on
+release. A second, returning its current into `varbias`, charged `varbias` by 9 mV.
+
+The long records (`make long-record`) show the gates settling 5.5 mV (typical, low-power
+mode) and 6.6 mV (ss_cold, low-noise mode) below `varbias` by 12 us, where the tunnelling
+current gives 0.4 to 0.8 mV above it. The drift is the simulator's. Two 2 us runs of
+current_lp at typical from the same start (scratch copies of the bench, time-weighted means
+over 100 ns) drift from -0.42 to -2.06 mV between 0.2 and 1.8 us at reltol 1e-4 and stay
+within 0.24 mV at reltol 1e-5, as the varactor's charge error in the entry on the
+simulator's tolerance above predicts. The core current of the same runs agrees within
+0.02% (0.7729 and 0.7731 mA, and 0.7729 mA at reltol 1e-6 to 300 ns). The carriers of the long
+records carry that drift, so the benches read 1.4 to 2.6 MHz above them at typical
+(low-power) and ss_cold (low-noise), and within 1.4 MHz elsewhere.
+
+Step error of the 10 ps step
+----------------------------
+
+CI keeps a 10 ps maximum step. `make step-error` runs the settled bench at code 4 and Vtune
+0.6 V at 10 ps and at 2 ps at every corner in both modes (doc/records/step_error.txt). The
+10 ps step reads the carrier 3.1 to 4.2 MHz low in low-noise mode and 5.0 to 5.2 MHz low in
+low-power mode. The coverage margins of the tuning benches (18.6 MHz or more) exceed it by
+13 MHz or more.
+
+Core current at the running state
+---------------------------------
+
+With the tail gates started at `gate_rep` plus their settled leakage offset, current_lp
+reads 6.30% at its worst grid point (ff, 85 C, 1.08 V, make settled-point), against 3.76%
+with the old window start. The same run held until 300 ns and recorded to 400 ns (a scratch
+copy of the bench) settles at 0.7275 mA, 9.1% under 0.8 mA, because the bias loop itself is
+still settling when the holds let go at 50 ns. At that point the oscillating `source` node
+sits at 0.276 V, the OTA's tail node at 0.136 V and the replica sink's cascode has 31 mV
+across it, so the loop has lost most of its gain, `repd` settles 14 mV under `source`, and
+the loop takes about 200 ns to settle. The leakage of the tail gates through the 0.81 Mohm
+filter (3.9 nA, 2.09 mV at the DC point) is 1.1% of the error. Halving the `gate_lp` filter
+resistor, the first attempt at its cause, brought the 72 ns bench from 6.30% to 5.79%
+(a scratch copy, single run at that grid point) and was not kept, because the loop's floor
+sets most of the error. The current rows stay open, with the floor of the bias loop at the
+oscillating `source` node as the cause to mend with the core's headroom.
+
+Held phases off their operating point
+-------------------------------------
+
+At ss_cold in low-noise mode, Newton, gmin and source stepping all failed at some held
+phases of the phase-noise bench, and ngspice fell back to a transient operating point that
+left `source` 46 to 103 mV off its running value. The same happened with `source` free, so
+the earlier estimate fell back silently there too. `.option itl1=1000` cleared one phase but
+not all, and the held deck now fails on any fallback and on a landing over 1 mV (tank_ln
+runs at ss_cold). The longer Newton limit costs about 190 CPU seconds a phase-noise run.
+
+Tank term over Vtune
+--------------------
+
+The tank term was taken at Vtune 0.6 V alone. Injections of its own at 0.15 V give an ISF
+rms 15% higher than at 0.6 V, so the tank term there is 1.5 dB worse than the 0.6 V
+sensitivity scaled by the swing's charge (-110.54 against -112.01 dBc/Hz, pn_ln at typical).
+The record (`make tank-record`) scales one injection set to every Vtune and flattens that
+spread, so CI injects at 0.15 V, takes the tank term at 0.15 and 0.35 V, and lets the worse
+of the two stand in at 0.6, 0.8 and 1.05 V, which can only raise a total. With the flicker
+counted, the tank term at 0.15 V and the source node held at its running value, pn_ln at
+typical reads -109.87 dBc/Hz, 0.13 dB short of the specification's -110.
+
+Tail noise counted twice
+------------------------
+
+The tail's noise near the carrier reaches the tank term through the ISF's mean and the
+core-current term through the pushing. The held phases cannot separate the tail's band near
+DC from the phase-mean sum, because at the carrier the source capacitor shunts it, and an
+estimate taken out of the tank term risks counting it zero times. The conservative double
+count stays, and pn prints its size (`tail_twice_db`): 0.60 dB at typical and 0.68 dB at
+ff_cold in low-noise mode, 0.18 and 0.36 dB in low-power mode.

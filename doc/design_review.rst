@@ -8,7 +8,10 @@ at typical, the plan was amended (R11 to R15, from one-off runs of the first cut
 amended plan was reviewed once more by a reviewer who had no part in it (R16 to R20). Each
 row names the failing case, its severity, the fix and the test or run that covers it, with
 its result so far. Results name the run that gave them; the single-bench runs named
-there are listed in the design notes.
+there are listed in the design notes. The landed design was then reviewed from its netlists,
+design notes and the sign-off run's waveforms, with a check of the estimator against
+closed-form stand-ins (R21 to R30), and the amended plan was worked by hand by one more
+reviewer who had no part in it (R31 to R35).
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +201,78 @@ there are listed in the design notes.
      - as R15, with the CPU table written before the benches were added
      - the README's CPU table from the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): about 263 minutes of wall time per run summed over
        the benches (243 in the run of commit 7826d24), over the 200 planned; about 149 in the clean-clone run of commit d219512
+   * - R21
+     - Low-noise mode at typical, code 4, Vtune 0.6 V swings 1.82 times the low-power swing for 2.5 times the current. The pair is in triode at the peaks, sets 78% of the tank term and raises the ISF, so low-noise mode is the noisier one at three corners of four.
+     - the mode misses its purpose; thin margin on the main figure
+     - the peak clamp limits at the peaks below the knee, low-noise mode 2 dB under low-power mode's worst corner, a recorded knee sweep
+     - open: the core redesign with the clamp rule, listed in signoff/pending (low_noise_mode)
+   * - R22
+     - Low-power mode at Vtune 0.15 V: Kvco +5 to +13 MHz/V at every corner, because the varactors are D=S=B capacitors on vtune whose gates reach accumulation.
+     - positive feedback for a PLL near the rail
+     - n-well on vdd, gate bias set afresh, band plan centred again, varactor oxide judged gate to channel
+     - open: listed in signoff/pending (kvco_sign)
+   * - R23
+     - The tank term, about 80% of the total, was taken at Vtune 0.6 V alone and added to FM terms at five Vtune values.
+     - hides up to 1 dB of the main figure
+     - the tank term at the Vtune values that can be worst, chosen from a recorded sweep
+     - make tank-record at typical and ss_hot in low-noise mode: -112.0 to -112.9 dBc/Hz over Vtune from one injection set, so every value lies within 1 dB. Injections of its own at 0.15 V read 1.5 dB worse, so pn now injects at 0.15 V and takes the tank term at 0.15 and 0.35 V, the worse standing in at the other values (single-bench run of pn_ln at typical: -110.54 dBc/Hz). The record at ss_cold failed and the low-power mode and ff_cold were not recorded (signoff/pending, tank_record)
+   * - R24
+     - The held-phase noise was taken at the carrier and treated as white, so the flicker of the pair and the clamp was not counted.
+     - hides margin at 1 MHz and more at 100 kHz
+     - white noise by the 64-phase mean, the flicker excess added per device through the phase mean of its signed effective ISF
+     - pn prints flicker_l1m_dbchz and flicker_l100k_dbchz; single-bench runs at typical: -121.6 (low-noise) and -125.3 dBc/Hz (low-power) at 1 MHz; unit tests with a known answer and with the odd-ISF cancellation
+   * - R25
+     - The tail's noise near DC reaches both the tank term and the core-current term.
+     - about 0.3 to 0.7 dB pessimistic
+     - the conservative double count is kept and its size printed
+     - pn prints tail_twice_db: 0.60 and 0.68 dB in low-noise mode at typical and ff_cold, 0.18 and 0.36 dB in low-power mode (single-bench runs)
+   * - R26
+     - Each held phase solved the DC point with the pair current equal to the tail current, while the running pair draws a pulsed current from the source capacitor.
+     - the held-phase noise saw the wrong pair current
+     - `source` held at its transient value through 100 H, open at the carrier and the offsets
+     - pn prints source_hold_mv: under 0.001 mV at every corner run; at ss_cold in low-noise mode some held phases fell back to a transient operating point and the bench now fails there (signoff/pending, phase_noise_ln)
+   * - R27
+     - The replica bench held `source`, so the tail's own path, positive feedback with gain over 1 below about 100 kHz, was never in the measured loop.
+     - a latch-up path never shown stable
+     - the OTA a cell of its own, the whole loop broken at its output at the DC point, the replica margin at the oscillating point, a sign condition from settled runs
+     - replica at every corner (single-bench runs): whole loop at the DC point 66.5 to 85.6 degrees, replica alone at the oscillating point 65.7 to 92.3 degrees, tail ratio 0.039 or less against 1 (rows replica_sign_ln and replica_sign_lp); make crossings: met at every crossing
+   * - R28
+     - Benches closed a short window that left the varactor gates 4 to 18 mV above their running mean, the 10 ps step reads the carrier low, and after the real window closes the tail gates rise 0.7 to 1.3 mV above `gate_rep` through the filters.
+     - figures not those of the running VCO
+     - runs start with the window shut and bench holds at the running values; the step error recorded; the long records outside CI
+     - make long-record at every corner in both modes; make step-error: -3.1 to -5.2 MHz, under the coverage margins; varactor gates leave within 0.12 mV of their running mean. The long records' own gates drift at reltol 1e-4, so the benches read 1.4 to 2.6 MHz above them in two of eight cases. At the current rows' worst grid point the settled current is 9.1% under nominal (design notes, core current at the running state; signoff/pending, current_lp)
+   * - R29
+     - The current rows' mismatch samples ran at typical only.
+     - the 6% row unproven where it is tightest
+     - 30 samples at each current row's worst grid point
+     - make mismatch-record (doc/records/mismatch_worst_grid.txt)
+   * - R30
+     - Low-power loop gain 2.012 at ss_hot and 2.004 at ff_hot_low.
+     - no start-up margin against a 1% error
+     - clamp caps the swing, so the coil can grow back; 2.2 or more at every corner and crossing
+     - open: listed in signoff/pending (loop_gain_margin); make crossings on the shipped design: 2.004 at ff_hot_low
+   * - R31
+     - Class-C pair bias at ff_cold, low-noise, code 0 puts the off device's drain-source voltage over 1.5 V and cuts the low-power loop gain under 2.
+     - would break two rows
+     - struck from the levers
+     - stress and loop-gain rows
+   * - R32
+     - One Q-12 coil serves 2.0 and 0.8 mA and a 2.4 times spread of tank resistance, so the targets for loop gain, mode noise and mode shift cannot all be met at once.
+     - targets not reachable together
+     - loop gain 2.2, low-noise 2 dB under low-power worst against worst, two code steps between modes
+     - open, with R21 and R30
+   * - R33
+     - The estimator amendments as first written would hold `source` with a voltage source, could count the tail zero times, and could count a band twice.
+     - estimate optimistic by up to 1.5 dB
+     - hold through an element open at AC, white by the phase mean only with the flicker excess added, no path dropped from both terms
+     - estimator unit tests (tests/isf.test) with known answers, both orders and garbled input
+   * - R34
+     - A 4 ps step, 12 us records or gates left to settle in CI would take hours, and a 1 mV check against `varbias` fails when the gates are settled.
+     - CI time-out; a check that fails on physics
+     - 10 ps in CI with the recorded step error, holds at the running values, long records outside CI, the offset judged against the running mean
+     - the README's CPU table from the clean-clone run; the whole run is over its 25-minute budget (signoff/pending, ci_time)
+   * - R35
+     - The whole bias loop at the oscillating point needs `source` held for .ac, and a break that leaves the tail loop closed measures an unstable open system.
+     - unmeasurable as first written
+     - whole loop at the DC point broken at the OTA output, the replica loop alone at the oscillating point, the sign condition from settled runs
+     - as R27; the locked margin rows take the worse of the two, 65.7 degrees worst (ff_cold, low-noise mode)

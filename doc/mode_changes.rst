@@ -9,10 +9,10 @@ bench takes the mean core current and the peak-to-peak tank swing over 50 ns win
 end 1 us after each range edge, 0.75 and 0.95 us after en rises again, and at the end of
 each state.
 
-The figures below come from one run of the target on the drawn core with fixed capacitors
-of 9.5 um a side, the design of this record's date before they were cut to 9 um; the bias
-cell was the one that ships. The current error is against the nominal current of the mode,
-and the swing error against the swing at the end of the same state.
+The figures below come from one run of the target on the shipped design (the drawn core
+with 9 um fixed capacitors, and the bias OTA as a cell of its own), on the tree of
+2026-12-23 that followed commit 4c27f85. The current error is against the nominal current
+of the mode, and the swing error against the swing at the end of the same state.
 
 .. list-table::
    :header-rows: 1
@@ -23,27 +23,26 @@ and the swing error against the swing at the end of the same state.
      - current error, ff_cold
      - swing error, ff_cold
    * - 1 us after range falls (low-power mode)
-     - -2.85%
-     - +0.02%
+     - -2.89%
+     - -0.01%
      - -2.76%
-     - +0.01%
-   * - 1 us after range rises (low-noise mode)
-     - -1.72%
      - 0.00%
-     - -1.08%
-     - +0.02%
-   * - 0.75 us after en rises again, 200 ns after it fell
+   * - 1 us after range rises (low-noise mode)
      - -1.68%
      - +0.01%
-     - -1.15%
-     - +0.33%
-   * - 0.95 us after en rises again
+     - -1.21%
+     - +0.02%
+   * - 0.75 us after en rises again, 200 ns after it fell
      - -1.69%
-     - 0.00%
-     - -1.14%
-     - +0.32%
+     - +0.01%
+     - -1.09%
+     - +0.30%
+   * - 0.95 us after en rises again
+     - -1.76%
+     - +0.01%
+     - -1.08%
+     - +0.31%
 
 Every state is back within the core-current rows' 6% and within 0.4% of its final swing
 1 us after its edge, at both corners. The settled currents before the edges were 1.970 mA
-and 0.778 mA at ss_cold and 1.969 mA and 0.778 mA at ff_cold. The run was not repeated on
-the 9 um capacitors, which move the carrier by about 0.4% and leave the bias untouched.
+and 0.777 mA at ss_cold and 1.970 mA and 0.778 mA at ff_cold.

@@ -160,3 +160,156 @@ proc isf::rms {values} {
     }
     return [expr {sqrt($sum / [llength $values])}]
 }
+
+# flicker share (dBc/Hz) at offset: each source's signed root of its excess over the white part
+# (A/rtHz) at the same phases as the sensitivity, sources uncorrelated with one another;
+# L = sum over sources of mean(h a)^2 / (2 (2 pi offset)^2), the ISF's phase mean for each source
+proc isf::flicker_term {sensitivity sources offset} {
+    variable pi
+    if {[llength $sources] == 0} {
+        error "isf: no noise sources for the flicker term"
+    }
+    set power 0.0
+    foreach roots $sources {
+        if {[llength $roots] != [llength $sensitivity] || [llength $roots] == 0} {
+            error "isf: [llength $sensitivity] sensitivities for a source of [llength $roots] points"
+        }
+        set sum 0.0
+        foreach h $sensitivity root $roots {
+            if {![string is double -strict $root] || [catch {expr {double($root)}}]} {
+                error "isf: a source root '$root' is not a number"
+            }
+            set sum [expr {$sum + $h * $root}]
+        }
+        set power [expr {$power + pow($sum / [llength $roots], 2)}]
+    }
+    if {$power <= 0} {
+        return -inf
+    }
+    return [expr {10 * log10($power / (2 * pow(2 * $pi * $offset, 2)))}]
+}
+
+# signed root of the excess of a density over its white part (both A2/Hz); none below white
+proc isf::root_excess {density white sign} {
+    foreach value [list $density $white] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value < 0} {
+            error "isf: '$value' is not a noise density"
+        }
+    }
+    if {$sign ni {1 -1}} {
+        error "isf: the sign is 1 or -1, not '$sign'"
+    }
+    return [expr {$sign * sqrt(max(0.0, $density - $white))}]
+}
+
+# per-device output densities from ngspice's "print line all" of a noise plot with one point a
+# device: returns a dict of device vector to its values; each device's parts (name_part) are left out
+proc isf::read_devices {path} {
+    if {![file exists $path]} {
+        error "isf: no device listing $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set vectors {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S.*?) = (?:\(\s*(.*?)\s*\)|(\S+))\s*$} $line -> name list single]} {
+            error "isf: unparsed line in $path: $line"
+        }
+        set values [regexp -all -inline {\S+} [expr {$list ne "" ? $list : $single}]]
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "isf: '$value' in $path is not a number"
+            }
+        }
+        dict set vectors $name $values
+    }
+    set devices {}
+    dict for {name values} $vectors {
+        if {![string match onoise_* $name] || $name in {onoise_spectrum onoise_total}} {
+            continue
+        }
+        set part 0
+        set start 0
+        while {[set cut [string first _ $name $start]] > 0} {
+            if {[string range $name 0 [expr {$cut - 1}]] ne "onoise" && [dict exists $vectors [string range $name 0 [expr {$cut - 1}]]]} {
+                set part 1
+                break
+            }
+            set start [expr {$cut + 1}]
+        }
+        if {!$part} {
+            dict set devices $name $values
+        }
+    }
+    if {[dict size $devices] == 0} {
+        error "isf: no device densities in $path"
+    }
+    return $devices
+}
+
+# instance paths whose noise splits between the pair halves: every instance of the given cells with a
+# node named source and none on a tank node; cells is a dict of cell to its instance path
+proc isf::split_devices {netlist cells} {
+    if {![file exists $netlist]} {
+        error "isf: no netlist $netlist"
+    }
+    set channel [open $netlist]
+    set lines [split [string map {"\n+" " "} [read $channel]] \n]
+    close $channel
+    set found {}
+    set cell {}
+    foreach line $lines {
+        set words [string tolower [string trim $line]]
+        if {[regexp {^\.subckt\s+(\S+)} $words -> name]} {
+            set cell [expr {[dict exists $cells $name] ? $name : {}}]
+            continue
+        }
+        if {[string match .ends* $words]} {
+            set cell {}
+            continue
+        }
+        if {$cell eq {} || ![regexp {^[xrm]} $words]} {
+            continue
+        }
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend nodes $word
+        }
+        set nodes [lrange $nodes 0 end-1]
+        if {"source" in $nodes && [lsearch -glob $nodes tank*] < 0} {
+            lappend found [dict get $cells $cell].[lindex $words 0]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "isf: no instance on source in $netlist"
+    }
+    return $found
+}
+
+# tuning points whose term is within margin dB of the worst, and at least least of them, worst first
+proc isf::pick_tunes {terms {margin 1.0} {least 2}} {
+    if {[dict size $terms] < $least} {
+        error "isf: [dict size $terms] tuning points, fewer than $least"
+    }
+    dict for {point term} $terms {
+        if {![string is double -strict $term] || [catch {expr {double($term)}}]} {
+            error "isf: tuning point $point has a term '$term' that is not a number"
+        }
+    }
+    set ranked [lsort -real -decreasing -stride 2 -index 1 $terms]
+    set worst [lindex $ranked 1]
+    set picked {}
+    foreach {point term} $ranked {
+        if {[llength $picked] < $least || $term >= $worst - $margin} {
+            lappend picked $point
+        }
+    }
+    return $picked
+}

@@ -4,8 +4,9 @@ namespace eval measure {
     namespace export *
 }
 
-# columns of an ngspice wrdata file (with wr_singlescale and wr_vecnames)
-proc measure::read_columns {path {least 2}} {
+# columns of an ngspice wrdata file (with wr_singlescale and wr_vecnames), from the first row whose
+# first column reaches from
+proc measure::read_columns {path {least 2} {from -Inf}} {
     if {![file readable $path]} {
         error "measure: no data file $path"
     }
@@ -24,6 +25,9 @@ proc measure::read_columns {path {least 2}} {
     foreach line [lrange $lines 1 end] {
         incr row
         set words [regexp -all -inline {\S+} $line]
+        if {$from > -Inf && [string is double -strict [lindex $words 0]] && [lindex $words 0] < $from} {
+            continue
+        }
         if {[llength $words] != $width} {
             error "measure: $path line $row has [llength $words] fields, not $width"
         }
@@ -436,11 +440,116 @@ proc measure::worst_drift {nodes carrier groups} {
 }
 
 # a wrdata file as a dict of column name to samples, times under "time" and v(node) named node
-proc measure::read_record {path} {
-    lassign [read_columns $path] names columns
+proc measure::read_record {path {from -Inf}} {
+    lassign [read_columns $path 2 $from] names columns
     set result {}
     foreach column $names values $columns {
         dict set result [regsub {^v\((.*)\)$} $column {\1}] $values
     }
     return $result
+}
+
+# the part of a record from time start on, every column cut alike
+proc measure::from {nodes start} {
+    if {![dict exists $nodes time]} {
+        error "measure: no record of time"
+    }
+    set first 0
+    foreach time [dict get $nodes time] {
+        if {$time >= $start} {
+            break
+        }
+        incr first
+    }
+    if {[llength [dict get $nodes time]] - $first < 2} {
+        error "measure: the record holds fewer than 2 samples from [format %.4g $start] s"
+    }
+    return [dict map {name values} $nodes {lrange $values $first end}]
+}
+
+# worst cycle mean of each group of columns over the whole carrier cycles of a record; nodes, carrier
+# and groups as for worst_drift; returns a dict of group to its signed worst mean
+proc measure::worst_mean {nodes carrier groups} {
+    foreach name [list time $carrier] {
+        if {![dict exists $nodes $name]} {
+            error "measure: no record of $name"
+        }
+    }
+    set times [dict get $nodes time]
+    set edges [crossings $times [dict get $nodes $carrier] 0 rise]
+    if {[llength $edges] < 3} {
+        error "measure: too few cycles for a mean"
+    }
+    set result {}
+    dict for {group names} $groups {
+        set worst {}
+        foreach name $names {
+            if {![dict exists $nodes $name]} {
+                error "measure: no record of $name"
+            }
+            set value [mean $times [dict get $nodes $name] [lindex $edges 0] [lindex $edges end]]
+            if {$worst eq {} || abs($value) > abs($worst)} {
+                set worst $value
+            }
+        }
+        if {$worst eq {}} {
+            error "measure: group $group names no column"
+        }
+        dict set result $group $worst
+    }
+    return $result
+}
+
+# time from start until the cycle amplitude first reaches share of a final amplitude taken elsewhere
+proc measure::rise_time {times values start final {share 0.9}} {
+    if {![string is double -strict $final] || $final <= 0} {
+        error "measure: the final amplitude must be a positive number, not '$final'"
+    }
+    foreach cycle [cycle_amplitudes $times $values] {
+        lassign $cycle time pp
+        if {$time > $start && $pp >= $share * $final} {
+            return [expr {$time - $start}]
+        }
+    }
+    error "measure: the amplitude never reaches [expr {100 * $share}]% of [format %.4g $final]"
+}
+
+# change of a column's mean over whole carrier cycles from a base record to a stepped one, and how
+# much that change still moves across the records (its value over the last cycles less the first)
+proc measure::step_change {base stepped carrier column {cycles 4}} {
+    set means {}
+    set drifts {}
+    foreach nodes [list $base $stepped] {
+        foreach name [list time $carrier $column] {
+            if {![dict exists $nodes $name]} {
+                error "measure: no record of $name"
+            }
+        }
+        set times [dict get $nodes time]
+        set edges [crossings $times [dict get $nodes $carrier] 0 rise]
+        if {[llength $edges] < 2 * $cycles + 1} {
+            error "measure: [llength $edges] carrier cycles, too few for a step"
+        }
+        set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+        set values [dict get $nodes $column]
+        lappend means [mean $times $values [lindex $edges 0] [lindex $edges end]]
+        lappend drifts [drift $times $values [lindex $edges 0] [lindex $edges end] $period $cycles]
+    }
+    lassign $means baseMean steppedMean
+    lassign $drifts baseDrift steppedDrift
+    return [list [expr {$steppedMean - $baseMean}] [expr {$steppedDrift - $baseDrift}]]
+}
+
+# ratio of the source node's change to the replica drain's after a step at the OTA output; the OTA
+# sees their difference, so the loop is negative feedback at low frequency only under 1
+proc measure::tail_ratio {replica tail {resolution 1e-5}} {
+    foreach value [list $replica $tail] {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "measure: '$value' is not a voltage change"
+        }
+    }
+    if {abs($replica) < $resolution} {
+        error "measure: a replica drain change of [format %.3g $replica] V is under the resolution of $resolution V"
+    }
+    return [expr {double($tail) / $replica}]
 }

@@ -1,5 +1,7 @@
 # phase-noise estimate of the whole VCO at one corner (a command bench)
-# usage: tclsh tcl/pn.tcl ln|lp, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set
+# usage: tclsh tcl/pn.tcl ln|lp ?tank ?vtune ...??, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set;
+# tank prints the tank term alone at every Vtune and at the codes nearest 2402 and 2480 MHz, with the
+# injection linearity, and takes the sensitivity from injections of its own at each vtune given as well
 # every figure it prints is an estimate: ngspice has no periodic noise analysis
 
 set here [file dirname [file normalize [info script]]]
@@ -8,8 +10,13 @@ source [file join $here isf.tcl]
 source [file join $here runs.tcl]
 
 set mode [lindex $argv 0]
+set kind [expr {[llength $argv] > 1 ? [lindex $argv 1] : "pn"}]
+set checks [lrange $argv 2 end]
 if {$mode ni {ln lp}} {
     error "pn: the mode is ln or lp, not '$mode'"
+}
+if {$kind ni {pn tank}} {
+    error "pn: the second argument is tank or nothing, not '$kind'"
 }
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -28,6 +35,15 @@ set phases 16
 set noisePhases 64
 set coilInductance 5.2e-9
 set target 2.44e9
+set channelTargets {2.402e9 2.48e9}
+
+# the tank term is taken at the two Vtune values where the record (make tank-record) shows it worst,
+# worst first, with the sensitivity from injections at the first and scaled by the charge of the swing
+# at the second; elsewhere the worst of the two stands in for it, which can only raise a total. The
+# flicker and tail shares are taken at the first alone, since the record shows them flat over Vtune.
+set tankTunes {0.15 0.35}
+set holdInductance 100
+set landingStride 4
 
 # slow paths: tuning points, steps and the settled window after the settling window has closed
 set tunes {0.15 0.35 0.6 0.8 1.05}
@@ -49,139 +65,367 @@ proc columns {name} {
 
 # a settled run that writes both tank nodes, the tail gates and the varactor gates
 proc settled {name parameters stop from {extra {}}} {
-    set probes "v(xvco.tankp) v(xvco.tankn) v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn)"
+    set probes "v(xvco.tankp) v(xvco.tankn) v(xvco.gate_lp) v(xvco.gate_ln) v(xvco.xcore.vargp) v(xvco.xcore.vargn) v(xvco.source)"
     deck $name $parameters [join [list $extra ".control" "set wr_singlescale" "set wr_vecnames" \
         "save $probes" "tran 2p $stop $from 10p" "wrdata $name.txt $probes" ".endc"] \n]
     simulate $name
-    lassign [columns $name] times positive negative gateLow gateHigh varactorP varactorN
+    lassign [columns $name] times positive negative gateLow gateHigh varactorP varactorN source
     set difference [lmap p $positive n $negative {expr {$p - $n}}]
-    return [list $times $difference $positive $negative $gateLow $gateHigh $varactorP $varactorN]
+    return [list $times $difference $positive $negative $gateLow $gateHigh $varactorP $varactorN $source]
 }
 
-# band code nearest the target at Vtune 0.6 V: code 4, then a jump by the expected band step, then
-# a walk towards the target
+# band code nearest a target at Vtune 0.6 V: code 4, then a jump by the expected band step, then a walk
+# towards the target; every code run is kept, so later targets reuse it
 set frequencies {}
 set waves {}
-set code 4
-set bandStep 0.018
-while {![dict exists $frequencies $code]} {
-    lassign [settled search_$code [list code $code rng $range] $steadyStop $steadyFrom] times difference
-    dict set waves $code [list $times $difference]
-    dict set frequencies $code [measure::carrier $times $difference]
-    set ratio [expr {[dict get $frequencies $code] / $target - 1}]
-    if {[dict size $frequencies] == 1} {
-        set next [expr {min(7, max(0, $code + round($ratio / $bandStep)))}]
-    } else {
-        set next [expr {$code + ($ratio > 0 ? 1 : -1)}]
-    }
-    if {$next < 0 || $next > 7 || [dict exists $frequencies $next]} {
-        break
-    }
-    set code $next
-}
-set code [lindex [lsort -real -index 1 [lmap {candidate frequency} $frequencies {
-    list $candidate [expr {abs($frequency - $target)}]}]] 0 0]
-set parameters [list code $code rng $range]
-lassign [dict get $waves $code] times difference
-set edges [measure::crossings $times $difference 0 rise]
-set period [expr {([lindex $edges end] - [lindex $edges end-5]) / 5.0}]
-set frequency [expr {1.0 / $period}]
-set swing [expr {[measure::amplitude $times $difference] / 2}]
-set chargeFull [expr {$swing / (pow(2 * acos(-1) * $frequency, 2) * $coilInductance)}]
-figure code $code
-figure freq_mhz [expr {$frequency / 1e6}]
 
-# injection times from a run as long as the injection runs: one a window, at phase k/16 of
-# the cycle that starts the window, because the frequency still drifts by about 0.01 % in 25 ns
-set stop [expr {$settle + ($phases + 1) * $window}]
-lassign [settled plan $parameters $stop [expr {$settle - 20e-9}]] planTimes planDifference
-set planEdges [measure::crossings $planTimes $planDifference 0 rise]
-set windows {}
-set times {}
-for {set index 0} {$index < $phases} {incr index} {
-    set start [expr {$settle + $index * $window}]
-    set edge [lindex $planEdges [lsearch -real -bisect $planEdges $start]]
-    set next [lindex $planEdges [expr {[lsearch -real -bisect $planEdges $start] + 1}]]
-    lappend windows $edge
-    lappend times [expr {$edge + ($next - $edge) * $index / double($phases)}]
+proc visit {code} {
+    global frequencies waves range steadyStop steadyFrom
+    if {![dict exists $frequencies $code]} {
+        set run [settled search_$code [list code $code rng $range] $steadyStop $steadyFrom]
+        dict set waves $code $run
+        dict set frequencies $code [measure::carrier [lindex $run 0] [lindex $run 1]]
+    }
+    return [dict get $frequencies $code]
 }
 
-# runs with no charge, one charge and twice that charge; all share the same breakpoints
-set charge [expr {0.01 * $chargeFull}]
-set shifts {}
-foreach scale {0 1 2} {
-    set points {0 0}
-    foreach time $times {
-        set peak [expr {$scale * $charge / 2e-12}]
-        lappend points [expr {$time - 2e-12}] 0 $time $peak [expr {$time + 2e-12}] 0
+proc nearest_code {goal} {
+    global frequencies
+    set bandStep 0.018
+    set ratio [expr {[visit 4] / $goal - 1}]
+    set code [expr {min(7, max(0, 4 + round($ratio / $bandStep)))}]
+    while {![dict exists $frequencies $code]} {
+        set ratio [expr {[visit $code] / $goal - 1}]
+        set code [expr {$code + ($ratio > 0 ? 1 : -1)}]
+        if {$code < 0 || $code > 7} {
+            break
+        }
     }
-    set source "iinject xvco.tankn xvco.tankp pwl([join $points { }])"
-    lassign [settled inject_$scale $parameters $stop [expr {$settle - 20e-9}] $source] \
-        runTimes runDifference positive negative gateLow gateHigh varactorP varactorN
-    set runEdges [measure::crossings $runTimes $runDifference 0 rise]
-    if {$scale == 0} {
-        set referenceEdges $runEdges
-        set reference [list $runTimes $positive $negative $gateLow $gateHigh $varactorP $varactorN]
-        foreach time $times start $windows {
-            set phase [expr {($time - [isf::nearest $runEdges $start $period]) / $period * 2 * acos(-1)}]
-            set planned [expr {2 * acos(-1) * [lsearch $times $time] / double($phases)}]
-            if {abs($phase - $planned) > 0.05} {
-                error "pn: an injection landed [format %.3f [expr {$phase - $planned}]] rad off its phase"
+    return [lindex [lsort -real -index 1 [lmap {candidate frequency} $frequencies {
+        list $candidate [expr {abs($frequency - $goal)}]}]] 0 0]
+}
+
+# one settled cycle from a run of settled: the held phases start at a rising crossing of the
+# differential tank voltage, where the sensitivity's phase starts too
+proc cycle_of {run} {
+    global coilInductance steadyFrom
+    lassign $run times difference positive negative gateLow gateHigh varactorP varactorN source
+    set edges [measure::crossings $times $difference 0 rise]
+    if {[llength $edges] < 8} {
+        error "pn: [llength $edges] rising crossings, too few for a settled cycle"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges end-5]) / 5.0}]
+    set swing [expr {[measure::amplitude $times $difference] / 2}]
+    set start [lindex $edges 1]
+    return [dict create times $times positive $positive negative $negative varactorP $varactorP \
+        varactorN $varactorN source $source period $period frequency [expr {1.0 / $period}] start $start \
+        holdLow [measure::at $times $gateLow $start] holdHigh [measure::at $times $gateHigh $start] \
+        charge [expr {$swing / (pow(2 * acos(-1) / $period, 2) * $coilInductance)}]]
+}
+
+# sensitivity in rad/C at 16 phases from charge injections, one a window, at phase k/16 of the cycle
+# that starts the window, because the frequency still drifts by about 0.01 % in 25 ns; the run with the
+# single charge, when asked for, shows that the response is linear
+proc sensitivity_at {suffix parameters cycle linearity} {
+    global settle window phases
+    set period [dict get $cycle period]
+    set stop [expr {$settle + ($phases + 1) * $window}]
+    lassign [settled plan$suffix $parameters $stop [expr {$settle - 20e-9}]] planTimes planDifference
+    set planEdges [measure::crossings $planTimes $planDifference 0 rise]
+    set windows {}
+    set times {}
+    for {set index 0} {$index < $phases} {incr index} {
+        set start [expr {$settle + $index * $window}]
+        set at [lsearch -real -bisect $planEdges $start]
+        set edge [lindex $planEdges $at]
+        set next [lindex $planEdges [expr {$at + 1}]]
+        lappend windows $edge
+        lappend times [expr {$edge + ($next - $edge) * $index / double($phases)}]
+    }
+
+    # runs with no charge, one charge and twice that charge; all share the same breakpoints
+    set charge [expr {0.01 * [dict get $cycle charge]}]
+    set shifts {}
+    foreach scale [expr {$linearity ? "0 1 2" : "0 2"}] {
+        set points {0 0}
+        foreach time $times {
+            set peak [expr {$scale * $charge / 2e-12}]
+            lappend points [expr {$time - 2e-12}] 0 $time $peak [expr {$time + 2e-12}] 0
+        }
+        set source "iinject xvco.tankn xvco.tankp pwl([join $points { }])"
+        lassign [settled inject${suffix}_$scale $parameters $stop [expr {$settle - 20e-9}] $source] runTimes runDifference
+        set runEdges [measure::crossings $runTimes $runDifference 0 rise]
+        if {$scale == 0} {
+            set referenceEdges $runEdges
+            foreach time $times start $windows index [lsearch -all $times *] {
+                set phase [expr {($time - [isf::nearest $runEdges $start $period]) / $period * 2 * acos(-1)}]
+                set planned [expr {2 * acos(-1) * $index / double($phases)}]
+                if {abs($phase - $planned) > 0.05} {
+                    error "pn: an injection landed [format %.3f [expr {$phase - $planned}]] rad off its phase"
+                }
+            }
+        } else {
+            dict set shifts $scale [isf::shifts $referenceEdges $runEdges $windows $period]
+        }
+    }
+    set double [lmap shift [dict get $shifts 2] {expr {$shift / (2 * $charge)}}]
+    set result [dict create sensitivity $double]
+    if {$linearity} {
+        set worst 0.0
+        foreach shift [dict get $shifts 1] two $double {
+            set worst [expr {max($worst, abs($two - $shift / $charge))}]
+        }
+        set largest [tcl::mathfunc::max {*}[lmap value $double {expr {abs($value)}}]]
+        dict set result linearity [expr {100 * $worst / $largest}]
+    }
+    return $result
+}
+
+# noise at 64 held phases of a settled cycle, tank nodes and tail gates held. The varactor gates and the
+# common source node are held through inductors, open at the carrier and at the offsets, so their noise
+# still reaches the tank; a voltage source on source would short the tail's noise. Each phase lists every
+# device's share of the differential current at the carrier (white) and at 100 kHz and 1 MHz.
+proc held {name parameters cycle sensitivity {full 1}} {
+    global noisePhases holdInductance landingStride folder splitDevices
+    dict with cycle {}
+    set body [list "vholdp xvco.tankp 0 dc 0 ac 1" "vholdn xvco.tankn 0 dc 0" \
+        "vholdl xvco.gate_lp 0 $holdLow" "vholdh xvco.gate_ln 0 $holdHigh" \
+        "lholdvp xvco.xcore.vargp holdvp 1" "vholdvp holdvp 0 dc 0" \
+        "lholdvn xvco.xcore.vargn holdvn 1" "vholdvn holdvn 0 dc 0" \
+        "lholds xvco.source holds $holdInductance" "vholds holds 0 dc 0" \
+        "hsensep sensep 0 vholdp 1" "hsensen sensen 0 vholdn 1" ".option itl1=1000" ".control"]
+    set targets {}
+    set signs {}
+    for {set index 0} {$index < $noisePhases} {incr index} {
+        set time [expr {$start + $period * $index / double($noisePhases)}]
+        set held [measure::at $times $source $time]
+        set p [measure::at $times $positive $time]
+        set n [measure::at $times $negative $time]
+        lappend targets $held
+        lappend signs [expr {$p >= $n ? 1 : -1}]
+        lappend body "alter vholdp dc = $p" "alter vholdn dc = $n" \
+            "alter vholdvp dc = [measure::at $times $varactorP $time]" \
+            "alter vholdvn dc = [measure::at $times $varactorN $time]" "alter vholds dc = $held"
+        if {!$full} {
+            lappend body "noise v(sensep, sensen) vholdp lin 1 $frequency $frequency" \
+                "let density = onoise_spectrum" "echo phase $index \$&density" "destroy all"
+            continue
+        }
+        if {$index % $landingStride == 0} {
+            lappend body "op" "echo landed $index \$&v(xvco.source) \$&i(vholds)" "destroy all"
+        }
+        lappend body "noise v(sensep, sensen) vholdp lin 1 $frequency $frequency 1" "setplot noise1" \
+            "print line all > ${name}_white_$index.txt" "destroy all" \
+            "noise v(sensep, sensen) vholdp lin 2 100k 1meg 1" "setplot noise1" \
+            "print line all > ${name}_offset_$index.txt" "destroy all"
+    }
+    lappend body ".endc"
+    deck $name $parameters [join $body \n]
+    set text [simulate $name]
+
+    # ngspice falls back to a transient operating point when Newton fails, and that leaves the held
+    # nodes off their targets; at 100 Newton steps it did so at some phases at ss_cold, at 1000 it did not
+    set channel [open [file join $folder $name.err]]
+    set notes [read $channel]
+    close $channel
+    if {[regexp {(?i)transient op started} $notes]} {
+        error "pn: $name: an operating point fell back to a transient one"
+    }
+    if {!$full} {
+        set whites {}
+        for {set index 0} {$index < $noisePhases} {incr index} {
+            if {![regexp "(?m)^phase $index (\\S+)\\s*$" $text -> density] || ![string is double -strict $density]} {
+                error "pn: $name gives no noise density at phase $index"
+            }
+            lappend whites [expr {$density * $density / 4}]
+        }
+        return [dict create whites $whites white1m [isf::tank_term $sensitivity $whites 1e6] \
+            white100k [isf::tank_term $sensitivity $whites 1e5]]
+    }
+
+    # landing of the held source node and the current its hold carries in place of the source capacitor
+    set landing 0.0
+    set current 0.0
+    for {set index 0} {$index < $noisePhases} {incr index $landingStride} {
+        if {![regexp "(?m)^landed $index (\\S+) (\\S+)\\s*$" $text -> value through] || \
+                ![string is double -strict $value] || ![string is double -strict $through]} {
+            error "pn: $name gives no operating point of source at phase $index"
+        }
+        set landing [expr {max($landing, abs($value - [lindex $targets $index]))}]
+        set current [expr {max($current, abs($through))}]
+    }
+    if {$landing > 1e-3} {
+        error "pn: $name holds source [format %.1f [expr {$landing * 1e3}]] mV off its running value"
+    }
+
+    # (ip - in) / 2 is the current between the tank nodes, so each density is a quarter of the output's
+    set whites {}
+    set roots {}
+    set tails {}
+    set devices {}
+    for {set index 0} {$index < $noisePhases} {incr index} {
+        set white [isf::read_devices [file join $folder ${name}_white_$index.txt]]
+        set offset [isf::read_devices [file join $folder ${name}_offset_$index.txt]]
+        if {$index == 0} {
+            set devices [lsort [dict keys $offset]]
+            if {[lsort [dict keys $white]] ne $devices} {
+                error "pn: $name lists other devices at the carrier than at the offsets"
+            }
+        } elseif {[lsort [dict keys $offset]] ne $devices || [lsort [dict keys $white]] ne $devices} {
+            error "pn: $name lists other devices at phase $index than at phase 0"
+        }
+        set total 0.0
+        foreach device $devices {
+            set level [expr {[lindex [dict get $white $device] 0] ** 2 / 4}]
+            set total [expr {$total + $level}]
+            set split [expr {[regexp {^onoise_[a-z]\.(.*)\.[^.]+$} $device -> path] && $path in $splitDevices}]
+            set sign [expr {$split ? [lindex $signs $index] : 1}]
+            foreach offsetValue {1e5 1e6} density [dict get $offset $device] {
+                if {$density eq ""} {
+                    error "pn: $name gives $device at one offset only at phase $index"
+                }
+                dict lappend roots [list $offsetValue $device] [isf::root_excess [expr {$density ** 2 / 4}] $level $sign]
+                if {$split} {
+                    dict lappend tails [list $offsetValue $device] [isf::root_excess [expr {$density ** 2 / 4}] 0 $sign]
+                }
             }
         }
-    } else {
-        lappend shifts [isf::shifts $referenceEdges $runEdges $windows $period]
+        lappend whites $total
+        file delete [file join $folder ${name}_white_$index.txt] [file join $folder ${name}_offset_$index.txt]
+    }
+    set result [dict create landing $landing current $current whites $whites]
+    foreach offsetValue {1e5 1e6} label {100k 1m} {
+        set sources [lmap device $devices {dict get $roots [list $offsetValue $device]}]
+        set tailSources {}
+        dict for {key values} $tails {
+            if {[lindex $key 0] == $offsetValue} {
+                lappend tailSources $values
+            }
+        }
+        if {[llength $tailSources] == 0} {
+            error "pn: $name lists no device of the tail"
+        }
+        set white [isf::tank_term $sensitivity $whites $offsetValue]
+        set flicker [isf::flicker_term $sensitivity $sources $offsetValue]
+        set tail [isf::flicker_term $sensitivity $tailSources $offsetValue]
+        dict set result white$label $white
+        dict set result flicker$label $flicker
+        dict set result tank$label [isf::sum_db $white $flicker]
+        dict set result tail$label $tail
+    }
+    return $result
+}
+
+proc shown {value} {
+    expr {max($value, -999.0)}
+}
+
+# the tank term at one point, printed with its parts
+proc tank_point {label parameters cycle sensitivity} {
+    set point [held held_$label $parameters $cycle $sensitivity]
+    figure tank_l1m_${label}_dbchz [dict get $point tank1m]
+    figure white_l1m_${label}_dbchz [dict get $point white1m]
+    figure flicker_l1m_${label}_dbchz [shown [dict get $point flicker1m]]
+    figure tank_l100k_${label}_dbchz [dict get $point tank100k]
+    figure flicker_l100k_${label}_dbchz [shown [dict get $point flicker100k]]
+    figure tail_l1m_${label}_dbchz [shown [dict get $point tail1m]]
+    figure source_hold_${label}_mv [expr {[dict get $point landing] * 1e3}]
+    figure source_current_${label}_ma [expr {[dict get $point current] * 1e3}]
+    return $point
+}
+
+# sensitivity scaled from the injected one by the charge of the swing
+proc scaled {sensitivity from to} {
+    lmap value $sensitivity {expr {$value * [dict get $from charge] / [dict get $to charge]}}
+}
+
+set splitDevices [isf::split_devices $env(SIGNOFF_NETLIST) {vco_core xvco.xcore vco_bias xvco.xbias}]
+set code [nearest_code $target]
+set parameters [list code $code rng $range]
+set main [cycle_of [dict get $waves $code]]
+figure code $code
+figure freq_mhz [expr {[dict get $main frequency] / 1e6}]
+
+# sensitivity from injections: at 0.6 V with the linearity for the record, at the worst tank Vtune in CI
+proc inject_at {tune} {
+    global parameters cycles main injected sensitivity noisePhases kind
+    set main [dict get $cycles $tune]
+    set injected [sensitivity_at "" [dict merge $parameters [list vt $tune]] $main [expr {$kind eq "tank"}]]
+    set sensitivity [isf::resample [dict get $injected sensitivity] $noisePhases]
+    figure isf_rms [expr {[isf::rms [dict get $injected sensitivity]] * [dict get $main charge]}]
+    if {[dict exists $injected linearity]} {
+        figure isf_linearity_pct [dict get $injected linearity]
     }
 }
 
-# sensitivity in rad/C from the larger charge; the smaller one shows that it is linear
-set single [lmap shift [lindex $shifts 0] {expr {$shift / $charge}}]
-set double [lmap shift [lindex $shifts 1] {expr {$shift / (2 * $charge)}}]
-set worst 0.0
-foreach one $single two $double {
-    set worst [expr {max($worst, abs($two - $one))}]
+# the record's tank term at every Vtune of its own
+set tankPoints {}
+set cycles [dict create 0.6 $main]
+if {$kind eq "tank"} {
+    inject_at 0.6
 }
-set largest [tcl::mathfunc::max {*}[lmap value $double {expr {abs($value)}}]]
-figure isf_rms [expr {[isf::rms $double] * $chargeFull}]
-figure isf_linearity_pct [expr {100 * $worst / $largest}]
-
-# differential noise current at 64 phases of the settled cycle, tank nodes and tail gates held;
-# the varactor gates are held through 1 H, open at the carrier, so their noise still reaches the tank
-lassign $reference runTimes positive negative gateLow gateHigh varactorP varactorN
-set cycleEnd [lindex $referenceEdges [lsearch -real -bisect $referenceEdges [expr {$settle - 1e-9}]]]
-set cycleStart [expr {$cycleEnd - $period}]
-set holdLow [measure::at $runTimes $gateLow $cycleStart]
-set holdHigh [measure::at $runTimes $gateHigh $cycleStart]
-set body [list "vholdp xvco.tankp 0 dc 0 ac 1" "vholdn xvco.tankn 0 dc 0" \
-    "vholdl xvco.gate_lp 0 $holdLow" "vholdh xvco.gate_ln 0 $holdHigh" \
-    "lholdvp xvco.xcore.vargp holdvp 1" "vholdvp holdvp 0 dc 0" \
-    "lholdvn xvco.xcore.vargn holdvn 1" "vholdvn holdvn 0 dc 0" \
-    "hsensep sensep 0 vholdp 1" "hsensen sensen 0 vholdn 1" ".control"]
-for {set index 0} {$index < $noisePhases} {incr index} {
-    set time [expr {$cycleStart + $period * $index / double($noisePhases)}]
-    lappend body "alter vholdp dc = [measure::at $runTimes $positive $time]" \
-        "alter vholdn dc = [measure::at $runTimes $negative $time]" \
-        "alter vholdvp dc = [measure::at $runTimes $varactorP $time]" \
-        "alter vholdvn dc = [measure::at $runTimes $varactorN $time]" \
-        "noise v(sensep, sensen) vholdp lin 1 $frequency $frequency" \
-        "let density = onoise_spectrum" "echo phase $index \$&density" "destroy all"
-}
-lappend body ".endc"
-deck held $parameters [join $body \n]
-set text [simulate held]
-set noise {}
-for {set index 0} {$index < $noisePhases} {incr index} {
-    if {![regexp "(?m)^phase $index (\\S+)\\s*$" $text -> density] || ![string is double -strict $density]} {
-        error "pn: no noise density at phase $index"
+foreach tune [expr {$kind eq "tank" ? $tunes : {}}] {
+    set label [string map {. {}} $tune]
+    if {![dict exists $cycles $tune]} {
+        dict set cycles $tune [cycle_of [settled wave_$label [dict merge $parameters [list vt $tune]] $steadyStop $steadyFrom]]
     }
-    # (ip - in) / 2 is the current between the tank nodes
-    lappend noise [expr {$density * $density / 4}]
+    set cycle [dict get $cycles $tune]
+    set here [scaled $sensitivity $main $cycle]
+    figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
+    dict set tankPoints $tune [tank_point $label [dict merge $parameters [list vt $tune]] $cycle $here]
+    dict set tankPoints $tune sensitivity $here
 }
-set sensitivity [isf::resample $double $noisePhases]
-set tank1m [isf::tank_term $sensitivity $noise 1e6]
-set tank100k [isf::tank_term $sensitivity $noise 1e5]
-set heldNoise $noise
 
+# the record's points: the codes nearest the channel ends at Vtune 0.6 V, and the sensitivity from
+# injections of its own at each Vtune asked for, against the scaled one
+if {$kind eq "tank"} {
+    set rows {}
+    foreach tune $tunes {
+        lappend rows [list $code [expr {$target / 1e6}] $tune [dict get $cycles $tune] [dict get $tankPoints $tune]]
+    }
+    foreach goal $channelTargets {
+        set channelCode [nearest_code $goal]
+        set label [format "c%d_06" $channelCode]
+        set cycle [cycle_of [dict get $waves $channelCode]]
+        figure code_[expr {round($goal / 1e6)}] $channelCode
+        figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
+        if {$channelCode == $code} {
+            set point [dict get $tankPoints 0.6]
+        } else {
+            set point [tank_point $label [list code $channelCode rng $range vt 0.6] $cycle [scaled $sensitivity $main $cycle]]
+        }
+        lappend rows [list $channelCode [expr {$goal / 1e6}] 0.6 $cycle $point]
+    }
+    set checked {}
+    foreach tune $checks {
+        set label [string map {. {}} $tune]
+        set cycle [dict get $cycles $tune]
+        set own [sensitivity_at _$label [dict merge $parameters [list vt $tune]] $cycle 0]
+        set ownSensitivity [isf::resample [dict get $own sensitivity] $noisePhases]
+        set point [dict get $tankPoints $tune]
+        set ownWhite [isf::tank_term $ownSensitivity [dict get $point whites] 1e6]
+        figure own_white_l1m_${label}_dbchz $ownWhite
+        figure own_isf_rms_$label [expr {[isf::rms [dict get $own sensitivity]] * [dict get $cycle charge]}]
+        dict set checked $tune [list $ownWhite [expr {$ownWhite - [dict get $point white1m]}]]
+    }
+    set channel [open [file join $folder tank.txt] w]
+    puts $channel "# code target_mhz vtune_v carrier_mhz tank_l1m white_l1m flicker_l1m tank_l100k flicker_l100k tail_l1m (dBc/Hz) source_hold_mv source_current_ma"
+    foreach row $rows {
+        lassign $row rowCode goal tune cycle point
+        puts $channel [format "%d %.0f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.4f %.3f" $rowCode $goal $tune \
+            [expr {[dict get $cycle frequency] / 1e6}] [dict get $point tank1m] [dict get $point white1m] \
+            [shown [dict get $point flicker1m]] [dict get $point tank100k] [shown [dict get $point flicker100k]] \
+            [shown [dict get $point tail1m]] [expr {[dict get $point landing] * 1e3}] [expr {[dict get $point current] * 1e3}]]
+    }
+    puts $channel [format "# injection linearity %.2f %%, sensitivity rms %.4f (normalised), code %d at 0.6 V" \
+        [dict get $injected linearity] [expr {[isf::rms [dict get $injected sensitivity]] * [dict get $main charge]}] $code]
+    dict for {tune result} $checked {
+        lassign $result ownWhite change
+        puts $channel [format "# Vtune %.2f V: white part with its own injections %.2f dBc/Hz, %+.2f dB from the scaled sensitivity" $tune $ownWhite $change]
+    }
+    close $channel
+    exit 0
+}
 # slow paths to the frequency at every tuning point: the core current (pushing) and the varactor-gate
 # common mode, each from two separate settled runs, with their noise from .noise at the DC point
 set slowGroups {tail {xvco.gate_lp xvco.gate_ln} varactor {xvco.xcore.vargp xvco.xcore.vargn}}
@@ -190,13 +434,13 @@ set slowGroups {tail {xvco.gate_lp xvco.gate_ln} varactor {xvco.xcore.vargp xvco
 # must hold within the drift limit over the measurement, or the run is not settled
 proc steady {name parameters extra} {
     global steadyFrom steadyStop slowGroups driftLimit folder
-    set probes {xvco.tankp xvco.tankn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn xvco.varbias}
+    set probes {xvco.tankp xvco.tankn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn xvco.varbias xvco.source}
     deck $name $parameters [join [list $extra ".control" "set wr_singlescale" "set wr_vecnames" \
         "save $probes i(l.xvco.xcoil.l1) i(l.xvco.xcoil.l2)" \
         "tran 2p $steadyStop $steadyFrom 10p" \
         "let core = i(l.xvco.xcoil.l1) + i(l.xvco.xcoil.l2)" \
         "let vout = v(xvco.tankp) - v(xvco.tankn)" \
-        "wrdata $name.txt vout core [join [lmap probe [lrange $probes 2 end] {string cat v( $probe )}]]" \
+        "wrdata $name.txt vout core [join [lmap probe $probes {string cat v( $probe )}]]" \
         ".endc"] \n]
     simulate $name
     set nodes [measure::read_record [file join $folder $name.txt]]
@@ -210,9 +454,13 @@ proc steady {name parameters extra} {
     set edges [measure::crossings $times $vout 0 rise]
     set first [lindex $edges 0]
     set last [lindex $edges end]
+    set run [list $times $vout]
+    foreach probe {xvco.tankp xvco.tankn xvco.gate_lp xvco.gate_ln xvco.xcore.vargp xvco.xcore.vargn xvco.source} {
+        lappend run [dict get $nodes $probe]
+    }
     return [dict create frequency [measure::carrier $times $vout] \
         core [measure::mean $times [dict get $nodes core] $first $last] \
-        varbias [measure::mean $times [dict get $nodes xvco.varbias] $first $last]]
+        varbias [measure::mean $times [dict get $nodes xvco.varbias] $first $last] run $run]
 }
 
 # densities of the core current and of the gate common mode at the offsets, at the DC point
@@ -242,31 +490,28 @@ proc densities {name parameters} {
     return $result
 }
 
-set points1m {}
-set points100k {}
+set slow1m {}
+set slow100k {}
 set slopes {}
 foreach tune $tunes {
     set label [string map {. {}} $tune]
     set here [dict merge $parameters [list vt $tune]]
-    # three runs in place of four: each figure is a difference between two runs that differ in
-    # its own input alone, so the pushing is taken with the varbias offset up and the gate
-    # sensitivity with iref up
+    # each figure is a difference from the nominal run, whose settled cycle also serves the held phases
     set runs {}
-    set up "igate 0 xvco.varbias dc $gateStep"
-    set down "igate 0 xvco.varbias dc -$gateStep"
     foreach {run extra irefv} [list \
-            high $up [expr {50e-6 * (1 + $pushStep)}] \
-            iref_low $up [expr {50e-6 * (1 - $pushStep)}] \
-            gate_low $down [expr {50e-6 * (1 + $pushStep)}]] {
+            nominal {} 50e-6 \
+            iref_up {} [expr {50e-6 * (1 + $pushStep)}] \
+            gate_up "igate 0 xvco.varbias dc $gateStep" 50e-6] {
         dict set runs $run [steady ${run}_$label [dict merge $here [list irefv $irefv]] $extra]
     }
-    set pushing [expr {([dict get $runs high frequency] - [dict get $runs iref_low frequency]) / \
-        ([dict get $runs high core] - [dict get $runs iref_low core])}]
-    set gateShift [expr {[dict get $runs high varbias] - [dict get $runs gate_low varbias]}]
+    dict set cycles $tune [cycle_of [dict get $runs nominal run]]
+    set pushing [expr {([dict get $runs iref_up frequency] - [dict get $runs nominal frequency]) / \
+        ([dict get $runs iref_up core] - [dict get $runs nominal core])}]
+    set gateShift [expr {[dict get $runs gate_up varbias] - [dict get $runs nominal varbias]}]
     if {abs($gateShift) < 1e-3} {
         error "pn: the varbias offset moved it by only [format %.3g [expr {$gateShift * 1e3}]] mV at Vtune $tune"
     }
-    set gate [expr {([dict get $runs high frequency] - [dict get $runs gate_low frequency]) / $gateShift}]
+    set gate [expr {([dict get $runs gate_up frequency] - [dict get $runs nominal frequency]) / $gateShift}]
     set noise [densities noise_$label $here]
     set push1m [isf::fm_term $pushing [dict get $noise i1m] 1e6]
     set gate1m [isf::fm_term $gate [dict get $noise g1m] 1e6]
@@ -278,25 +523,79 @@ foreach tune $tunes {
     figure gate_noise_${label}_nv [expr {sqrt([dict get $noise g1m]) * 1e9}]
     figure push_l1m_${label}_dbchz $push1m
     figure gate_l1m_${label}_dbchz $gate1m
-    figure l1m_${label}_dbchz [isf::sum_db $tank1m $push1m $gate1m]
     dict set slopes $tune [list $pushing $gate]
-    dict set points1m $tune [list $tank1m $push1m $gate1m]
-    dict set points100k $tune [list $tank100k $push100k $gate100k]
+    dict set slow1m $tune [list $push1m $gate1m]
+    dict set slow100k $tune [list $push100k $gate100k]
 }
 
-# the row's figures at the worst tuning point; the tank term is taken at Vtune 0.6 V
+# the tank term at each Vtune of its own, the first in full and the others white, with the first's flicker
+inject_at [lindex $tankTunes 0]
+set first {}
+foreach tune $tankTunes {
+    set label [string map {. {}} $tune]
+    set cycle [dict get $cycles $tune]
+    set here [scaled $sensitivity $main $cycle]
+    figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
+    if {$first eq {}} {
+        set point [tank_point $label [dict merge $parameters [list vt $tune]] $cycle $here]
+        set first $point
+    } else {
+        set point [held held_$label [dict merge $parameters [list vt $tune]] $cycle $here 0]
+        foreach part {flicker1m flicker100k tail1m tail100k landing current} {
+            dict set point $part [dict get $first $part]
+        }
+        foreach band {1m 100k} {
+            dict set point tank$band [isf::sum_db [dict get $point white$band] [dict get $point flicker$band]]
+        }
+        figure tank_l1m_${label}_dbchz [dict get $point tank1m]
+        figure white_l1m_${label}_dbchz [dict get $point white1m]
+        figure tank_l100k_${label}_dbchz [dict get $point tank100k]
+    }
+    dict set point sensitivity $here
+    dict set tankPoints $tune $point
+}
+
+# totals at every tuning point: the tank term of its own where it was taken, elsewhere the worst taken
+set worstTank [lindex [lsort -real -decreasing -stride 2 -index 1 [dict map {tune point} $tankPoints {dict get $point tank1m}]] 0]
+set points1m {}
+set points100k {}
+foreach tune $tunes {
+    set label [string map {. {}} $tune]
+    set source [expr {[dict exists $tankPoints $tune] ? $tune : $worstTank}]
+    set point [dict get $tankPoints $source]
+    dict set points1m $tune [list [dict get $point tank1m] {*}[dict get $slow1m $tune]]
+    dict set points100k $tune [list [dict get $point tank100k] {*}[dict get $slow100k $tune]]
+    figure l1m_${label}_dbchz [isf::sum_db {*}[dict get $points1m $tune]]
+    figure l100k_${label}_dbchz [isf::sum_db {*}[dict get $points100k $tune]]
+}
+
+# the row's figures at the worst tuning point. The tail's own noise near the carrier is counted twice,
+# through the sensitivity's mean in the tank term and through the pushing; tail_twice_db is how much
+# the total would fall with it counted once.
 lassign [isf::worst $points1m] worst total
 lassign [dict get $points1m $worst] tank push gate
-figure tank_l1m_dbchz $tank1m
+set point [dict get $tankPoints [expr {[dict exists $tankPoints $worst] ? $worst : $worstTank}]]
 figure worst_vtune $worst
+figure tank_l1m_dbchz $tank
+figure flicker_l1m_dbchz [shown [dict get $point flicker1m]]
 figure push_l1m_dbchz $push
 figure gate_l1m_dbchz $gate
 figure l1m_dbchz $total
+set once [expr {pow(10, $total / 10.0) - pow(10, [dict get $point tail1m] / 10.0)}]
+figure tail_twice_db [expr {$once > 0 ? $total - 10 * log10($once) : 99.0}]
 lassign [isf::worst $points100k] worst100k total100k
+set point100k [dict get $tankPoints [expr {[dict exists $tankPoints $worst100k] ? $worst100k : $worstTank}]]
 figure worst_vtune_100k $worst100k
+figure flicker_l100k_dbchz [shown [dict get $point100k flicker100k]]
 figure l100k_dbchz $total100k
+set landing 0.0
+dict for {tune tankPoint} $tankPoints {
+    set landing [expr {max($landing, [dict get $tankPoint landing])}]
+}
+figure source_hold_mv [expr {$landing * 1e3}]
 
-# noise against offset at the worst tuning point, for the record (make pn-offsets)
+# noise against offset at the worst tuning point, for the record (make pn-offsets); the flicker share
+# follows the power law through its values at 100 kHz and 1 MHz
 lassign [dict get $slopes $worst] pushing gate
 set label [string map {. {}} $worst]
 set spectra {}
@@ -304,10 +603,16 @@ foreach quantity {core gate} {
     lassign [columns noise_${label}_$quantity] offsets densities
     dict set spectra $quantity $densities
 }
+set flickerNear [dict get $point flicker100k]
+set flickerFar [dict get $point flicker1m]
 set channel [open [file join $folder offsets.txt] w]
-puts $channel "# offset_hz tank push gate total (dBc/Hz), Vtune $worst V, code $code, an estimate"
+puts $channel "# offset_hz tank push gate total (dBc/Hz), Vtune $worst V, code $code, an estimate; tank with flicker"
 foreach offset $offsets core [dict get $spectra core] gateNoise [dict get $spectra gate] {
-    set tank [isf::tank_term $sensitivity $heldNoise $offset]
+    set tank [isf::tank_term [dict get $point sensitivity] [dict get $point whites] $offset]
+    if {$flickerNear > -999 && $flickerFar > -999} {
+        set flicker [expr {$flickerFar + ($flickerNear - $flickerFar) * log10(1e6 / $offset)}]
+        set tank [isf::sum_db $tank $flicker]
+    }
     set push [isf::fm_term $pushing [expr {$core ** 2}] $offset]
     set gateTerm [isf::fm_term $gate [expr {$gateNoise ** 2}] $offset]
     puts $channel [format "%.6g %.2f %.2f %.2f %.2f" $offset $tank $push $gateTerm [isf::sum_db $tank $push $gateTerm]]

@@ -21,13 +21,15 @@ proc wave {name} {
     return [list $times $values]
 }
 
-# a record of named columns from the run folder
+# a record of named columns from the run folder, from the start of the settled window
+set recordFrom 60e-9
+
 proc record {name} {
-    global env
+    global env recordFrom
     if {![info exists env(SIGNOFF_DIR)]} {
         error "post: SIGNOFF_DIR is not set"
     }
-    return [measure::read_record [file join $env(SIGNOFF_DIR) $name.txt]]
+    return [measure::from [measure::read_record [file join $env(SIGNOFF_DIR) $name.txt] $recordFrom] $recordFrom]
 }
 
 # device classes for the stress figures: {class gate drain source}, a varactor with its well as both
@@ -45,15 +47,18 @@ set devices {
     {varactor xvco.xcore.vargp vtune vtune} {varactor xvco.xcore.vargn vtune vtune}
 }
 
-# slow nodes whose cycle mean must hold still over a settled window
-set slowNodes {tail {xvco.gate_lp xvco.gate_ln} varactor {xvco.xcore.vargp xvco.xcore.vargn}}
+# slow nodes against their running values (bench/start.ctl): the tail gates less gate_rep must hold
+# still over a settled window, and the varactor gates must also sit at their running mean
+set slowNodes {tail {tail_lp tail_ln} varactor {varactor_p varactor_n}}
 set driftLimit 1e-3
+set offsetLimit 1e-3
 
 proc tuning {} {
-    global devices slowNodes driftLimit
+    global devices slowNodes driftLimit offsetLimit
     set bands {}
     set stress {}
     set drift {tail 0.0 varactor 0.0}
+    set offset {}
     foreach code {0 1 2 3 4 5 6 7} {
         set edges {}
         foreach tune {1.05 0.15} {
@@ -71,6 +76,11 @@ proc tuning {} {
             dict for {group change} [measure::worst_drift $nodes vout $slowNodes] {
                 if {abs($change) > abs([dict get $drift $group])} {
                     dict set drift $group $change
+                }
+            }
+            dict for {group level} [measure::worst_mean $nodes vout {tail_lp tail_lp tail_ln tail_ln varactor {varactor_p varactor_n}}] {
+                if {![dict exists $offset $group] || abs($level) > abs([dict get $offset $group])} {
+                    dict set offset $group $level
                 }
             }
         }
@@ -102,22 +112,37 @@ proc tuning {} {
     dict for {group change} $drift {
         figure ${group}_drift_mv [expr {$change * 1e3}]
     }
+    dict for {group level} $offset {
+        figure ${group}_offset_mv [expr {$level * 1e3}]
+    }
     dict for {group change} $drift {
         if {abs($change) > $driftLimit} {
             error "post: the $group gates drift by [format %.2f [expr {$change * 1e3}]] mV in a settled window"
         }
     }
+    if {abs([dict get $offset varactor]) > $offsetLimit} {
+        error "post: the varactor gates sit [format %.2f [expr {[dict get $offset varactor] * 1e3}]] mV off their running mean"
+    }
 }
 
 # a record from the DC point whose slow nodes must hold still over it
 proc settledRecord {name} {
-    global slowNodes driftLimit
+    global slowNodes driftLimit offsetLimit
     set nodes [record $name]
+    set name [string map {. {}} $name]
     dict for {group change} [measure::worst_drift $nodes vout $slowNodes] {
         figure ${name}_${group}_drift_mv [expr {$change * 1e3}]
         if {abs($change) > $driftLimit} {
             error "post: $name is not settled: the $group gates drift by [format %.2f [expr {$change * 1e3}]] mV"
         }
+    }
+    # the ln tail gate sits near vdd in low-power mode, where its tail is off
+    set levels [measure::worst_mean $nodes vout {tail_lp tail_lp tail_ln tail_ln varactor {varactor_p varactor_n}}]
+    dict for {group level} $levels {
+        figure ${name}_${group}_offset_mv [expr {$level * 1e3}]
+    }
+    if {abs([dict get $levels varactor]) > $offsetLimit} {
+        error "post: $name is not settled: the varactor gates sit [format %.2f [expr {[dict get $levels varactor] * 1e3}]] mV off their running mean"
     }
     return $nodes
 }
@@ -138,19 +163,25 @@ proc current {nominal} {
         error "post: the nominal core current must be a positive number, not '$nominal'"
     }
     set nodes [settledRecord settled]
-    measure::carrier [dict get $nodes time] [dict get $nodes vout]
+    figure freq_mhz [expr {[measure::carrier [dict get $nodes time] [dict get $nodes vout]] / 1e6}]
     set core [cycleMean $nodes core]
     figure icore_ma [expr {$core * 1e3}]
     figure supply_mw [expr {[cycleMean $nodes supply] * 1e3}]
     figure err_pct [expr {100 * abs($core - $nominal) / $nominal}]
 }
 
+# enable to 90% of the running amplitude, which a run from the DC point at the same state gives
 proc startup {enable} {
     set worst -Inf
     foreach tune {0.15 1.05} {
+        set label [string map {. {}} $tune]
+        set nodes [settledRecord running_$tune]
+        set final [measure::amplitude [dict get $nodes time] [dict get $nodes vout]]
         lassign [wave startup_$tune] times values
-        set time [measure::settle_time $times $values $enable]
-        figure t90_[string map {. {}} $tune]_ns [expr {$time * 1e9}]
+        set time [measure::rise_time $times $values $enable $final]
+        figure running_${label}_mv [expr {$final * 1e3}]
+        figure end_${label}_mv [expr {[measure::amplitude $times $values [expr {[lindex $times end] - 8e-9}]] * 1e3}]
+        figure t90_${label}_ns [expr {$time * 1e9}]
         set worst [expr {max($worst, $time)}]
     }
     figure t90_ns [expr {$worst * 1e9}]
@@ -181,28 +212,50 @@ proc loopgain {} {
     figure rp_min_ohm $resistance
 }
 
-# the worse of the loop at the DC point and the loop with the source node at its oscillating mean
+# margin and unity-gain frequency of one injection pair of the replica bench
+proc loopMargin {mode loop} {
+    lassign [data replica_${mode}_${loop}_voltage] frequencies voltageReal voltageImag
+    lassign [data replica_${mode}_${loop}_current] currentFrequencies currentReal currentImag
+    if {$currentFrequencies ne $frequencies} {
+        error "post: the two injections have different sweeps"
+    }
+    set loop [measure::middlebrook [lmap re $voltageReal im $voltageImag {list $re $im}] \
+                  [lmap re $currentReal im $currentImag {list $re $im}]]
+    return [measure::phase_margin $frequencies $loop]
+}
+
+# the row takes the worse of the whole loop at the DC point and the replica loop alone at the
+# oscillating point; the replica loop alone at the DC point is printed for comparison
 proc replica {} {
     foreach mode {1 0} label {ln lp} {
         set worst {}
-        foreach point {0 1} name {dc oscillating} {
-            lassign [data replica_${mode}_${point}_voltage] frequencies voltageReal voltageImag
-            lassign [data replica_${mode}_${point}_current] currentFrequencies currentReal currentImag
-            if {$currentFrequencies ne $frequencies} {
-                error "post: the two injections have different sweeps"
-            }
-            set loop [measure::middlebrook [lmap re $voltageReal im $voltageImag {list $re $im}] \
-                          [lmap re $currentReal im $currentImag {list $re $im}]]
-            lassign [measure::phase_margin $frequencies $loop] unity margin
-            figure ${label}_${name}_pm_deg $margin
-            figure ${label}_${name}_ugf_mhz [expr {$unity / 1e6}]
-            if {$worst eq {} || $margin < [lindex $worst 0]} {
+        foreach loop {0 1 2} name {whole replica_dc replica} {
+            lassign [loopMargin $mode $loop] unity margin
+            figure ${label}_pm_${name}_deg $margin
+            figure ${label}_ugf_${name}_mhz [expr {$unity / 1e6}]
+            if {$name ne "replica_dc" && ($worst eq {} || $margin < [lindex $worst 0])} {
                 set worst [list $margin $unity]
             }
         }
         figure ${label}_pm_deg [lindex $worst 0]
         figure ${label}_ugf_mhz [expr {[lindex $worst 1] / 1e6}]
+        sign $mode $label
     }
+}
+
+# low-frequency sign at the oscillating point, from two settled runs with the gates held and stepped
+proc sign {mode label} {
+    set base [record replica_${mode}_sign_0]
+    set stepped [record replica_${mode}_sign_1]
+    foreach column {gate_lp repd source} {
+        lassign [measure::step_change $base $stepped vout $column] change drift
+        if {abs($drift) > 0.05 * abs($change) + 1e-5} {
+            error "post: the $column step of [format %.3f [expr {$change * 1e3}]] mV still moves by [format %.3f [expr {$drift * 1e3}]] mV"
+        }
+        figure ${label}_sign_${column}_mv [expr {$change * 1e3}]
+        set changes($column) $change
+    }
+    figure ${label}_tail_ratio [measure::tail_ratio $changes(repd) $changes(source)]
 }
 
 # overshoot and settling of the core current after the reference steps at 150 ns
@@ -253,6 +306,16 @@ switch -- [lindex $argv 0] {
             set nodes [settledRecord power_$mode]
             measure::carrier [dict get $nodes time] [dict get $nodes vout]
             figure ${label}_mw [expr {[cycleMean $nodes supply] * 1e3}]
+        }
+    }
+    accuracy {
+        foreach mode {1 0} label {ln lp} {
+            foreach step {10p 2p} {
+                set nodes [settledRecord accuracy_${mode}_$step]
+                set carrier($step) [measure::carrier [dict get $nodes time] [dict get $nodes vout]]
+                figure ${label}_[string map {p ps} $step]_mhz [expr {$carrier($step) / 1e6}]
+            }
+            figure ${label}_error_mhz [expr {($carrier(10p) - $carrier(2p)) / 1e6}]
         }
     }
     buffer {

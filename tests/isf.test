@@ -175,3 +175,114 @@ test shifts-sign {a run that lags reads a negative shift} -body {
 test shifts-missing {a run with no crossings near the window ends fails} -body {
     isf::shifts {1e-9 2e-9 3e-9} {1e-9 2e-9 3e-9} {10e-9 20e-9} 0.41e-9
 } -returnCodes error -match glob -result {*too few*}
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test flicker-known {a sensitivity with a mean of 2e11 rad/C on a root excess of 1e-11 A/rtHz gives (2e11 1e-11)^2 / (2 (2 pi f)^2)} -body {
+    set sensitivity [samples 64 {expr {3e12 * sin($x) + 2e11}}]
+    set roots [lrepeat 64 1e-11]
+    set expected [expr {10 * log10(4.0 / (2 * pow(2 * $pi * 1e6, 2)))}]
+    format %.3f [expr {[isf::flicker_term $sensitivity [list $roots] 1e6] - $expected}]
+} -result 0.000
+
+test flicker-halves {an odd sensitivity cancels the lumped noise of both halves, while each half counted on its own adds} -body {
+    set sensitivity [samples 64 {expr {1e12 * sin($x)}}]
+    set positive [samples 64 {expr {1e-11 * max(0.0, sin($x))}}]
+    set negative [samples 64 {expr {1e-11 * max(0.0, -sin($x))}}]
+    set lumped [lmap p $positive n $negative {expr {sqrt($p * $p + $n * $n)}}]
+    set one [isf::flicker_term $sensitivity [list $positive] 1e6]
+    set both [isf::flicker_term $sensitivity [list $positive $negative] 1e6]
+    list [format %.2f [expr {$both - $one}]] [expr {[isf::flicker_term $sensitivity [list $lumped] 1e6] < $one - 100}]
+} -result {3.01 1}
+
+test flicker-split-sign {a tail source signed by the conducting half gives mean(|sin|) = 2/pi; unsigned it cancels} -body {
+    set sensitivity [samples 64 {expr {1e12 * sin($x)}}]
+    set signed [samples 64 {expr {1e-11 * ($x < acos(-1) ? 1 : -1)}}]
+    set expected [expr {10 * log10(pow(1e12 * 1e-11 * 2 / $pi, 2) / (2 * pow(2 * $pi * 1e5, 2)))}]
+    set estimate [isf::flicker_term $sensitivity [list $signed] 1e5]
+    list [expr {abs($estimate - $expected) < 0.05}] [expr {[isf::flicker_term $sensitivity [list [lrepeat 64 1e-11]] 1e5] < $estimate - 100}]
+} -result {1 1}
+
+test flicker-unequal {a source with other phases than the sensitivity fails} -body {
+    isf::flicker_term {1 2 3} {{1 2}} 1e6
+} -returnCodes error -match glob -result {*3 sensitivities for a source of 2 points*}
+
+test flicker-none {no sources fail} -body {
+    isf::flicker_term {1 2 3} {} 1e6
+} -returnCodes error -match glob -result {*no noise sources*}
+
+test flicker-garbled {a root that is no number fails} -body {
+    isf::flicker_term {1 2} {{1e-11 abc}} 1e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test excess-known {the root of the excess carries the sign; none below the white part} -body {
+    list [format %.3g [isf::root_excess 5e-22 1e-22 -1]] [isf::root_excess 1e-22 5e-22 1]
+} -result {-2e-11 0.0}
+
+test excess-negative {a negative density fails} -body {
+    isf::root_excess -1e-22 1e-22 1
+} -returnCodes error -match glob -result {*not a noise density*}
+
+test excess-sign {a sign other than 1 or -1 fails} -body {
+    isf::root_excess 1e-22 1e-23 0
+} -returnCodes error -match glob -result {*the sign is 1 or -1*}
+
+test devices-known {each device's total is read at both offsets and its parts are left out} -body {
+    set devices [isf::read_devices [file join $cases devices_offset.txt]]
+    list [lsort [dict keys $devices]] [dict get $devices onoise_n.xvco.xcore.x8.nsg13_lv_pmos]
+} -result {{onoise_n.xvco.xbias.xr2.nr1 onoise_n.xvco.xcore.x5.nsg13_lv_pmos onoise_n.xvco.xcore.x8.nsg13_lv_pmos onoise_rband0} {4.0000000000e-11 2.0000000000e-11}}
+
+test devices-white {one value a device at the carrier, adding up to the total} -body {
+    set devices [isf::read_devices [file join $cases devices_white.txt]]
+    set sum 0.0
+    dict for {name value} $devices {
+        set sum [expr {$sum + $value ** 2}]
+    }
+    format %.4e [expr {sqrt($sum)}]
+} -result 1.5811e-11
+
+test devices-garbled {a value that is no number fails} -body {
+    isf::read_devices [file join $cases devices_garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test devices-truncated {a line cut short fails} -body {
+    isf::read_devices [file join $cases devices_truncated.txt]
+} -returnCodes error -match glob -result {*unparsed line*}
+
+test devices-missing {a missing listing fails} -body {
+    isf::read_devices [file join $cases no_such_listing.txt]
+} -returnCodes error -match glob -result {*no device listing*}
+
+test split-known {the tail, the source capacitor and the sense resistor are on source and off the tank; the pair and other cells are not} -body {
+    lsort [isf::split_devices [file join $cases split_netlist.spice] {vco_core xvco.xcore vco_bias xvco.xbias}]
+} -result {xvco.xbias.xr2 xvco.xcore.x160 xvco.xcore.x45 xvco.xcore.x8}
+
+test split-none {a netlist with nothing on source fails} -body {
+    isf::split_devices [file join $cases split_netlist_empty.spice] {vco_core xvco.xcore}
+} -returnCodes error -match glob -result {*no instance on source*}
+
+test split-missing {a missing netlist fails} -body {
+    isf::split_devices [file join $cases no_such_netlist.spice] {vco_core xvco.xcore}
+} -returnCodes error -match glob -result {*no netlist*}
+
+test tunes-known {every Vtune within 1 dB of the worst tank term, worst first} -body {
+    isf::pick_tunes {0.15 -112.0 0.35 -112.5 0.6 -113.8 0.8 -114.0 1.05 -113.2}
+} -result {0.15 0.35}
+
+test tunes-both-orders {the same pick in either order, with unequal terms} -body {
+    set one [isf::pick_tunes {0.6 -113.1 1.05 -112.4 0.15 -113.9}]
+    set two [isf::pick_tunes {0.15 -113.9 1.05 -112.4 0.6 -113.1}]
+    list $one $two
+} -result {{1.05 0.6} {1.05 0.6}}
+
+test tunes-least {the next worst joins when the worst stands alone} -body {
+    isf::pick_tunes {0.35 -115.0 0.6 -110.0 0.15 -116.0}
+} -result {0.6 0.35}
+
+test tunes-garbled {a term that is no number fails} -body {
+    isf::pick_tunes {0.6 -113 0.35 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test tunes-too-few {fewer points than asked for fail} -body {
+    isf::pick_tunes {0.6 -113}
+} -returnCodes error -match glob -result {*fewer than 2*}

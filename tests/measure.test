@@ -359,3 +359,139 @@ test read-record-names {a record names its node columns without v()} -body {
     close $channel
     dict keys [measure::read_record $path]
 } -result {time xvco.tankp vout}
+
+test from-cuts {a record cut from a time keeps every column aligned from that time on} -body {
+    set nodes [dict create time {0 1e-9 2e-9 3e-9 4e-9} a {10 11 12 13 14} b {20 21 22 23 24}]
+    measure::from $nodes 2e-9
+} -result {time {2e-9 3e-9 4e-9} a {12 13 14} b {22 23 24}}
+
+test from-too-late {a cut that leaves fewer than two samples fails} -body {
+    measure::from [dict create time {0 1e-9 2e-9} a {1 2 3}] 2.5e-9
+} -returnCodes error -match glob -result {*fewer than 2 samples*}
+
+test worst-mean-known {the worst cycle mean of a group keeps its sign, whichever order the columns come in} -body {
+    lassign [sine 2.44e9 0.5 30e-9] times carrier
+    set high [lmap time $times {expr {-1.2e-3 + 0.02 * sin(4 * acos(-1) * 2.44e9 * $time)}}]
+    set low [lrepeat [llength $times] 0.5e-3]
+    set nodes [dict create time $times vout $carrier a $high b $low]
+    set one [dict get [measure::worst_mean $nodes vout {varactor {a b}}] varactor]
+    set two [dict get [measure::worst_mean $nodes vout {varactor {b a}}] varactor]
+    list [expr {abs($one + 1.2e-3) < 0.02e-3}] [expr {$one == $two}]
+} -result {1 1}
+
+test worst-mean-missing {a group naming an unrecorded column fails} -body {
+    lassign [sine 2.44e9 0.5 30e-9] times carrier
+    measure::worst_mean [dict create time $times vout $carrier] vout {varactor {varactor_p}}
+} -returnCodes error -match glob -result {*no record of varactor_p*}
+
+test worst-mean-no-carrier {a record with no carrier cycles fails} -body {
+    set times {0 1e-9 2e-9 3e-9}
+    measure::worst_mean [dict create time $times vout {0.1 0.1 0.1 0.1} a {1 1 1 1}] vout {varactor {a}}
+} -returnCodes error -match glob -result {*too few cycles*}
+
+test rise-time-known {the rise to 90% of a given final amplitude is found on a linear ramp} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 40000} {incr index} {
+        set time [expr {$index * 5e-12}]
+        lappend times $time
+        lappend values [expr {min(1.0, $time / 100e-9) * sin(2 * acos(-1) * 2.44e9 * $time)}]
+    }
+    set rise [measure::rise_time $times $values 0 2.0]
+    set half [measure::rise_time $times $values 0 1.0]
+    list [expr {abs($rise - 90e-9) < 1e-9}] [expr {abs($half - 45e-9) < 1e-9}]
+} -result {1 1}
+
+test rise-time-never {a final amplitude that is never reached fails} -body {
+    lassign [sine 2.44e9 0.5 30e-9] times values
+    measure::rise_time $times $values 0 2.0
+} -returnCodes error -match glob -result {*never reaches*}
+
+test rise-time-garbled {a final amplitude that is not a positive number fails} -body {
+    lassign [sine 2.44e9 0.5 30e-9] times values
+    measure::rise_time $times $values 0 -1.0
+} -returnCodes error -match glob -result {*positive number*}
+
+# a settled record of 12 ns: the carrier and a node at level under a 2f0 ripple, rising by slope
+proc settledRecord {level {slope 0.0} {phase 0.0}} {
+    lassign [sine 2.44e9 0.5 12e-9 $phase] times carrier
+    lassign [sine 4.88e9 0.05 12e-9 [expr {2 * $phase}] $level] times node
+    set node [lmap time $times value $node {expr {$value + $slope * $time}}]
+    return [dict create time $times vout $carrier node $node]
+}
+
+test step-change-known {a node 1 mV lower in the stepped record reads -1 mV, with no drift} -body {
+    lassign [measure::step_change [settledRecord 0.470] [settledRecord 0.469 0.0 1.0] vout node] change drift
+    list [near $change -1e-3 0.02] [expr {abs($drift) < 2e-5}]
+} -result {1 1}
+
+test step-change-both-orders {base and stepped swapped give the opposite change} -body {
+    set low [settledRecord 0.430]
+    set high [settledRecord 0.462]
+    set one [lindex [measure::step_change $low $high vout node] 0]
+    set two [lindex [measure::step_change $high $low vout node] 0]
+    list [near $one 32e-3 0.01] [near $two -32e-3 0.01]
+} -result {1 1}
+
+test step-change-drift {a stepped node still rising by 1 mV over the record shows it as drift} -body {
+    set base [settledRecord 0.470]
+    set stepped [settledRecord 0.460 [expr {1e-3 / 12e-9}]]
+    lassign [measure::step_change $base $stepped vout node] change drift
+    list [expr {$drift > 0.8e-3 && $drift < 1e-3}] [near $change -9.5e-3 0.02]
+} -result {1 1}
+
+test step-change-missing {a column missing from a record fails} -body {
+    measure::step_change [settledRecord 0.47] [dict remove [settledRecord 0.46] node] vout node
+} -returnCodes error -match glob -result {*no record of node*}
+
+test step-change-short {a record of too few carrier cycles fails} -body {
+    lassign [sine 2.44e9 0.5 2e-9] times carrier
+    set short [dict create time $times vout $carrier node [lrepeat [llength $times] 0.47]]
+    measure::step_change $short $short vout node
+} -returnCodes error -match glob -result {*too few for a step*}
+
+test tail-ratio-known {source 1.2 mV and repd 33 mV lower give 0.0364} -body {
+    near [measure::tail_ratio -33e-3 -1.2e-3] [expr {1.2 / 33}] 1e-9
+} -result 1
+
+test tail-ratio-both-orders {a tail path that moves source more than repd gives over 1} -body {
+    list [expr {[measure::tail_ratio -33e-3 -40e-3] > 1}] [expr {[measure::tail_ratio -40e-3 -33e-3] < 1}]
+} -result {1 1}
+
+test tail-ratio-opposite {a source node that rises as repd falls gives a negative ratio} -body {
+    expr {[measure::tail_ratio -15e-3 0.18e-3] < 0}
+} -result 1
+
+test tail-ratio-unresolved {a replica drain change under the resolution fails} -body {
+    measure::tail_ratio 2e-6 -1e-3
+} -returnCodes error -match glob -result {*under the resolution*}
+
+test tail-ratio-garbled {a change that is no number fails} -body {
+    measure::tail_ratio -33e-3 nan
+} -returnCodes error -match glob -result {*not a voltage change*}
+
+test read-record-from {a record read from a time leaves out the rows before it} -body {
+    set path [file join [temporaryDirectory] record_from.txt]
+    set channel [open $path w]
+    puts $channel " time vout"
+    puts $channel " 0 0.1"
+    puts $channel " 1e-9 0.2"
+    puts $channel " 2e-9 0.3"
+    puts $channel " 3e-9 0.4"
+    close $channel
+    measure::read_record $path 2e-9
+} -cleanup {
+    file delete $path
+} -result {time {2e-9 3e-9} vout {0.3 0.4}}
+
+test read-record-from-garbled {a garbled row after the start of a record still fails} -body {
+    set path [file join [temporaryDirectory] record_garbled.txt]
+    set channel [open $path w]
+    puts $channel " time vout"
+    puts $channel " 0 0.1"
+    puts $channel " 2e-9 x"
+    close $channel
+    measure::read_record $path 1e-9
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*not a number*}

@@ -18,6 +18,8 @@ C {opin.sym} -200 -200 0 0 {name=p11 lab=plate}
 C {opin.sym} -200 -180 0 0 {name=p12 lab=gate_rep}
 C {opin.sym} -200 -160 0 0 {name=p13 lab=varbias}
 C {opin.sym} -200 -140 0 0 {name=p14 lab=settle}
+C {opin.sym} -200 -120 0 0 {name=p15 lab=obias_n}
+C {opin.sym} -200 -100 0 0 {name=p16 lab=source_filt}
 T {reference and mirrors} -60 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=iref}
@@ -110,7 +112,7 @@ C {lab_pin.sym} 620 250 0 0 {name=l47 lab=obias_n}
 C {lab_pin.sym} 580 280 0 0 {name=l48 lab=obias_n}
 C {lab_pin.sym} 620 310 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 620 280 0 0 {name=l50 lab=vss}
-T {weak-inversion diode, copy of M17} 660 270 0 0 0.2 0.2 {}
+T {weak-inversion diode, copy of the ota tail} 660 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 0 {name=l51 lab=obias_n}
 C {lab_pin.sym} 580 420 0 0 {name=l52 lab=en_b}
@@ -135,37 +137,6 @@ C {lab_pin.sym} 580 840 0 0 {name=l64 lab=casc_ref}
 C {lab_pin.sym} 620 870 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 620 840 0 0 {name=l66 lab=vss}
 T {quarter of the diode at its length, sits near nbias} 660 830 0 0 0.2 0.2 {}
-T {ota} 540 910 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 980 0 0 {name=M17 l=2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 950 0 0 {name=l67 lab=ota_tail}
-C {lab_pin.sym} 580 980 0 0 {name=l68 lab=obias_n}
-C {lab_pin.sym} 620 1010 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 620 980 0 0 {name=l70 lab=vss}
-T {3 uA in weak inversion, wide for a low saturation voltage} 660 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1120 0 0 {name=M18 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1090 0 0 {name=l71 lab=ota_mirror}
-C {lab_pin.sym} 580 1120 0 0 {name=l72 lab=repd}
-C {lab_pin.sym} 620 1150 0 0 {name=l73 lab=ota_tail}
-C {lab_pin.sym} 620 1120 0 0 {name=l74 lab=vss}
-T {non-inverting input, weak inversion} 660 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1260 0 0 {name=M19 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1230 0 0 {name=l75 lab=gate_rep}
-C {lab_pin.sym} 580 1260 0 0 {name=l76 lab=source_filt}
-C {lab_pin.sym} 620 1290 0 0 {name=l77 lab=ota_tail}
-C {lab_pin.sym} 620 1260 0 0 {name=l78 lab=vss}
-T {inverting input, matched to M18} 660 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M20 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l79 lab=ota_mirror}
-C {lab_pin.sym} 1180 0 0 0 {name=l80 lab=ota_mirror}
-C {lab_pin.sym} 1220 -30 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l82 lab=vdd}
-T {mirror load, small gates keep the doublet high} 1260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 140 0 0 {name=M21 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l83 lab=gate_rep}
-C {lab_pin.sym} 1180 140 0 0 {name=l84 lab=ota_mirror}
-C {lab_pin.sym} 1220 110 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1220 140 0 0 {name=l86 lab=vdd}
-T {matched to M20} 1260 130 0 0 0.2 0.2 {}
 T {source filter} 1140 210 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 280 0 0 {name=R2 w=0.5u l=97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 250 0 0 {name=l87 lab=source}

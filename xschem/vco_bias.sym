@@ -7,9 +7,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 280 120 280 {}
-L 4 -120 -20 -120 280 {}
-L 4 120 -20 120 280 {}
+L 4 -120 320 120 320 {}
+L 4 -120 -20 -120 320 {}
+L 4 120 -20 120 320 {}
 L 4 -140 0 -120 0 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
 T {vdd} -115 -6 0 0 0.2 0.2 {}
@@ -43,7 +43,7 @@ T {nbias} 115 174 0 1 0.2 0.2 {}
 L 4 120 200 140 200 {}
 B 5 137.5 197.5 142.5 202.5 {name=plate dir=out}
 T {plate} 115 194 0 1 0.2 0.2 {}
-T {@symname} -50 290 0 0 0.3 0.3 {}
+T {@symname} -50 330 0 0 0.3 0.3 {}
 T {@name} 125 -40 0 0 0.2 0.2 {}
 L 4 120 220 140 220 {}
 B 5 137.5 217.5 142.5 222.5 {name=gate_rep dir=out}
@@ -54,3 +54,9 @@ T {varbias} 115 234 0 1 0.2 0.2 {}
 L 4 120 260 140 260 {}
 B 5 137.5 257.5 142.5 262.5 {name=settle dir=out}
 T {settle} 115 254 0 1 0.2 0.2 {}
+L 4 120 280 140 280 {}
+B 5 137.5 277.5 142.5 282.5 {name=obias_n dir=out}
+T {obias_n} 115 274 0 1 0.2 0.2 {}
+L 4 120 300 140 300 {}
+B 5 137.5 297.5 142.5 302.5 {name=source_filt dir=out}
+T {source_filt} 115 294 0 1 0.2 0.2 {}

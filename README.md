@@ -5,9 +5,9 @@ listen paths of a Bluetooth Low Energy radio on IHP SG13G2, built from sg13_lv d
 1.08 to 1.32 V supply over -20 to 85 C. A pMOS cross-coupled pair with a pMOS tail drives a
 5.2 nH centre-tapped coil of Q 12 that sits outside the core. The tail gate is set by
 adaptive gate biasing: a replica tail unit carries a copy of the reference current, and a
-five-transistor OTA drives the replica's gate until the replica drain sits at the tail's own
-drain voltage, so the core current follows the reference whatever the threshold and
-mobility. The tail gates take the replica gate through 0.81 Mohm filters into 23 to 26 pF,
+five-transistor OTA (`vco_ota`, a cell of its own) drives the replica's gate until the
+replica drain sits at the tail's own drain voltage, so the core current follows the
+reference whatever the threshold and mobility. The tail gates take the replica gate through 0.81 Mohm filters into 23 to 26 pF,
 so the reference chain's noise stays off the tank, and a settling window shorts the filters
 and the varactor-gate resistors for 1.8 to 3.9 us after every enable and range edge. The
 range pin selects 2.0 mA (low-noise mode, receive) or 0.8 mA (low-power mode, listen).
@@ -19,7 +19,7 @@ every bench simulates it extracted.
 ```
  iref ──►┌──────────┐ gate_rep, gate_lp, gate_ln ┌──────────────────────────┐ tankp ┌──────┐
  en ────►│ vco_bias │───────────────────────────►│ vco_core (drawn)         │◄─────►│ coil │ 5.2 nH,
- range ─►│ OTA,     │◄───────── source, repd ────│ pair, tail and replica,  │ tankn │      │ Q 12,
+ range ─►│ vco_ota, │◄───────── source, repd ────│ pair, tail and replica,  │ tankn │      │ Q 12,
          │ filters, │── plate, varbias, settle ─►│ source capacitor, clamp, │◄─────►│      │ centre
          │ window   │── nbias ──┐                │ varactors, band bank     │       └──────┘ tap to
          └──────────┘           │                └──────────────────────────┘                ground
@@ -112,6 +112,11 @@ Records outside CI are make targets, and their results are committed in doc/:
 | `make mode-changes` | en and range toggled while the VCO runs (doc/mode_changes.rst) |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make iref-step`, `make layout-plot` | the core current after a reference step; doc/vco_core.png |
+| `make long-record` | the whole VCO from enable to 12 us at code 4, Vtune 0.6 V, every corner in both modes (doc/records/long_*.txt) |
+| `make step-error` | the carrier at a 10 ps and a 2 ps maximum step, every corner in both modes (doc/records/step_error.txt) |
+| `make settled-point` | the core current and tail-gate offsets at the running state, at the current rows' worst grid point and at each corner (doc/records/settled_point.txt) |
+| `make mismatch-record` | 30 mismatch samples of each current row at its worst grid point, ff at 85 C and 1.08 V (doc/records/mismatch_worst_grid.txt) |
+| `make tank-record` | the phase-noise tank term over Vtune and at the codes of 2402 and 2480 MHz (doc/records/tank_*.txt) |
 
 The datasheet is doc/datasheet.rst.
 
@@ -149,7 +154,7 @@ reltol 1e-4).
 
 | folder | contents |
 |---|---|
-| `xschem/` | the leaf cells `vco_core`, `vco_bias` and `vco_buffer`, schematics and symbols |
+| `xschem/` | the leaf cells `vco_core`, `vco_bias`, `vco_ota` and `vco_buffer`, schematics and symbols |
 | `spice/` | the hand-written top level `vco` and the coil model |
 | `model/` | the Verilog-A model `vco.va` and `vco.spice`, which puts it in place of the transistor-level `vco` |
 | `layout/` | the Magic script that draws `vco_core`, the EXTBlock step and the layout plot |
