@@ -22,6 +22,21 @@ gnuplot scripts in doc/plots/.
    * - make startup-record
      - startup_ln_tt.txt, startup_lp_tt.txt
      - the output's peak-to-peak value of every fourth cycle after enable at typical, code 7, at both Vtune ends
+   * - make long-record
+     - long_CORNER_ln.txt, long_CORNER_lp.txt
+     - the whole VCO from enable to 12 us at code 4, Vtune 0.6 V: carrier, tank and output swing, core current and the means of the bias and gate nodes in 100 ns windows every 250 ns, and the time at which the settling window closed
+   * - make step-error
+     - step_error.txt
+     - the settled bench at code 4, Vtune 0.6 V at a 10 ps and a 2 ps maximum step, every corner in both modes
+   * - make settled-point
+     - settled_point.txt
+     - current_ln and current_lp at the running state: the current rows' worst grid point and each corner at its own supply and temperature
+   * - make mismatch-record
+     - mismatch_worst_grid.txt
+     - 30 mismatch samples of each current row at ff, 85 C and 1.08 V
+   * - make tank-record
+     - tank_CORNER_MODE.txt
+     - the tank term of the phase-noise estimate, white and flicker, at Vtune 0.15 to 1.05 V and at the codes nearest 2402 and 2480 MHz
 
 Outcome of the last runs
 ------------------------
@@ -39,6 +54,28 @@ core-current term, which rises at 30 dB a decade or more, is larger than the tan
 The start-up runs gave 220 ns in low-noise mode and 130 ns in low-power mode to 90% of the
 final amplitude at typical. In low-noise mode the amplitude peaks 1.5% above its final value at
 257 ns, falls 8% below it within 5 ns as the tail gates step, and settles within 1% by 300 ns.
+
+The tuning-curve, phase-noise and start-up records predate the bias OTA's own cell, the
+benches' start at the running state and the estimator's flicker and Vtune terms (their
+first lines name their commits), and were not run again.
+
+The long records close the settling window at 2.47 us at typical, 3.90 us at ss_cold,
+3.02 us at ss_hot and 1.83 us at ff_cold. From there to 12 us the carrier moves by 1.5 MHz
+or less, and the tail gates rise 0.4 to 1.0 mV above `gate_rep` through the filters' leakage,
+still rising at 12 us. The varactor gates drift below `varbias` at the simulator's reltol of
+1e-4 (design notes, varactor gates off their running mean), so the records' carriers carry
+that drift.
+
+The step-error record reads the 10 ps step 3.1 to 4.2 MHz low in low-noise mode and 5.0 to
+5.2 MHz low in low-power mode against 2 ps.
+
+The settled-point record puts current_lp at 6.30% at its worst grid point, over the
+specification's 6%, and the low-noise and low-power errors at 1.96 to 3.48% at the corners'
+own supply and temperature. The mismatch record at ff, 85 C and 1.08 V gives 3.22 to 4.67%
+in low-noise mode and 5.67 to 7.30% in low-power mode, 26 of 30 samples over 6%, from the
+same cause (design notes, core current at the running state). The tank record holds typical and ss_hot in low-noise mode
+(-111.9 to -112.9 dBc/Hz over Vtune). Its ss_cold run failed on a held operating point, and
+the runs at ff_cold and in low-power mode at typical were stopped unfinished.
 
 Records of earlier work are doc/mode_changes.rst (make mode-changes) and doc/crossings.rst
 (make crossings).

@@ -127,16 +127,19 @@ must fail on it. Each patch's first lines say that it is a deliberate test bug.
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/ota_inputs_swapped.patch` | the bias OTA's inputs swapped, so the replica loop is positive feedback | the low-noise current row (signoff/vco.toml) |
-| `tests/faults/bank_bit2_doubled.patch` | bit 2 of the band bank drawn with eight capacitors a side in place of four, in the schematic and the layout alike | the low-power overlap row (signoff/vco.toml); the model bench fits 399 fF for code 4 in place of 146 fF |
+| `tests/faults/ota_inputs_swapped.patch` | the inputs of the bias OTA (`vco_ota`) swapped, so the replica loop is positive feedback | the low-noise current row (signoff/vco.toml) |
+| `tests/faults/bank_bit2_doubled.patch` | bit 2 of the band bank drawn with eight capacitors a side in place of four, in the schematic and the layout alike | the typical carrier row (signoff/vco.toml); the model bench fits 399 fF for code 4 in place of 146 fF |
 | `tests/faults/pair_gate_to_own_drain.patch` | the gates of half the pair wired to their own drain in the layout | LVS (signoff/vco_core.toml) |
 
-The bank fault fails the low-power overlap row at every corner (-19.8% at tt, -30.8% at
-ss_cold, -34.8% at ss_hot and -4.4% at ff_cold, against 20% or more), because codes 3 and 4
-no longer meet. The low-power coverage row fails too at tt and ff_cold, and the low-noise
-overlap row at every corner (single-bench runs of tune_lp and tune_ln at each corner and of
-the model bench at typical on a patched copy; tune_ln ran before the benches moved to
-reltol 1e-4).
+The OTA fault reads 43.7% at -20 C and 1.32 V and 27.6% at 85 C and 1.32 V at typical on
+the low-noise current row, and the replica rows fail too (single-bench runs of current_ln
+and replica at tt on a patched copy). The bank fault puts code 4 at Vtune 0.6 V at
+2244.2 MHz at typical, under the band (a single-bench run of osc at tt on a patched copy).
+It was caught by the low-power overlap row until this landing, which moved it to the typical
+carrier row, a single 420 ns run in place of the tuning bench at four corners. On the same
+fault the low-power overlap row fails at every corner (-19.8% at tt, -30.8% at ss_cold,
+-34.8% at ss_hot and -4.4% at ff_cold, against 20% or more), because codes 3 and 4 no longer
+meet (single-bench runs of tune_lp at each corner on a patched copy of commit d219512).
 
 ## Pins
 
