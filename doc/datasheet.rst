@@ -4,15 +4,15 @@ VCO datasheet
 The block is a 2.4 GHz LC voltage-controlled oscillator for a Bluetooth Low Energy
 transceiver on IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply over
 -20 to 85 C. A pMOS cross-coupled pair with a pMOS tail drives a 5.2 nH centre-tapped coil
-of Q 12 outside the core. Adaptive gate biasing sets the tail: a five-transistor OTA drives a
-replica tail unit until the replica drain sits at the tail's own drain voltage, and the tail
+of Q 12 outside the core. Adaptive gate biasing sets the tail: a five-transistor OTA (its own
+cell, `vco_ota`) drives a replica tail unit until the replica drain sits at the tail's own drain voltage, and the tail
 gates take the replica gate through 0.81 Mohm filters, so the core current follows the
 50 uA reference over process and temperature without trim. A settling window shorts the
 filters and the varactor-gate resistors for 1.8 to 3.9 us after every enable and range edge.
 AC-coupled inversion-mode pMOS varactors and a 3-bit binary cap_cmim bank tune the tank, a
 peak clamp holds the swing under the oxide rating, and an AC-coupled source follower drives
 the divider. The core (`vco_core`) is drawn, and every figure below is taken with it
-extracted. The bias block and the buffer are simulated from their schematics.
+extracted. The bias block, the OTA and the buffer are simulated from their schematics.
 
 Pins
 ----
@@ -66,12 +66,12 @@ Operating modes
      - high
      - low-noise (receive)
      - 2.0 mA
-     - 3.47 mW
+     - 3.45 mW
    * - high
      - low
      - low-power (listen)
      - 0.8 mA
-     - 2.04 mW
+     - 2.02 mW
 
 After en rises, the amplitude reaches 90% of its final value within 280 ns at every corner
 (code 7, both Vtune ends). Range and en may change while the VCO runs. The current and the
@@ -86,8 +86,14 @@ Results
 
 The phase-noise figures are estimates. ngspice has no periodic noise analysis, so the
 estimate combines .noise at 64 held phases of the cycle, weighted by an impulse sensitivity
-function from charge injection at 16 phases, with the core-current and varactor-gate terms
-taken from settled runs and .noise at the worst of five Vtune values. The model row compares
+function from charge injection at 16 phases at Vtune 0.15 V, with the common source node
+held at its running value through an inductor. White noise enters through the phase mean of
+the ISF squared, and each device's flicker excess at the offset through the square of the
+phase mean of its signed effective ISF. The tank term is taken at Vtune 0.15 and 0.35 V,
+and the worse stands in at 0.6, 0.8 and 1.05 V. The core-current and varactor-gate terms
+come from settled runs and .noise at each of the five Vtune values, and the figure is the
+total at the worst of them. The tail's noise near DC is counted in both the tank and the
+core-current term, 0.6 to 0.7 dB on the pessimistic side in low-noise mode. The model row compares
 the Verilog-A model with the extracted transistors at Vtune 0.6 V, codes 0, 4 and 7, both
 modes, a point that its fit never sees.
 
@@ -110,7 +116,9 @@ Phase noise
 .. image:: phase_noise.png
 
 The plot is the estimate at typical against offset, at the worst Vtune of the 1 MHz figure
-(make pn-offsets, doc/records/pn_l?_tt.txt). The tank term falls at 20 dB a decade. The
+(make pn-offsets, doc/records/pn_l?_tt.txt). The tank term carries the flicker excess,
+taken at 100 kHz and 1 MHz and drawn in dB per decade through them, so it falls at 20 dB a
+decade near 1 MHz and faster below. The
 core-current and varactor-gate terms come from the noise of the bias resistors and the
 reference chain through the frequency's sensitivity to them, and rise faster below about
 1 MHz, so the 100 kHz stretch figure (-85 dBc/Hz) is not met.
@@ -151,8 +159,9 @@ each corner from 20 transistor runs of the extracted core: low-power mode at cod
 starts three Gauss-Newton steps on simulated runs of the model. The bench prints the
 parameters, the residual at each fit point and the error at each check point.
 
-The worst error at Vtune 0.6 V is 0.40% at typical, 0.56% at ss_cold, 0.52% at ss_hot and
-0.79% at ff_cold, against the specification's 1%. It is largest in low-noise mode at code 0
+The worst error at Vtune 0.6 V is 0.36% at typical, 0.42% at ss_cold, 0.47% at ss_hot and
+0.71% at ff_cold, against the specification's 1% (the clean-clone sign-off run of commit
+a9be1cc). It is largest in low-noise mode at code 0
 or 7, because the model's low-noise capacitance and tank loss are one figure each, fitted at
 code 4.
 
@@ -169,7 +178,13 @@ at the top of the two topmetal1 trunks.
 Sign-off status
 ---------------
 
-`signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` both end in SIGNOFF
-PASS in the clean-clone run of commit d219512, and signoff/pending is empty. The 100 kHz
-phase-noise figure, a stretch goal of the specification, is printed as unmet (-83.6 against
+`signoff run signoff/vco.toml` ends in SIGNOFF OPEN in the clean-clone run of commit
+a9be1cc, and `signoff run signoff/vco_core.toml` in SIGNOFF PASS. Two rows of the
+specification are missed and stand in signoff/pending. The low-noise phase noise reads
+-109.7 dBc/Hz at typical against -110 (-110.15 to -110.38 at the other corners) once the
+flicker, the tank term at the worst Vtune and the running source node are counted. The
+low-power core current error reads 6.30% at ff, 85 C and 1.08 V and 6.01% at 1.32 V against
+6%, where the oscillating source node reaches the bias loop's input floor, and a run held to
+its settled state there reads 9.1%. The block is not signed off. The 100 kHz phase-noise
+figure, a stretch goal of the specification, is printed as unmet (-82.9 against
 -85 dBc/Hz) and gates nothing.

@@ -560,3 +560,16 @@ DC from the phase-mean sum, because at the carrier the source capacitor shunts i
 estimate taken out of the tank term risks counting it zero times. The conservative double
 count stays, and pn prints its size (`tail_twice_db`): 0.60 dB at typical and 0.68 dB at
 ff_cold in low-noise mode, 0.18 and 0.36 dB in low-power mode.
+
+Planted faults on the new benches
+---------------------------------
+
+With the benches started at the running state, the OTA fault (inputs swapped) no longer
+counted as caught by the low-noise current row: at ff_cold, -20 C and 1.32 V the faulty run
+stopped on its unsettled tail gates (1.34 mV of drift), so the row ended in an error rather
+than a miss, although it read 27.6 to 43.7% at typical (the clean-clone run of commit
+a9be1cc). The fault is now aimed at the low-power loop gain, which reads 1.84 at ss_hot on
+the faulty copy (a single-bench run of loopgain at every corner on a patched copy). The bank
+fault moved from the low-power overlap row, run by the tuning bench at four corners, to the
+typical carrier row, one 420 ns run, which reads 2244.2 MHz on the faulty copy (a
+single-bench run of osc at tt on a patched copy).

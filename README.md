@@ -32,35 +32,39 @@ every bench simulates it extracted.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit d219512 on 2026-12-23 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
+commit a9be1cc on 2026-12-23 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
 extracted (fingers merged, coupling of 0.1 fF and more, and the drawn tank wiring in series
-with each branch) and `vco_bias` and `vco_buffer` from their schematics with estimated wire
-loads. "Worst" is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
-85 C) and ff_cold (1.32 V, -20 C). Phase-noise figures are estimates: ngspice has no periodic
-noise analysis, so they combine .noise at 64 held phases of the cycle, weighted by an
-impulse sensitivity function from charge injection at 16 phases, with the core-current and
-varactor-gate terms from settled runs and .noise, taken at the worst of five Vtune values.
-doc/datasheet.rst holds the full table at every corner.
+with each branch) and `vco_bias`, `vco_ota` and `vco_buffer` from their schematics with
+estimated wire loads. Benches from the DC point keep the settling window shut and start with
+the tail gates at `gate_rep` plus their leakage offset and the varactor gates at their
+running mean. "Worst" is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
+(1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Phase-noise figures are estimates: ngspice has
+no periodic noise analysis, so they combine .noise at 64 held phases of the cycle, weighted
+by an impulse sensitivity function from charge injection at 16 phases, with the flicker
+excess of each device through its signed effective ISF, the core-current and varactor-gate
+terms from settled runs and .noise, and the tank term at Vtune 0.15 and 0.35 V. doc/datasheet.rst
+holds the full table at every corner.
 
 | row | limit | typical | worst |
 |---|---|---|---|
 | carrier, low-noise, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2437.0 MHz | (typical only) |
 | buffer output from enable, low-noise | 300 mV pp or more | 1262 mV | 1063 mV (ss_hot) |
-| band coverage margin, low-noise / low-power | 0 MHz or more | 22.9 / 38.1 MHz | 18.6 MHz (ss_cold) / 24.1 MHz (ff_cold) |
-| least band overlap, low-noise / low-power | 20% or more | 79.4 / 81.0% | 75.5% (ss_cold) / 77.8% (ss_hot) |
-| phase noise at 1 MHz, low-noise (estimate) | -110 dBc/Hz or better | -111.7 dBc/Hz | -111.7 dBc/Hz (tt) |
-| phase noise at 1 MHz, low-power (estimate) | -104 dBc/Hz or better | -114.1 dBc/Hz | -112.2 dBc/Hz (ff_cold) |
-| phase noise at 100 kHz, low-noise (estimate, stretch) | -85 dBc/Hz or better | -83.6 dBc/Hz, unmet | (typical only) |
-| core current error over supply and temperature, low-noise / low-power | 6% or less | 1.87 / 2.44% | 2.44% / 3.76% (ff_cold) |
-| core current error over 30 mismatch samples, low-noise / low-power | 6% or less | 2.35 / 2.69% | (typical only) |
+| band coverage margin, low-noise / low-power | 0 MHz or more | 24.2 / 38.6 MHz | 19.4 MHz (ss_cold) / 23.0 MHz (ff_cold) |
+| least band overlap, low-noise / low-power | 20% or more | 79.4 / 80.9% | 75.6% (ss_cold) / 77.8% (ss_hot) |
+| phase noise at 1 MHz, low-noise (estimate) | -110 dBc/Hz or better | -109.7 dBc/Hz, unmet | -109.7 dBc/Hz (tt), unmet |
+| phase noise at 1 MHz, low-power (estimate) | -104 dBc/Hz or better | -114.1 dBc/Hz | -110.6 dBc/Hz (ff_cold) |
+| phase noise at 100 kHz, low-noise (estimate, stretch) | -85 dBc/Hz or better | -82.9 dBc/Hz, unmet | (typical only) |
+| core current error over supply and temperature, low-noise / low-power | 6% or less | 3.06 / 4.22% | 3.92% / 6.30% (ff_cold, 85 C, 1.08 V), unmet |
+| core current error over 30 mismatch samples at typical, low-noise / low-power | 6% or less | 3.24 / 4.51% | (typical only) |
 | small-signal loop gain, low-noise / low-power | 2 or more | 5.16 / 2.77 | 3.77 / 2.01 (ss_hot) |
-| enable to 90% amplitude, low-noise / low-power | 1000 ns or less | 220 / 130 ns | 277 / 168 ns (ss_hot) |
-| replica loop phase margin, low-noise / low-power | 50 degrees or more | 73.9 / 79.4 degrees | 65.7 / 73.5 degrees (ff_cold) |
-| buffer output, low-power, worse tuning extreme | 300 mV pp or more | 812 mV | 619 mV (ss_hot) |
-| supply power, low-noise / low-power | 9 / 6 mW or less | 3.47 / 2.04 mW | (typical only) |
-| model frequency error at Vtune 0.6 V, codes 0, 4, 7, both modes | 1% or less | 0.40% | 0.79% (ff_cold) |
-| largest oxide voltage, low-noise / low-power (the project's own row) | 1.65 V or less | 1.30 / 1.20 V | 1.41 V (ss_cold) / 1.32 V (ff_cold) |
-| largest drain-source voltage, low-noise / low-power (the project's own row) | 1.5 V or less | 1.21 / 0.94 V | 1.41 V (ss_cold) / 1.00 V (ff_cold) |
+| enable to 90% amplitude, low-noise / low-power | 1000 ns or less | 220 / 130 ns | 280 / 170 ns (ss_hot) |
+| bias loop phase margin, low-noise / low-power | 50 degrees or more | 73.9 / 79.4 degrees | 65.7 / 73.5 degrees (ff_cold) |
+| bias loop sign, tail path over replica path, low-noise / low-power (the project's own row) | 1 or less | 0.035 / 0.024 | 0.039 (ss_hot) / 0.031 (ff_cold) |
+| buffer output, low-power, worse tuning extreme | 300 mV pp or more | 800 mV | 612 mV (ss_hot) |
+| supply power, low-noise / low-power | 9 / 6 mW or less | 3.45 / 2.02 mW | (typical only) |
+| model frequency error at Vtune 0.6 V, codes 0, 4, 7, both modes | 1% or less | 0.36% | 0.71% (ff_cold) |
+| largest oxide voltage, low-noise / low-power (the project's own row) | 1.65 V or less | 1.30 / 1.20 V | 1.40 V (ss_cold) / 1.32 V (ff_cold) |
+| largest drain-source voltage, low-noise / low-power (the project's own row) | 1.5 V or less | 1.20 / 0.94 V | 1.40 V (ss_cold) / 1.00 V (ff_cold) |
 | coil Q at 2.44 GHz, 27 C (the project's own row) | 11.9 to 12.1 | 12.00 | |
 
 The stress rows are taken from the tuning runs, over every code at both Vtune ends, and
@@ -68,20 +72,29 @@ judge the SG13G2 Process Specification's ratings (sections 2.1 and 2.2): a trans
 gate-source and gate-drain voltage and a varactor's gate-to-well voltage against 1.65 V,
 and drain-source against 1.5 V. The loop gain is the ratio of the net negative conductance of
 the biased pair to the loss of the tank with the VCO disabled, both from .ac at the DC point
-at the frequency where the active tank's susceptance is zero.
+at the frequency where the active tank's susceptance is zero. The bias loop margin is the
+worse of the whole loop at the DC point, broken at the OTA output with the replica and the
+tail paths live, and the replica loop alone at the oscillating point with `source` held.
 
-In low-noise mode the phase-noise estimate is set by the tank term (-112.8 to -113.8 dBc/Hz
-over the corners) and the core-current term (-118.3 to -119.1 dBc/Hz at the worst Vtune,
-0.35 V or 0.15 V), and the varactor-gate term is -127.8 to -132.9 dBc/Hz. In low-power mode
-the varactor-gate term (-119.2 to -124.1 dBc/Hz at Vtune 0.6 V) is the second largest. The stretch row at 100 kHz stays unmet because the noise of
-the bias resistors above their RC corner falls only as 1/f, so both slow terms rise by
-40 dB a decade below 1 MHz.
+In low-noise mode the phase-noise estimate is set by the tank term at Vtune 0.15 V (-110.4
+to -111.1 dBc/Hz over the corners, ISF rms 1.00 to 1.34) and the core-current term (-118.3
+to -119.3 dBc/Hz). The flicker excess adds -120.0 to -126.0 dBc/Hz inside the tank term, and
+the tail's noise near DC is counted in both terms, 0.57 to 0.70 dB on the pessimistic side.
+In low-power mode the varactor-gate term (-119.1 to -124.0 dBc/Hz at Vtune 0.6 V) is the
+second largest. The 100 kHz stretch row stays unmet because the noise of the bias resistors
+above their RC corner falls only as 1/f, so both slow terms rise by 40 dB a decade below
+1 MHz.
 
-`signoff run signoff/vco.toml` ends in SIGNOFF PASS: every row is met at every corner and
-both planted circuit faults are caught, and `signoff/pending` is empty. The 100 kHz stretch
-row is printed as unmet and gates nothing. `signoff run signoff/vco_core.toml` ends in
-SIGNOFF PASS (DRC clean in the kit's KLayout deck, LVS matched, the core's tank capacitance
-row met and the planted layout fault caught).
+`signoff run signoff/vco.toml` ends in SIGNOFF OPEN: every row but two is met at every
+corner, both planted circuit faults are caught, and the two rows that are missed stand in
+`signoff/pending` with their figures and causes. The low-noise phase noise misses -110 dBc/Hz
+at typical by 0.26 dB and meets it by 0.15 to 0.38 dB elsewhere, once the flicker, the tank
+term at the worst Vtune and the running source node are counted. The low-power current
+misses 6% at ff, 85 C and 1.08 V, where the oscillating source node reaches the bias loop's
+input floor (design notes, core current at the running state). Neither is signed off. The
+100 kHz stretch row is printed as unmet and gates nothing. `signoff run
+signoff/vco_core.toml` ends in SIGNOFF PASS (DRC clean in the kit's KLayout deck, LVS
+matched, the core's tank capacitance row met and the planted layout fault caught).
 
 ## Use
 
@@ -127,13 +140,15 @@ must fail on it. Each patch's first lines say that it is a deliberate test bug.
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/ota_inputs_swapped.patch` | the inputs of the bias OTA (`vco_ota`) swapped, so the replica loop is positive feedback | the low-noise current row (signoff/vco.toml) |
+| `tests/faults/ota_inputs_swapped.patch` | the inputs of the bias OTA (`vco_ota`) swapped, so the replica loop is positive feedback | the low-power loop gain row (signoff/vco.toml) |
 | `tests/faults/bank_bit2_doubled.patch` | bit 2 of the band bank drawn with eight capacitors a side in place of four, in the schematic and the layout alike | the typical carrier row (signoff/vco.toml); the model bench fits 399 fF for code 4 in place of 146 fF |
 | `tests/faults/pair_gate_to_own_drain.patch` | the gates of half the pair wired to their own drain in the layout | LVS (signoff/vco_core.toml) |
 
-The OTA fault reads 43.7% at -20 C and 1.32 V and 27.6% at 85 C and 1.32 V at typical on
-the low-noise current row, and the replica rows fail too (single-bench runs of current_ln
-and replica at tt on a patched copy). The bank fault puts code 4 at Vtune 0.6 V at
+The OTA fault takes the low-power loop gain at ss_hot to 1.84 (a single-bench run of
+loopgain at every corner on a patched copy). It also reads 43.7% at -20 C and 1.32 V on the
+low-noise current row at typical, but at ff_cold, -20 C and 1.32 V its run stops on the
+unsettled tail gates, so that row ends in an error and not a miss (the clean-clone run of
+commit a9be1cc), which is why the fault is aimed at the loop gain. The bank fault puts code 4 at Vtune 0.6 V at
 2244.2 MHz at typical, under the band (a single-bench run of osc at tt on a patched copy).
 It was caught by the low-power overlap row until this landing, which moved it to the typical
 carrier row, a single 420 ns run in place of the tuning bench at four corners. On the same
@@ -169,32 +184,37 @@ meet (single-bench runs of tune_lp at each corner on a patched copy of commit d2
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone took 23.7 minutes of wall time on 8 cores (commit
-d219512, 2026-12-23): 20.3 minutes for the VCO's rows, 3.1 minutes for its two planted
-faults, and under a minute for the build, the unit tests and the drawn core's configuration.
+The whole `.ci/run` on a clean clone of commit a9be1cc took 28.9 minutes of wall time on
+8 cores (2026-12-23), with 209.5 CPU minutes: 26.6 minutes for the VCO's rows, 2.2 minutes
+for its two planted faults, and under a minute for the build, the unit tests and the drawn
+core's configuration. That is over the 25-minute budget, and it stands in signoff/pending.
 The table gives each bench's wall seconds per run from the same run, summed over its runs,
-with more simulations than cores running at most times, so these are upper figures of its CPU
-time. One ngspice thread a run, trapezoidal integration with a 10 ps maximum step, reltol 1e-4.
+with more simulations than cores running at most times, so these are upper figures of its
+CPU time. One ngspice thread a run, trapezoidal integration with a 10 ps maximum step,
+reltol 1e-4.
 
-| bench | runs | simulated per run | wall s, all runs |
-|---|---|---|---|
-| pn_ln, pn_lp | 8 | about 2 us in 22 transient runs, then .noise | 3355 |
-| tune_ln, tune_lp | 8 | 16 runs of 72 ns | 1799 |
-| model | 4 | 20 runs of 72 ns in two ngspice runs side by side, then the model | 716 (about 1400 CPU s) |
-| current_ln, current_lp | 92 | 72 ns | 1229 |
-| startup_ln, startup_lp | 8 | 2 runs of 420 ns | 1087 |
-| osc | 4 | 420 ns | 322 |
-| replica | 4 | 2 runs of 150 ns, then .ac | 270 |
-| buffer | 4 | 2 runs of 72 ns | 91 |
-| power | 1 | 2 runs of 72 ns | 30 |
-| loopgain, coil | 5 | .ac only | 24 |
-| planted faults (vco.toml) | 2 | current_ln at every corner; tune_lp at every corner after a layout build | 186 of wall time |
+| bench | runs | simulated per run | wall s, all runs | change against commit d219512 |
+|---|---|---|---|---|
+| pn_ln, pn_lp | 8 | the code search, 3 injection runs and 2 steady runs per Vtune value (72 ns each), then .noise at 64 held phases with a Newton limit of 1000 | 4635 | +1280: held phases with the device list and a Newton limit of 1000, fewer injection runs |
+| tune_ln, tune_lp | 8 | 16 runs of 72 ns | 2177 | +378: the start's holds and the record from 0 ns |
+| current_ln, current_lp | 92 | 72 ns | 1412 | +183 |
+| startup_ln, startup_lp | 8 | 2 runs of 420 ns and a settled run a Vtune end | 1495 | +408: the settled final amplitude |
+| model | 4 | 20 runs of 72 ns in two ngspice runs side by side, then the model | 991 | +275 |
+| replica | 4 | .ac at the DC point and at the oscillating point in both modes, and 4 settled sign runs | 503 | +233: the whole loop and the sign runs |
+| osc | 4 | 420 ns | 463 | +141 |
+| buffer | 4 | 2 runs of 72 ns | 113 | +22 |
+| power | 1 | 2 runs of 72 ns | 41 | +11 |
+| loopgain, coil | 5 | .ac only | 27 | +3 |
+| planted faults (vco.toml) | 2 | current_ln at every corner (now loopgain); osc at typical after a layout build | 129 of wall time | -57: the bank fault moved from tune_lp at four corners to osc at typical |
 
-The benches sum to about 149 minutes of wall time, or about 160 CPU minutes with the model
-bench's second process and about 170 with the faults, under the 200 planned. A 2-core machine
-would need about 90 minutes, inside CI's 120-minute stop. The phase-noise benches cost most:
-each runs the code search, the plan and three injection runs of about 200 ns and 15 settled
-runs of 72 ns for the pushing and gate sensitivity at five Vtune values.
+The benches sum to about 198 minutes of wall time, about 209 CPU minutes with the model
+bench's second process and the faults, over the 200 planned. A 2-core machine would need
+about 105 minutes, close to CI's 120-minute stop. The clean-clone run of commit 3f072b5, which aims the OTA
+fault at the low-power loop gain (a .ac bench of about 30 s) in place of current_ln over its
+grid, ended with exit 0, 141 tests passed and 0 failed, SIGNOFF OPEN on signoff/vco.toml with
+both faults caught in 94 s, and SIGNOFF PASS on signoff/vco_core.toml. It took 32.0 minutes
+and 213.7 CPU minutes, because two phase-noise record runs (make pn-offsets) shared the
+machine for its first 20 minutes, so its time is not the table's.
 
 ## Design notes and review
 
