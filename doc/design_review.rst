@@ -255,7 +255,10 @@ reviewer who had no part in it (R31 to R35).
      - Class-C pair bias at ff_cold, low-noise, code 0 puts the off device's drain-source voltage over 1.5 V and cuts the low-power loop gain under 2.
      - would break two rows
      - struck from the levers
-     - stress and loop-gain rows
+     - stress and loop-gain rows (the clean-clone sign-off run of commit a9be1cc: the largest
+       drain-source voltage is 1.40 V in low-noise mode at ss_cold, 6.5% under the 1.5 V
+       rating and at the plan's 1.4 V target, which the clamp of R21 is to lower; the
+       low-power loop gain is 2.012 at ss_hot, as R30)
    * - R32
      - One Q-12 coil serves 2.0 and 0.8 mA and a 2.4 times spread of tank resistance, so the targets for loop gain, mode noise and mode shift cannot all be met at once.
      - targets not reachable together

@@ -407,10 +407,8 @@ proc measure::stress {nodes devices} {
     return $result
 }
 
-# worst drift of each group of slow nodes over a record: nodes is a dict of name to samples with the
-# times under "time", carrier names the oscillating column that gives the period, and groups is a
-# dict of group to node names; returns a dict of group to its signed worst change
-proc measure::worst_drift {nodes carrier groups} {
+# times and rising carrier crossings of a record, at least three of them; purpose ends the error
+proc measure::record_edges {nodes carrier purpose} {
     foreach name [list time $carrier] {
         if {![dict exists $nodes $name]} {
             error "measure: no record of $name"
@@ -419,8 +417,16 @@ proc measure::worst_drift {nodes carrier groups} {
     set times [dict get $nodes time]
     set edges [crossings $times [dict get $nodes $carrier] 0 rise]
     if {[llength $edges] < 3} {
-        error "measure: too few cycles to judge the drift"
+        error "measure: too few cycles $purpose"
     }
+    return [list $times $edges]
+}
+
+# worst drift of each group of slow nodes over a record: nodes is a dict of name to samples with the
+# times under "time", carrier names the oscillating column that gives the period, and groups is a
+# dict of group to node names; returns a dict of group to its signed worst change
+proc measure::worst_drift {nodes carrier groups} {
+    lassign [record_edges $nodes $carrier "to judge the drift"] times edges
     set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
     set result {}
     dict for {group names} $groups {
@@ -470,16 +476,7 @@ proc measure::from {nodes start} {
 # worst cycle mean of each group of columns over the whole carrier cycles of a record; nodes, carrier
 # and groups as for worst_drift; returns a dict of group to its signed worst mean
 proc measure::worst_mean {nodes carrier groups} {
-    foreach name [list time $carrier] {
-        if {![dict exists $nodes $name]} {
-            error "measure: no record of $name"
-        }
-    }
-    set times [dict get $nodes time]
-    set edges [crossings $times [dict get $nodes $carrier] 0 rise]
-    if {[llength $edges] < 3} {
-        error "measure: too few cycles for a mean"
-    }
+    lassign [record_edges $nodes $carrier "for a mean"] times edges
     set result {}
     dict for {group names} $groups {
         set worst {}
