@@ -99,6 +99,39 @@ proc extracted::merge {instances} {
     return [concat $merged $others]
 }
 
+# a merged transistor takes the schematic's name where exactly one schematic transistor has its model,
+# gate, bulk and diffusion nets, so that benches can read a device's operating point by one name in
+# the schematic and in the drawn core
+proc extracted::names {instances schematic} {
+    variable transistors
+    set candidates {}
+    foreach instance $schematic {
+        lassign $instance name nodes model
+        if {$model in $transistors} {
+            lassign $nodes drain gate source bulk
+            dict lappend candidates [list $model $gate $bulk [lsort [list $drain $source]]] $name
+        }
+    }
+    set taken [lmap instance $instances {lindex $instance 0}]
+    set result {}
+    foreach instance $instances {
+        lassign $instance name nodes model parameters
+        if {$model in $transistors} {
+            lassign $nodes drain gate source bulk
+            set key [list $model $gate $bulk [lsort [list $drain $source]]]
+            if {[dict exists $candidates $key] && [llength [dict get $candidates $key]] == 1} {
+                set given [lindex [dict get $candidates $key] 0]
+                if {$given ni $taken} {
+                    lappend taken $given
+                    set name $given
+                }
+            }
+        }
+        lappend result [list $name $nodes $model $parameters]
+    }
+    return $result
+}
+
 # shorted dummies dropped: a transistor whose four terminals are one net carries nothing
 proc extracted::active {instances} {
     variable transistors
@@ -301,7 +334,7 @@ proc extracted::main {extractedPath schematicPath wiresPath outputPath {smallest
         error "extracted: $extractedPath holds no devices"
     }
     lassign [chains [active $devices]] devices removed
-    lassign [wire [merge $devices] $branches] devices resistors
+    lassign [wire [names [merge $devices] $schematic] $branches] devices resistors
 
     set lines [list "* vco_core extracted by Magic, fingers merged and tank wiring added by tcl/extracted.tcl"]
     foreach line [split $text \n] {

@@ -550,3 +550,34 @@ proc measure::tail_ratio {replica tail {resolution 1e-5}} {
     }
     return [expr {double($tail) / $replica}]
 }
+
+# the bias loop's figures from the two rows of loop.txt (the DC point and the settled end): each
+# saturation margin is the smaller of the two, the loop gain and the start-up sink's current are
+# taken at the settled end
+proc measure::bias_loop {path} {
+    lassign [read_columns $path 2] names columns
+    set margins {ota_floor ota_ceiling ota_out_floor ota_out_ceiling sink_cascode}
+    foreach name [concat $margins loop_gain startup_sink] {
+        set index [lsearch -exact $names $name]
+        if {$index < 0} {
+            error "measure: $path has no column $name"
+        }
+        set values [lindex $columns $index]
+        if {[llength $values] != 2} {
+            error "measure: $path holds [llength $values] rows of $name, not 2"
+        }
+        dict set found $name $values
+    }
+    set result {}
+    foreach name $margins {
+        dict set result $name [tcl::mathfunc::min {*}[dict get $found $name]]
+    }
+    set gain [lindex [dict get $found loop_gain] 1]
+    if {$gain <= 0} {
+        error "measure: $path gives a loop gain of $gain"
+    }
+    dict set result loop_gain_db [expr {20 * log10($gain)}]
+    dict set result startup_sink [lindex [dict get $found startup_sink] 1]
+    dict set result dc_loop_gain_db [expr {20 * log10(max([lindex [dict get $found loop_gain] 0], 1e-30))}]
+    return $result
+}

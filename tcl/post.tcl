@@ -168,6 +168,20 @@ proc current {nominal} {
     figure icore_ma [expr {$core * 1e3}]
     figure supply_mw [expr {[cycleMean $nodes supply] * 1e3}]
     figure err_pct [expr {100 * abs($core - $nominal) / $nominal}]
+
+    # bias loop at the DC point and settled
+    global env
+    set loop [measure::bias_loop [file join $env(SIGNOFF_DIR) loop.txt]]
+    figure loop_gain_db [dict get $loop loop_gain_db]
+    figure dc_loop_gain_db [dict get $loop dc_loop_gain_db]
+    set least Inf
+    foreach name {ota_floor ota_ceiling ota_out_floor ota_out_ceiling} {
+        figure ${name}_mv [expr {[dict get $loop $name] * 1e3}]
+        set least [expr {min($least, [dict get $loop $name])}]
+    }
+    figure ota_margin_mv [expr {$least * 1e3}]
+    figure sink_cascode_mv [expr {[dict get $loop sink_cascode] * 1e3}]
+    figure startup_sink_ua [expr {[dict get $loop startup_sink] * 1e6}]
 }
 
 # enable to 90% of the running amplitude, which a run from the DC point at the same state gives

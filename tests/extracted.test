@@ -84,3 +84,11 @@ test missing-file {a missing extraction fails} -body {
     extracted::main [file join $cases no_such.spice] [file join $cases extracted_schematic.spice] \
         [file join $cases extracted_wires.txt] [file join [temporaryDirectory] none.spice]
 } -returnCodes error -match glob -result {*no file*}
+
+test schematic-name {a merged transistor with one schematic match takes its name, and only then} -body {
+    set schematic [extracted::instances [slurp [file join $cases extracted_schematic.spice]]]
+    set merged [extracted::merge [extracted::instances [slurp [file join $cases extracted_core.spice]]]]
+    set twin [list X9 [list source tankn tankp vdd] sg13_lv_pmos {w 5u l 0.13u}]
+    set other [list X8 [list tankp bias source vdd] sg13_lv_pmos {w 5u l 0.13u}]
+    lmap device [extracted::names [concat $merged [list $twin $other]] $schematic] {lindex $device 0}
+} -result {XMpair X2 X3 X4 X5 X9 X8}

@@ -495,3 +495,27 @@ test read-record-from-garbled {a garbled row after the start of a record still f
 } -cleanup {
     file delete $path
 } -returnCodes error -match glob -result {*not a number*}
+
+test bias-loop-known {each margin is the lesser of its two rows, the gain is the settled row's} -body {
+    set loop [measure::bias_loop [file join $cases loop_good.txt]]
+    list [dict get $loop ota_floor] [dict get $loop ota_ceiling] [dict get $loop ota_out_floor] \
+        [dict get $loop ota_out_ceiling] [dict get $loop sink_cascode] \
+        [format %.3f [dict get $loop loop_gain_db]] [format %.3f [dict get $loop dc_loop_gain_db]] \
+        [format %.3g [dict get $loop startup_sink]]
+} -result {0.07 0.2 0.06 0.35 -0.01 40.000 60.000 2e-09}
+
+test bias-loop-no-gain {a file without the loop gain fails} -body {
+    measure::bias_loop [file join $cases loop_no_gain.txt]
+} -returnCodes error -match glob -result {*no column loop_gain}
+
+test bias-loop-one-row {a file with the DC point alone fails} -body {
+    measure::bias_loop [file join $cases loop_one_row.txt]
+} -returnCodes error -match glob -result {*fewer than 2 rows}
+
+test bias-loop-garbled {a garbled margin fails} -body {
+    measure::bias_loop [file join $cases loop_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+
+test bias-loop-missing {a missing file fails} -body {
+    measure::bias_loop [file join $cases no_such_loop.txt]
+} -returnCodes error -match glob -result {*no data file*}

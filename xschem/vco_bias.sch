@@ -23,41 +23,41 @@ C {opin.sym} -200 -100 0 0 {name=p16 lab=source_filt}
 T {reference and mirrors} -60 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=iref}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=nbias}
-T {about 1 kohm, joins the diode drain to its gate, no dc current} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M1 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 110 0 0 {name=l3 lab=iref}
-C {lab_pin.sym} -20 140 0 0 {name=l4 lab=nbias}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sink_gate}
+T {about 1 kohm, joins the reference's drain to its gate, no dc current} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M1 l=4u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 110 0 0 {name=l3 lab=ref_d}
+C {lab_pin.sym} -20 140 0 0 {name=l4 lab=sink_gate}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 20 140 0 0 {name=l6 lab=vss}
-T {50 uA reference diode, long and wide to match the replica sink} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 280 0 0 {name=M2b l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {50 uA reference, moderate inversion, its drain held at the sink's by M1c} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 280 0 0 {name=M2b l=4u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 250 0 0 {name=l7b lab=sink_d}
-C {lab_pin.sym} -420 280 0 0 {name=l8b lab=nbias}
+C {lab_pin.sym} -420 280 0 0 {name=l8b lab=sink_gate}
 C {lab_pin.sym} -380 310 0 0 {name=l9b lab=vss}
 C {lab_pin.sym} -380 280 0 0 {name=l10b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 380 0 0 {name=M2c l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 380 0 0 {name=M2c l=4u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 350 0 0 {name=l7c lab=sink_d}
-C {lab_pin.sym} -420 380 0 0 {name=l8c lab=nbias}
+C {lab_pin.sym} -420 380 0 0 {name=l8c lab=sink_gate}
 C {lab_pin.sym} -380 410 0 0 {name=l9c lab=vss}
 C {lab_pin.sym} -380 380 0 0 {name=l10c lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 480 0 0 {name=M2d l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 480 0 0 {name=M2d l=4u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 450 0 0 {name=l7d lab=sink_d}
-C {lab_pin.sym} -420 480 0 0 {name=l8d lab=nbias}
+C {lab_pin.sym} -420 480 0 0 {name=l8d lab=sink_gate}
 C {lab_pin.sym} -380 510 0 0 {name=l9d lab=vss}
 C {lab_pin.sym} -380 480 0 0 {name=l10d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M2 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M2 l=4u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l7 lab=sink_d}
-C {lab_pin.sym} -20 280 0 0 {name=l8 lab=nbias}
+C {lab_pin.sym} -20 280 0 0 {name=l8 lab=sink_gate}
 C {lab_pin.sym} 20 310 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 20 280 0 0 {name=l10 lab=vss}
-T {replica sink, M2 to M2d, four copies of the diode, 200 uA for a full tail unit} 60 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M3 l=0.5u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, M2 to M2d, four copies of M1, 200 uA for a full tail unit} 60 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M3 l=2u w=200u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l11 lab=repd}
 C {lab_pin.sym} -20 420 0 0 {name=l12 lab=casc_bias}
 C {lab_pin.sym} 20 450 0 0 {name=l13 lab=sink_d}
 C {lab_pin.sym} 20 420 0 0 {name=l14 lab=vss}
-T {cascode holds the sink drain near nbias, ng=4 halves the drain load on repd} 60 410 0 0 0.2 0.2 {}
+T {cascode, weak inversion so that it needs about 0.12 V at 85 C; long against drain-induced drift of sink_d} 60 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M4 l=4u w=57.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l15 lab=su2}
 C {lab_pin.sym} -20 560 0 0 {name=l16 lab=nbias}
@@ -89,12 +89,12 @@ C {lab_pin.sym} 20 1150 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 20 1120 0 0 {name=l34 lab=vss}
 T {long nMOS has a low threshold, trip point near 0.2 V} 60 1110 0 0 0.2 0.2 {}
 T {ota and cascode bias} -60 1190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1260 0 0 {name=M9 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1260 0 0 {name=M9 l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l35 lab=obias_p}
-C {lab_pin.sym} -20 1260 0 0 {name=l36 lab=nbias}
+C {lab_pin.sym} -20 1260 0 0 {name=l36 lab=sink_gate}
 C {lab_pin.sym} 20 1290 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 20 1260 0 0 {name=l38 lab=vss}
-T {quarter of the diode at its length, 12.5 uA} 60 1250 0 0 0.2 0.2 {}
+T {quarter of M1, 12.5 uA} 60 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M10 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l39 lab=obias_p}
 C {lab_pin.sym} 580 0 0 0 {name=l40 lab=obias_p}
@@ -119,24 +119,22 @@ C {lab_pin.sym} 580 420 0 0 {name=l52 lab=en_b}
 C {lab_pin.sym} 620 450 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 620 420 0 0 {name=l54 lab=vss}
 T {holds the ota tail off with en low} 660 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 560 0 0 {name=M14 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 560 0 0 {name=M14 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 590 0 0 {name=l55 lab=casc_bias}
 C {lab_pin.sym} 580 560 0 0 {name=l56 lab=obias_p}
 C {lab_pin.sym} 620 530 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 620 560 0 0 {name=l58 lab=vdd}
-T {12.5 uA into the cascode bias} 660 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M15 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {50 uA into the cascode bias, so that casc_bias settles in about 25 ns after enable} 660 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=M15 l=2u w=50u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=l59 lab=casc_bias}
 C {lab_pin.sym} 580 700 0 0 {name=l60 lab=casc_bias}
 C {lab_pin.sym} 620 730 0 0 {name=l61 lab=casc_ref}
 C {lab_pin.sym} 620 700 0 0 {name=l62 lab=vss}
-T {an eighth of M3, at an eighth of its current} 660 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 840 0 0 {name=M16 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3's current density, so casc_bias sits one M3 gate-source voltage over casc_ref} 660 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 840 0 0 {name=R15 w=2u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 810 0 0 {name=l63 lab=casc_ref}
-C {lab_pin.sym} 580 840 0 0 {name=l64 lab=casc_ref}
 C {lab_pin.sym} 620 870 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 620 840 0 0 {name=l66 lab=vss}
-T {quarter of the diode at its length, sits near nbias} 660 830 0 0 0.2 0.2 {}
+T {about 2.5 kohm, sets the drains of M1 and M2 near 0.12 V; they match whatever its value} 660 830 0 0 0.2 0.2 {}
 T {source filter} 1140 210 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 280 0 0 {name=R2 w=0.5u l=97u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 250 0 0 {name=l87 lab=source}
@@ -488,3 +486,30 @@ C {sg13g2_pr/cap_cpara.sym} 5400 700 0 0 {name=C22 model=cparasitic C=50f spicep
 C {lab_pin.sym} 5400 670 0 0 {name=n143 lab=settle}
 C {lab_pin.sym} 5400 730 0 0 {name=n144 lab=vss}
 T {settle wiring across the core} 5460 690 0 0 0 0.2 0.2 {}
+T {reference cascode and buffer bias} -1060 -70 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 0 0 0 {name=M1c l=2u w=50u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 -30 0 0 {name=l1c1 lab=iref}
+C {lab_pin.sym} -1020 0 0 0 {name=l1c2 lab=casc_bias}
+C {lab_pin.sym} -980 30 0 0 {name=l1c3 lab=ref_d}
+C {lab_pin.sym} -980 0 0 0 {name=l1c4 lab=vss}
+T {a quarter of M3 at a quarter of its current} -940 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 140 0 0 {name=M17 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 170 0 0 {name=l171 lab=nbias}
+C {lab_pin.sym} -1020 140 0 0 {name=l172 lab=obias_p}
+C {lab_pin.sym} -980 110 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} -980 140 0 0 {name=l174 lab=vdd}
+T {four of M10, 50 uA for the buffer and start-up mirrors} -940 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 280 0 0 {name=M18 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 250 0 0 {name=l181 lab=nbias}
+C {lab_pin.sym} -1020 280 0 0 {name=l182 lab=nbias}
+C {lab_pin.sym} -980 310 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} -980 280 0 0 {name=l184 lab=vss}
+T {nbias diode, the size the buffer sinks and M4 were set against} -940 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1000 420 0 0 {name=C31 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 390 0 0 {name=l311 lab=casc_bias}
+C {lab_pin.sym} -1000 450 0 0 {name=l312 lab=vss}
+T {5 pF, holds the cascode gates still at the loop's crossover; without it M3's 2 pF gate gave a 5 MHz pole pair and 18 degrees} -940 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1000 560 0 0 {name=C32 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 530 0 0 {name=l321 lab=sink_gate}
+C {lab_pin.sym} -1000 590 0 0 {name=l322 lab=vss}
+T {5 pF on the reference gate, 4 degrees more margin and less reference noise} -940 550 0 0 0.2 0.2 {}

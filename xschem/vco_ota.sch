@@ -17,13 +17,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {3 uA in weak inversion, wide for a low saturation voltage} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M2 l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 0 {name=l5 lab=mirror}
 C {lab_pin.sym} -20 140 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 140 0 0 {name=l8 lab=vss}
-T {non-inverting input, weak inversion} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {non-inverting input, weak inversion, wide for a low gate-source voltage at the lowest source node, 2 um against drain-induced gain loss} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M3 l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l9 lab=out}
 C {lab_pin.sym} -20 280 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 20 310 0 0 {name=l11 lab=tail}
