@@ -215,3 +215,21 @@ settled-point: netlists layout model
 		$$(for point in $(SETTLED_POINTS); do echo $$point | tr : ' '; done | \
 			while read corner temp vdd bench; do echo build/records/settled_$${corner}_$${temp}_$${vdd}_$$bench/spec/$$bench/*; done)
 	cat doc/records/settled_point.txt
+
+# the core current to 400 ns with the tail gates held to 300 ns, against the 72 ns bench at the same
+# point, at each current row's worst grid point (ff, 85 C, 1.08 V in both modes); a failed run is recorded
+SETTLED_LONG_RUNS := ff_cold:85:1.08:settled_long_lp ff_cold:85:1.08:current_lp \
+	ff_cold:85:1.08:settled_long_ln ff_cold:85:1.08:current_ln
+
+.PHONY: settled-long
+
+settled-long: netlists layout model
+	@mkdir -p build/records doc/records
+	for run in $(SETTLED_LONG_RUNS); do echo $$run | tr : ' '; done | \
+	xargs -P $(STEP_JOBS) -L 1 sh -c 'run=build/records/settled_$$0_$$1_$$2_$$3; \
+		signoff sim signoff/vco.toml $$3 --corner $$0 --at temp=$$1 --at vdd=$$2 --samples 0 -j 1 --out $$run \
+			> $$run.log 2>&1 || echo "$$3 at $$0, $$1 C, $$2 V failed" >> $$run.log'
+	tclsh tcl/bench_record.tcl settled-long doc/records/settled_long.txt \
+		$$(for run in $(SETTLED_LONG_RUNS); do echo $$run | tr : ' '; done | \
+			while read corner temp vdd bench; do echo build/records/settled_$${corner}_$${temp}_$${vdd}_$$bench/spec/$$bench/*; done); \
+	cat doc/records/settled_long.txt

@@ -5,6 +5,15 @@ package require tcltest
 namespace import ::tcltest::*
 configure -verbose {error} -testdir [file dirname [file normalize [info script]]]
 
+# a fresh folder for the files that tests write, outside the tree
+set scratchRoot [expr {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch [file join $scratchRoot vco_tests_[pid]_[clock microseconds]]
+if {[file exists $scratch]} {
+    error "all.tcl: $scratch exists already"
+}
+file mkdir $scratch
+configure -tmpdir $scratch
+
 set known {}
 set channel [open [file join [testsDirectory] misses.txt]]
 foreach line [split [read $channel] \n] {
@@ -47,4 +56,5 @@ if {[llength $unexpected]} {
     puts "failed: [join $unexpected {, }]"
 }
 puts "$::tcltest::numTests(Passed) passed, $::tcltest::numTests(Failed) failed"
+file delete -force $scratch
 exit [expr {[llength $unexpected] > 0 || $::tcltest::numTests(Total) == 0}]

@@ -128,6 +128,7 @@ Records outside CI are make targets, and their results are committed in doc/:
 | `make long-record` | the whole VCO from enable to 12 us at code 4, Vtune 0.6 V, every corner in both modes (doc/records/long_*.txt) |
 | `make step-error` | the carrier at a 10 ps and a 2 ps maximum step, every corner in both modes (doc/records/step_error.txt) |
 | `make settled-point` | the core current and tail-gate offsets at the running state, at the current rows' worst grid point and at each corner (doc/records/settled_point.txt) |
+| `make settled-long` | the core current to 400 ns with the tail gates held at `gate_rep` plus their offset until 300 ns, against the 72 ns bench, at each current row's worst grid point, ff at 85 C and 1.08 V (doc/records/settled_long.txt) |
 | `make mismatch-record` | 30 mismatch samples of each current row at its worst grid point, ff at 85 C and 1.08 V (doc/records/mismatch_worst_grid.txt) |
 | `make tank-record` | the phase-noise tank term over Vtune and at the codes of 2402 and 2480 MHz (doc/records/tank_*.txt) |
 
