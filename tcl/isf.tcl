@@ -161,8 +161,8 @@ proc isf::rms {values} {
     return [expr {sqrt($sum / [llength $values])}]
 }
 
-# flicker share (dBc/Hz) at offset: each source's signed root of its excess over the white part
-# (A/rtHz) at the same phases as the sensitivity, sources uncorrelated with one another;
+# flicker share (dBc/Hz) at offset: each source's signed root of its excess over its own white floor
+# near DC (A/rtHz) at the same phases as the sensitivity, sources uncorrelated with one another;
 # L = sum over sources of mean(h a)^2 / (2 (2 pi offset)^2), the ISF's phase mean for each source
 proc isf::flicker_term {sensitivity sources offset} {
     variable pi
@@ -189,9 +189,32 @@ proc isf::flicker_term {sensitivity sources offset} {
     return [expr {10 * log10($power / (2 * pow(2 * $pi * $offset, 2)))}]
 }
 
-# signed root of the excess of a density over its white part (both A2/Hz); none below white
-proc isf::root_excess {density white sign} {
-    foreach value [list $density $white] {
+# a device's white floor near DC (A2/Hz) from its densities at two baseband frequencies, the flicker
+# falling as 1/f between them: the pair's flicker corner reaches a few MHz, so the upper density alone
+# still holds a share of flicker. None below zero.
+proc isf::white_floor {near far nearFrequency farFrequency} {
+    foreach value [list $near $far] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value < 0} {
+            error "isf: '$value' is not a noise density"
+        }
+    }
+    foreach value [list $nearFrequency $farFrequency] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value <= 0} {
+            error "isf: '$value' is not a frequency"
+        }
+    }
+    if {$farFrequency <= $nearFrequency} {
+        error "isf: the floor's frequencies must rise, not $nearFrequency and $farFrequency"
+    }
+    return [expr {max(0.0, ($farFrequency * $far - $nearFrequency * $near) / ($farFrequency - $nearFrequency))}]
+}
+
+# signed root of a device's excess at an offset over its white floor near DC (both A2/Hz). The floor is
+# taken near DC and not at the carrier: a series branch seen as a current at the tank nodes is far
+# larger near DC, and that difference would read as flicker. A negative excess is clipped at zero and,
+# with clipped given, counted in that variable of the caller.
+proc isf::root_excess {density floor sign {clipped {}}} {
+    foreach value [list $density $floor] {
         if {![string is double -strict $value] || [catch {expr {double($value)}}] || $value < 0} {
             error "isf: '$value' is not a noise density"
         }
@@ -199,12 +222,17 @@ proc isf::root_excess {density white sign} {
     if {$sign ni {1 -1}} {
         error "isf: the sign is 1 or -1, not '$sign'"
     }
-    return [expr {$sign * sqrt(max(0.0, $density - $white))}]
+    if {$density < $floor && $clipped ne {}} {
+        upvar 1 $clipped count
+        incr count
+    }
+    return [expr {$sign * sqrt(max(0.0, $density - $floor))}]
 }
 
 # per-device output densities from ngspice's "print line all" of a noise plot with one point a
-# device: returns a dict of device vector to its values; each device's parts (name_part) are left out
-proc isf::read_devices {path} {
+# device: returns a dict of device vector to its values; each device's parts (name_part) are left out.
+# With frequencies given, the plot's frequencies must be those and every device must have one value each.
+proc isf::read_devices {path {frequencies {}}} {
     if {![file exists $path]} {
         error "isf: no device listing $path"
     }
@@ -227,6 +255,20 @@ proc isf::read_devices {path} {
         }
         dict set vectors $name $values
     }
+    if {[llength $frequencies]} {
+        if {![dict exists $vectors frequency]} {
+            error "isf: no frequencies in $path"
+        }
+        set found [dict get $vectors frequency]
+        if {[llength $found] != [llength $frequencies]} {
+            error "isf: [llength $found] frequencies in $path, not [llength $frequencies]"
+        }
+        foreach value $found expected $frequencies {
+            if {abs($value - $expected) > 1e-6 * abs($expected)} {
+                error "isf: frequency $value in $path, not $expected"
+            }
+        }
+    }
     set devices {}
     dict for {name values} $vectors {
         if {![string match onoise_* $name] || $name in {onoise_spectrum onoise_total}} {
@@ -241,9 +283,13 @@ proc isf::read_devices {path} {
             }
             set start [expr {$cut + 1}]
         }
-        if {!$part} {
-            dict set devices $name $values
+        if {$part} {
+            continue
         }
+        if {[llength $frequencies] && [llength $values] != [llength $frequencies]} {
+            error "isf: $name in $path has [llength $values] values for [llength $frequencies] frequencies"
+        }
+        dict set devices $name $values
     }
     if {[dict size $devices] == 0} {
         error "isf: no device densities in $path"

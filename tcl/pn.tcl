@@ -1,7 +1,6 @@
 # phase-noise estimate of the whole VCO at one corner (a command bench)
-# usage: tclsh tcl/pn.tcl ln|lp ?tank ?vtune ...??, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set;
-# tank prints the tank term alone at every Vtune and at the codes nearest 2402 and 2480 MHz, with the
-# injection linearity, and takes the sensitivity from injections of its own at each vtune given as well
+# usage: tclsh tcl/pn.tcl ln|lp ?tank?, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set; tank
+# prints the tank term alone at every recorded Vtune and at the codes nearest 2402 and 2480 MHz
 # every figure it prints is an estimate: ngspice has no periodic noise analysis
 
 set here [file dirname [file normalize [info script]]]
@@ -11,7 +10,9 @@ source [file join $here runs.tcl]
 
 set mode [lindex $argv 0]
 set kind [expr {[llength $argv] > 1 ? [lindex $argv 1] : "pn"}]
-set checks [lrange $argv 2 end]
+if {[llength $argv] > 2} {
+    error "pn: too many arguments: $argv"
+}
 if {$mode ni {ln lp}} {
     error "pn: the mode is ln or lp, not '$mode'"
 }
@@ -32,20 +33,22 @@ set range [expr {$mode eq "ln" ? 1 : 0}]
 set settle 62e-9
 set window 8e-9
 set phases 16
-set noisePhases 64
+
+# 32 held phases read within 0.02 dB of 64 at tt in both modes and at ff_cold in low-noise mode
+set noisePhases 32
 set coilInductance 5.2e-9
 set target 2.44e9
 set channelTargets {2.402e9 2.48e9}
 
-# the tank term is taken at the two Vtune values where the record (make tank-record) shows it worst,
-# worst first, with the sensitivity from injections at the first and scaled by the charge of the swing
-# at the second; elsewhere the worst of the two stands in for it, which can only raise a total. The
-# flicker and tail shares are taken at the first alone, since the record shows them flat over Vtune.
-set tankTunes {0.15 0.35}
+# CI takes every term at the two Vtune values where the record (make tank-record) at typical shows the
+# total worst, worst first. It injects at the first and scales the sensitivity by the swing's charge at
+# the second, and takes the flicker and tail shares at the first alone, where the record shows them
+# largest. The record injects at each of tunes and at the channel-end codes.
+set tankTunes [dict get {ln {0.35 0.15} lp {0.35 0.6}} $mode]
 set holdInductance 100
 set landingStride 4
 
-# slow paths: tuning points, steps and the settled window after the settling window has closed
+# recorded tuning points; slow-path steps and the settled window after the settling window has closed
 set tunes {0.15 0.35 0.6 0.8 1.05}
 set pushStep 0.02
 set gateStep 0.5e-6
@@ -181,10 +184,10 @@ proc sensitivity_at {suffix parameters cycle linearity} {
     return $result
 }
 
-# noise at 64 held phases of a settled cycle, tank nodes and tail gates held. The varactor gates and the
+# noise at the held phases of a settled cycle, tank nodes and tail gates held. The varactor gates and the
 # common source node are held through inductors, open at the carrier and at the offsets, so their noise
 # still reaches the tank; a voltage source on source would short the tail's noise. Each phase lists every
-# device's share of the differential current at the carrier (white) and at 100 kHz and 1 MHz.
+# device's share of the differential current at the carrier (white) and at 100 kHz, 1 MHz and 10 MHz.
 proc held {name parameters cycle sensitivity {full 1}} {
     global noisePhases holdInductance landingStride folder splitDevices
     dict with cycle {}
@@ -193,7 +196,7 @@ proc held {name parameters cycle sensitivity {full 1}} {
         "lholdvp xvco.xcore.vargp holdvp 1" "vholdvp holdvp 0 dc 0" \
         "lholdvn xvco.xcore.vargn holdvn 1" "vholdvn holdvn 0 dc 0" \
         "lholds xvco.source holds $holdInductance" "vholds holds 0 dc 0" \
-        "hsensep sensep 0 vholdp 1" "hsensen sensen 0 vholdn 1" ".option itl1=1000" ".control"]
+        "hsensep sensep 0 vholdp 1" "hsensen sensen 0 vholdn 1" ".option itl1=1000 noopiter" ".control" "set width=1000"]
     set targets {}
     set signs {}
     for {set index 0} {$index < $noisePhases} {incr index} {
@@ -214,9 +217,15 @@ proc held {name parameters cycle sensitivity {full 1}} {
         if {$index % $landingStride == 0} {
             lappend body "op" "echo landed $index \$&v(xvco.source) \$&i(vholds)" "destroy all"
         }
+
+        # 10 MHz sets each device's white floor near DC, which the flicker excess is taken over. It lies
+        # well under the coil's R-L corner (about 200 MHz), so a series branch's current at the tank
+        # nodes is still its DC value there; the pair's flicker corner reaches about 4 MHz, so the floor
+        # takes out the 1/f share left at 10 MHz. The deck's wide lines keep ngspice from wrapping
+        # a device's three values.
         lappend body "noise v(sensep, sensen) vholdp lin 1 $frequency $frequency 1" "setplot noise1" \
             "print line all > ${name}_white_$index.txt" "destroy all" \
-            "noise v(sensep, sensen) vholdp lin 2 100k 1meg 1" "setplot noise1" \
+            "noise v(sensep, sensen) vholdp dec 1 100k 10meg 1" "setplot noise1" \
             "print line all > ${name}_offset_$index.txt" "destroy all"
     }
     lappend body ".endc"
@@ -224,7 +233,10 @@ proc held {name parameters cycle sensitivity {full 1}} {
     set text [simulate $name]
 
     # ngspice falls back to a transient operating point when Newton fails, and that leaves the held
-    # nodes off their targets; at 100 Newton steps it did so at some phases at ss_cold, at 1000 it did not
+    # nodes off their targets. The direct Newton from the junction start fails at every held phase (tt
+    # and ss_cold alike), so noopiter goes straight to gmin stepping, which reaches the same point two to
+    # five times sooner. The Newton limit still bounds gmin stepping's solves: at 100 steps, before
+    # noopiter, ngspice fell back to a transient point at some phases at ss_cold, at 1000 it did not.
     set channel [open [file join $folder $name.err]]
     set notes [read $channel]
     close $channel
@@ -263,9 +275,10 @@ proc held {name parameters cycle sensitivity {full 1}} {
     set roots {}
     set tails {}
     set devices {}
+    set clipped {}
     for {set index 0} {$index < $noisePhases} {incr index} {
-        set white [isf::read_devices [file join $folder ${name}_white_$index.txt]]
-        set offset [isf::read_devices [file join $folder ${name}_offset_$index.txt]]
+        set white [isf::read_devices [file join $folder ${name}_white_$index.txt] [list $frequency]]
+        set offset [isf::read_devices [file join $folder ${name}_offset_$index.txt] {1e5 1e6 1e7}]
         if {$index == 0} {
             set devices [lsort [dict keys $offset]]
             if {[lsort [dict keys $white]] ne $devices} {
@@ -276,24 +289,26 @@ proc held {name parameters cycle sensitivity {full 1}} {
         }
         set total 0.0
         foreach device $devices {
-            set level [expr {[lindex [dict get $white $device] 0] ** 2 / 4}]
-            set total [expr {$total + $level}]
+            set total [expr {$total + [lindex [dict get $white $device] 0] ** 2 / 4}]
             set split [expr {[regexp {^onoise_[a-z]\.(.*)\.[^.]+$} $device -> path] && $path in $splitDevices}]
             set sign [expr {$split ? [lindex $signs $index] : 1}]
-            foreach offsetValue {1e5 1e6} density [dict get $offset $device] {
-                if {$density eq ""} {
-                    error "pn: $name gives $device at one offset only at phase $index"
+            lassign [lmap value [dict get $offset $device] {expr {$value ** 2 / 4}}] near far base
+            set floor [isf::white_floor $far $base 1e6 1e7]
+            foreach offsetValue {1e5 1e6} density [list $near $far] {
+                set count 0
+                dict lappend roots [list $offsetValue $device] [isf::root_excess $density $floor $sign count]
+                if {$count && $offsetValue == 1e6} {
+                    dict incr clipped $device
                 }
-                dict lappend roots [list $offsetValue $device] [isf::root_excess [expr {$density ** 2 / 4}] $level $sign]
                 if {$split} {
-                    dict lappend tails [list $offsetValue $device] [isf::root_excess [expr {$density ** 2 / 4}] 0 $sign]
+                    dict lappend tails [list $offsetValue $device] [isf::root_excess $density 0 $sign]
                 }
             }
         }
         lappend whites $total
         file delete [file join $folder ${name}_white_$index.txt] [file join $folder ${name}_offset_$index.txt]
     }
-    set result [dict create landing $landing current $current whites $whites]
+    set result [dict create landing $landing current $current whites $whites clipped $clipped]
     foreach offsetValue {1e5 1e6} label {100k 1m} {
         set sources [lmap device $devices {dict get $roots [list $offsetValue $device]}]
         set tailSources {}
@@ -322,6 +337,7 @@ proc shown {value} {
 
 # the tank term at one point, printed with its parts
 proc tank_point {label parameters cycle sensitivity} {
+    global noisePhases folder
     set point [held held_$label $parameters $cycle $sensitivity]
     figure tank_l1m_${label}_dbchz [dict get $point tank1m]
     figure white_l1m_${label}_dbchz [dict get $point white1m]
@@ -331,6 +347,16 @@ proc tank_point {label parameters cycle sensitivity} {
     figure tail_l1m_${label}_dbchz [shown [dict get $point tail1m]]
     figure source_hold_${label}_mv [expr {[dict get $point landing] * 1e3}]
     figure source_current_${label}_ma [expr {[dict get $point current] * 1e3}]
+
+    # devices quieter at 1 MHz than their white floor near DC, listed with how many phases
+    set clipped [dict get $point clipped]
+    figure clipped_${label} [dict size $clipped]
+    set channel [open [file join $folder clipped_$label.txt] w]
+    puts $channel "# device, held phases of $noisePhases where its excess at 1 MHz was negative and clipped at zero"
+    dict for {device count} $clipped {
+        puts $channel "$device $count"
+    }
+    close $channel
     return $point
 }
 
@@ -346,88 +372,22 @@ set main [cycle_of [dict get $waves $code]]
 figure code $code
 figure freq_mhz [expr {[dict get $main frequency] / 1e6}]
 
-# sensitivity from injections: at 0.6 V with the linearity for the record, at the worst tank Vtune in CI
-proc inject_at {tune} {
-    global parameters cycles main injected sensitivity noisePhases kind
-    set main [dict get $cycles $tune]
-    set injected [sensitivity_at "" [dict merge $parameters [list vt $tune]] $main [expr {$kind eq "tank"}]]
-    set sensitivity [isf::resample [dict get $injected sensitivity] $noisePhases]
-    figure isf_rms [expr {[isf::rms [dict get $injected sensitivity]] * [dict get $main charge]}]
-    if {[dict exists $injected linearity]} {
+# sensitivity from injections of its own at one point, resampled to the held phases
+proc inject {name label parameters cycle linearity} {
+    global noisePhases
+    set injected [sensitivity_at _$label $parameters $cycle $linearity]
+    set rms [expr {[isf::rms [dict get $injected sensitivity]] * [dict get $cycle charge]}]
+    figure $name $rms
+    if {$linearity} {
         figure isf_linearity_pct [dict get $injected linearity]
     }
+    dict set injected rms $rms
+    dict set injected sensitivity [isf::resample [dict get $injected sensitivity] $noisePhases]
+    return $injected
 }
 
-# the record's tank term at every Vtune of its own
-set tankPoints {}
-set cycles [dict create 0.6 $main]
-if {$kind eq "tank"} {
-    inject_at 0.6
-}
-foreach tune [expr {$kind eq "tank" ? $tunes : {}}] {
-    set label [string map {. {}} $tune]
-    if {![dict exists $cycles $tune]} {
-        dict set cycles $tune [cycle_of [settled wave_$label [dict merge $parameters [list vt $tune]] $steadyStop $steadyFrom]]
-    }
-    set cycle [dict get $cycles $tune]
-    set here [scaled $sensitivity $main $cycle]
-    figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
-    dict set tankPoints $tune [tank_point $label [dict merge $parameters [list vt $tune]] $cycle $here]
-    dict set tankPoints $tune sensitivity $here
-}
-
-# the record's points: the codes nearest the channel ends at Vtune 0.6 V, and the sensitivity from
-# injections of its own at each Vtune asked for, against the scaled one
-if {$kind eq "tank"} {
-    set rows {}
-    foreach tune $tunes {
-        lappend rows [list $code [expr {$target / 1e6}] $tune [dict get $cycles $tune] [dict get $tankPoints $tune]]
-    }
-    foreach goal $channelTargets {
-        set channelCode [nearest_code $goal]
-        set label [format "c%d_06" $channelCode]
-        set cycle [cycle_of [dict get $waves $channelCode]]
-        figure code_[expr {round($goal / 1e6)}] $channelCode
-        figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
-        if {$channelCode == $code} {
-            set point [dict get $tankPoints 0.6]
-        } else {
-            set point [tank_point $label [list code $channelCode rng $range vt 0.6] $cycle [scaled $sensitivity $main $cycle]]
-        }
-        lappend rows [list $channelCode [expr {$goal / 1e6}] 0.6 $cycle $point]
-    }
-    set checked {}
-    foreach tune $checks {
-        set label [string map {. {}} $tune]
-        set cycle [dict get $cycles $tune]
-        set own [sensitivity_at _$label [dict merge $parameters [list vt $tune]] $cycle 0]
-        set ownSensitivity [isf::resample [dict get $own sensitivity] $noisePhases]
-        set point [dict get $tankPoints $tune]
-        set ownWhite [isf::tank_term $ownSensitivity [dict get $point whites] 1e6]
-        figure own_white_l1m_${label}_dbchz $ownWhite
-        figure own_isf_rms_$label [expr {[isf::rms [dict get $own sensitivity]] * [dict get $cycle charge]}]
-        dict set checked $tune [list $ownWhite [expr {$ownWhite - [dict get $point white1m]}]]
-    }
-    set channel [open [file join $folder tank.txt] w]
-    puts $channel "# code target_mhz vtune_v carrier_mhz tank_l1m white_l1m flicker_l1m tank_l100k flicker_l100k tail_l1m (dBc/Hz) source_hold_mv source_current_ma"
-    foreach row $rows {
-        lassign $row rowCode goal tune cycle point
-        puts $channel [format "%d %.0f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.4f %.3f" $rowCode $goal $tune \
-            [expr {[dict get $cycle frequency] / 1e6}] [dict get $point tank1m] [dict get $point white1m] \
-            [shown [dict get $point flicker1m]] [dict get $point tank100k] [shown [dict get $point flicker100k]] \
-            [shown [dict get $point tail1m]] [expr {[dict get $point landing] * 1e3}] [expr {[dict get $point current] * 1e3}]]
-    }
-    puts $channel [format "# injection linearity %.2f %%, sensitivity rms %.4f (normalised), code %d at 0.6 V" \
-        [dict get $injected linearity] [expr {[isf::rms [dict get $injected sensitivity]] * [dict get $main charge]}] $code]
-    dict for {tune result} $checked {
-        lassign $result ownWhite change
-        puts $channel [format "# Vtune %.2f V: white part with its own injections %.2f dBc/Hz, %+.2f dB from the scaled sensitivity" $tune $ownWhite $change]
-    }
-    close $channel
-    exit 0
-}
-# slow paths to the frequency at every tuning point: the core current (pushing) and the varactor-gate
-# common mode, each from two separate settled runs, with their noise from .noise at the DC point
+# slow paths to the frequency: the core current (pushing) and the varactor-gate common mode, each from
+# two separate settled runs, with their noise from .noise at the DC point
 set slowGroups {tail {xvco.gate_lp xvco.gate_ln} varactor {xvco.xcore.vargp xvco.xcore.vargn}}
 
 # a run from the DC point, measured once the settling window has closed; the tail and varactor gates
@@ -490,59 +450,138 @@ proc densities {name parameters} {
     return $result
 }
 
-set slow1m {}
-set slow100k {}
-set slopes {}
-foreach tune $tunes {
-    set label [string map {. {}} $tune]
-    set here [dict merge $parameters [list vt $tune]]
-    # each figure is a difference from the nominal run, whose settled cycle also serves the held phases
+# the slow terms at one point; each figure is a difference from the nominal run, whose settled cycle
+# also serves the held phases
+proc slow_terms {label parameters} {
+    global pushStep gateStep
     set runs {}
     foreach {run extra irefv} [list \
             nominal {} 50e-6 \
             iref_up {} [expr {50e-6 * (1 + $pushStep)}] \
             gate_up "igate 0 xvco.varbias dc $gateStep" 50e-6] {
-        dict set runs $run [steady ${run}_$label [dict merge $here [list irefv $irefv]] $extra]
+        dict set runs $run [steady ${run}_$label [dict merge $parameters [list irefv $irefv]] $extra]
     }
-    dict set cycles $tune [cycle_of [dict get $runs nominal run]]
     set pushing [expr {([dict get $runs iref_up frequency] - [dict get $runs nominal frequency]) / \
         ([dict get $runs iref_up core] - [dict get $runs nominal core])}]
     set gateShift [expr {[dict get $runs gate_up varbias] - [dict get $runs nominal varbias]}]
     if {abs($gateShift) < 1e-3} {
-        error "pn: the varbias offset moved it by only [format %.3g [expr {$gateShift * 1e3}]] mV at Vtune $tune"
+        error "pn: the varbias offset moved it by only [format %.3g [expr {$gateShift * 1e3}]] mV at $label"
     }
     set gate [expr {([dict get $runs gate_up frequency] - [dict get $runs nominal frequency]) / $gateShift}]
-    set noise [densities noise_$label $here]
-    set push1m [isf::fm_term $pushing [dict get $noise i1m] 1e6]
-    set gate1m [isf::fm_term $gate [dict get $noise g1m] 1e6]
-    set push100k [isf::fm_term $pushing [dict get $noise i100k] 1e5]
-    set gate100k [isf::fm_term $gate [dict get $noise g100k] 1e5]
+    set noise [densities noise_$label $parameters]
+    set result [dict create cycle [cycle_of [dict get $runs nominal run]] pushing $pushing gate $gate \
+        push1m [isf::fm_term $pushing [dict get $noise i1m] 1e6] gate1m [isf::fm_term $gate [dict get $noise g1m] 1e6] \
+        push100k [isf::fm_term $pushing [dict get $noise i100k] 1e5] gate100k [isf::fm_term $gate [dict get $noise g100k] 1e5]]
     figure pushing_${label}_mhz_per_ma [expr {$pushing / 1e9}]
     figure gate_${label}_mhz_per_v [expr {$gate / 1e6}]
     figure core_noise_${label}_pa [expr {sqrt([dict get $noise i1m]) * 1e12}]
     figure gate_noise_${label}_nv [expr {sqrt([dict get $noise g1m]) * 1e9}]
-    figure push_l1m_${label}_dbchz $push1m
-    figure gate_l1m_${label}_dbchz $gate1m
-    dict set slopes $tune [list $pushing $gate]
-    dict set slow1m $tune [list $push1m $gate1m]
-    dict set slow100k $tune [list $push100k $gate100k]
+    figure push_l1m_${label}_dbchz [dict get $result push1m]
+    figure gate_l1m_${label}_dbchz [dict get $result gate1m]
+    return $result
 }
 
-# the tank term at each Vtune of its own, the first in full and the others white, with the first's flicker
-inject_at [lindex $tankTunes 0]
-set first {}
+# the record: the tank term at every Vtune and at the channel-end codes, each with injections of its own
+if {$kind eq "tank"} {
+    set rows {}
+    foreach tune $tunes {
+        set label [string map {. {}} $tune]
+        set here [dict merge $parameters [list vt $tune]]
+        set slow [slow_terms $label $here]
+        set cycle [dict get $slow cycle]
+        figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
+        set injected [inject isf_rms_$label $label $here $cycle [expr {$tune == 0.6}]]
+        set point [tank_point $label $here $cycle [dict get $injected sensitivity]]
+        lappend rows [list $code [expr {$target / 1e6}] $tune $cycle $point $injected $slow]
+        if {$tune == 0.6} {
+            set centre [lindex $rows end]
+        }
+    }
+    foreach goal $channelTargets {
+        set channelCode [nearest_code $goal]
+        figure code_[expr {round($goal / 1e6)}] $channelCode
+        if {$channelCode == $code} {
+            lappend rows [lreplace $centre 0 1 $channelCode [expr {$goal / 1e6}]]
+            continue
+        }
+        set label [format "c%d_06" $channelCode]
+        set here [list code $channelCode rng $range vt 0.6]
+        set slow [slow_terms $label $here]
+        set cycle [dict get $slow cycle]
+        figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
+        set injected [inject isf_rms_$label $label $here $cycle 0]
+        set point [tank_point $label $here $cycle [dict get $injected sensitivity]]
+        lappend rows [list $channelCode [expr {$goal / 1e6}] 0.6 $cycle $point $injected $slow]
+    }
+
+    set channel [open [file join $folder tank.txt] w]
+    puts $channel "# code target_mhz vtune_v carrier_mhz tank_l1m white_l1m flicker_l1m tank_l100k flicker_l100k tail_l1m push_l1m gate_l1m total_l1m total_l100k (dBc/Hz) source_hold_mv source_current_ma isf_rms"
+    foreach row $rows {
+        lassign $row rowCode goal tune cycle point injected slow
+        set total1m [isf::sum_db [dict get $point tank1m] [dict get $slow push1m] [dict get $slow gate1m]]
+        set total100k [isf::sum_db [dict get $point tank100k] [dict get $slow push100k] [dict get $slow gate100k]]
+        puts $channel [format "%d %.0f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.2f %.4f %.3f %.4f" $rowCode $goal $tune \
+            [expr {[dict get $cycle frequency] / 1e6}] [dict get $point tank1m] [dict get $point white1m] \
+            [shown [dict get $point flicker1m]] [dict get $point tank100k] [shown [dict get $point flicker100k]] \
+            [shown [dict get $point tail1m]] [dict get $slow push1m] [dict get $slow gate1m] $total1m $total100k \
+            [expr {[dict get $point landing] * 1e3}] [expr {[dict get $point current] * 1e3}] [dict get $injected rms]]
+    }
+    puts $channel [format "# injection linearity %.2f %% at code %d, Vtune 0.6 V" [dict get [lindex $centre 5] linearity] $code]
+
+    # what CI's scaling by the swing's charge would give, from the worst Vtune's injections
+    set tuneRows [lrange $rows 0 [llength $tunes]-1]
+    set worst [lindex $tuneRows 0]
+    foreach row $tuneRows {
+        if {[dict get [lindex $row 4] tank1m] > [dict get [lindex $worst 4] tank1m]} {
+            set worst $row
+        }
+    }
+    lassign $worst - - worstTune worstCycle - worstInjected
+    foreach row $tuneRows {
+        lassign $row - - tune cycle point
+        if {$tune == $worstTune} {
+            continue
+        }
+        set scaledWhite [isf::tank_term [scaled [dict get $worstInjected sensitivity] $worstCycle $cycle] [dict get $point whites] 1e6]
+        puts $channel [format "# Vtune %.2f V: white part %.2f dBc/Hz scaled from the injections at %.2f V, %+.2f dB against its own" \
+            $tune $scaledWhite $worstTune [expr {$scaledWhite - [dict get $point white1m]}]]
+    }
+    close $channel
+    exit 0
+}
+
+# every term at the two Vtune values of tankTunes: the slow paths from settled runs, then the tank term
+# with the injections at the first
+set cycles {}
+set slow1m {}
+set slow100k {}
+set slopes {}
+foreach tune $tankTunes {
+    set label [string map {. {}} $tune]
+    set slow [slow_terms $label [dict merge $parameters [list vt $tune]]]
+    dict set cycles $tune [dict get $slow cycle]
+    dict set slopes $tune [list [dict get $slow pushing] [dict get $slow gate]]
+    dict set slow1m $tune [list [dict get $slow push1m] [dict get $slow gate1m]]
+    dict set slow100k $tune [list [dict get $slow push100k] [dict get $slow gate100k]]
+}
+
+# the tank term at the first in full, at the second white with the first's flicker and tail shares
+set first [lindex $tankTunes 0]
+set injected [inject isf_rms [string map {. {}} $first] [dict merge $parameters [list vt $first]] [dict get $cycles $first] 0]
+set tankPoints {}
+set points1m {}
+set points100k {}
 foreach tune $tankTunes {
     set label [string map {. {}} $tune]
     set cycle [dict get $cycles $tune]
-    set here [scaled $sensitivity $main $cycle]
+    set here [scaled [dict get $injected sensitivity] [dict get $cycles $first] $cycle]
     figure freq_${label}_mhz [expr {[dict get $cycle frequency] / 1e6}]
-    if {$first eq {}} {
+    if {$tune == $first} {
         set point [tank_point $label [dict merge $parameters [list vt $tune]] $cycle $here]
-        set first $point
     } else {
         set point [held held_$label [dict merge $parameters [list vt $tune]] $cycle $here 0]
         foreach part {flicker1m flicker100k tail1m tail100k landing current} {
-            dict set point $part [dict get $first $part]
+            dict set point $part [dict get $tankPoints $first $part]
         }
         foreach band {1m 100k} {
             dict set point tank$band [isf::sum_db [dict get $point white$band] [dict get $point flicker$band]]
@@ -553,16 +592,6 @@ foreach tune $tankTunes {
     }
     dict set point sensitivity $here
     dict set tankPoints $tune $point
-}
-
-# totals at every tuning point: the tank term of its own where it was taken, elsewhere the worst taken
-set worstTank [lindex [lsort -real -decreasing -stride 2 -index 1 [dict map {tune point} $tankPoints {dict get $point tank1m}]] 0]
-set points1m {}
-set points100k {}
-foreach tune $tunes {
-    set label [string map {. {}} $tune]
-    set source [expr {[dict exists $tankPoints $tune] ? $tune : $worstTank}]
-    set point [dict get $tankPoints $source]
     dict set points1m $tune [list [dict get $point tank1m] {*}[dict get $slow1m $tune]]
     dict set points100k $tune [list [dict get $point tank100k] {*}[dict get $slow100k $tune]]
     figure l1m_${label}_dbchz [isf::sum_db {*}[dict get $points1m $tune]]
@@ -574,7 +603,7 @@ foreach tune $tunes {
 # the total would fall with it counted once.
 lassign [isf::worst $points1m] worst total
 lassign [dict get $points1m $worst] tank push gate
-set point [dict get $tankPoints [expr {[dict exists $tankPoints $worst] ? $worst : $worstTank}]]
+set point [dict get $tankPoints $worst]
 figure worst_vtune $worst
 figure tank_l1m_dbchz $tank
 figure flicker_l1m_dbchz [shown [dict get $point flicker1m]]
@@ -584,7 +613,7 @@ figure l1m_dbchz $total
 set once [expr {pow(10, $total / 10.0) - pow(10, [dict get $point tail1m] / 10.0)}]
 figure tail_twice_db [expr {$once > 0 ? $total - 10 * log10($once) : 99.0}]
 lassign [isf::worst $points100k] worst100k total100k
-set point100k [dict get $tankPoints [expr {[dict exists $tankPoints $worst100k] ? $worst100k : $worstTank}]]
+set point100k [dict get $tankPoints $worst100k]
 figure worst_vtune_100k $worst100k
 figure flicker_l100k_dbchz [shown [dict get $point100k flicker100k]]
 figure l100k_dbchz $total100k

@@ -219,6 +219,64 @@ test excess-known {the root of the excess carries the sign; none below the white
     list [format %.3g [isf::root_excess 5e-22 1e-22 -1]] [isf::root_excess 1e-22 5e-22 1]
 } -result {-2e-11 0.0}
 
+test floor-known {a device of white floor 1e-22 A2/Hz and flicker 3e-22 at 1 MHz, falling as 1/f, has a floor of 1e-22 from its densities at 1 and 10 MHz and an excess of 3e-22} -body {
+    set floor [isf::white_floor [expr {1e-22 + 3e-22}] [expr {1e-22 + 3e-23}] 1e6 1e7]
+    list [format %.4g $floor] [format %.4g [isf::root_excess [expr {1e-22 + 3e-22}] $floor 1]] \
+        [format %.4g [isf::root_excess [expr {1e-22 + 3e-21}] $floor -1]]
+} -result {1e-22 1.732e-11 -5.477e-11}
+
+test floor-series {a series branch, flat to 10 MHz, keeps its density as its floor} -body {
+    format %.4g [isf::white_floor 5e-21 5e-21 1e6 1e7]
+} -result 5e-21
+
+test excess-clipped {a resistor coupled through a capacitor, quieter at the offset than near DC, gives no excess and is counted} -body {
+    set count 0
+    set root [isf::root_excess 1e-26 1e-24 1 count]
+    isf::root_excess 2e-24 1e-24 1 count
+    list $root $count
+} -result {0.0 1}
+
+test floor-missing {a missing density fails} -body {
+    isf::white_floor {} 1e-22 1e6 1e7
+} -returnCodes error -match glob -result {*not a noise density*}
+
+test floor-garbled {a density that is no number fails} -body {
+    isf::white_floor 1e-22 1e-2x 1e6 1e7
+} -returnCodes error -match glob -result {*not a noise density*}
+
+test floor-order {frequencies that do not rise fail} -body {
+    isf::white_floor 1e-22 1e-22 1e7 1e6
+} -returnCodes error -match glob -result {*must rise*}
+
+test excess-floor-missing {a missing floor fails} -body {
+    isf::root_excess 1e-22 {} 1
+} -returnCodes error -match glob -result {*not a noise density*}
+
+# an oscillator whose only noise is its coil's series resistance, seen as a current at the held tank
+# nodes, 4kT Rs / (Rs^2 + (2 pi f L)^2), with a sensitivity whose phase mean is 3.5% of its rms
+proc coil_density {frequency} {
+    set kT [expr {1.380649e-23 * 300.15}]
+    set inductance 5.2e-9
+    set series [expr {2 * acos(-1) * 2.44e9 * $inductance / 12}]
+    expr {4 * $kT * $series / ($series ** 2 + (2 * acos(-1) * $frequency * $inductance) ** 2)}
+}
+
+test flicker-white-only {a white-only symmetric oscillator shows no flicker term against its floor near DC, where the carrier's density would read one 7.5 dB under its white term} -body {
+    set kT [expr {1.380649e-23 * 300.15}]
+    set charge [expr {0.61e-12 * 0.9}]
+    set sensitivity [samples 64 [list expr "(sin(\$x) + 0.035 / sqrt(2)) / $charge"]]
+    set white [isf::tank_term $sensitivity [lrepeat 64 [coil_density 2.44e9]] 1e6]
+    set floor [isf::white_floor [coil_density 1e6] [coil_density 1e7] 1e6 1e7]
+    set roots [lrepeat 64 [isf::root_excess [coil_density 1e6] $floor 1]]
+    set flicker [isf::flicker_term $sensitivity [list $roots] 1e6]
+    set parallel [expr {4 * $kT / [coil_density 2.44e9]}]
+    set closed [expr {10 * log10($kT / ($parallel * $charge * $charge * pow(2 * $pi * 1e6, 2)))}]
+    set carrierRoots [lrepeat 64 [isf::root_excess [coil_density 1e6] [coil_density 2.44e9] 1]]
+    set carrierFlicker [isf::flicker_term $sensitivity [list $carrierRoots] 1e6]
+    list [expr {$flicker < $white - 30}] [expr {abs([isf::sum_db $white $flicker] - $closed) < 0.05}] \
+        [format %.1f [expr {$carrierFlicker - $white}]]
+} -result {1 1 -7.5}
+
 test excess-negative {a negative density fails} -body {
     isf::root_excess -1e-22 1e-22 1
 } -returnCodes error -match glob -result {*not a noise density*}
@@ -240,6 +298,23 @@ test devices-white {one value a device at the carrier, adding up to the total} -
     }
     format %.4e [expr {sqrt($sum)}]
 } -result 1.5811e-11
+
+test devices-baseband {the offsets and the floor near DC are read for each device, with the plot's frequencies checked} -body {
+    set devices [isf::read_devices [file join $cases devices_baseband.txt] {1e5 1e6 1e7}]
+    list [lsort [dict keys $devices]] [dict get $devices onoise_n.xvco.xcore.xrwire3.nr1]
+} -result {{onoise_n.xvco.xcore.x5.nsg13_lv_pmos onoise_n.xvco.xcore.xrwire3.nr1} {1.0000000000e-14 1.0000000000e-13 1.0000000000e-12}}
+
+test devices-baseband-short {a device without its floor near DC fails} -body {
+    isf::read_devices [file join $cases devices_baseband_short.txt] {1e5 1e6 1e7}
+} -returnCodes error -match glob -result {*2 values for 3 frequencies*}
+
+test devices-baseband-missing {a plot without the floor's frequency fails} -body {
+    isf::read_devices [file join $cases devices_offset.txt] {1e5 1e6 1e7}
+} -returnCodes error -match glob -result {*2 frequencies in*not 3*}
+
+test devices-wrong-frequency {a plot at other frequencies fails} -body {
+    isf::read_devices [file join $cases devices_baseband.txt] {1e5 1e6 2e7}
+} -returnCodes error -match glob -result {*frequency 1.0000000000e+07*not 2e7*}
 
 test devices-garbled {a value that is no number fails} -body {
     isf::read_devices [file join $cases devices_garbled.txt]
