@@ -94,7 +94,8 @@ foreach mode 1 0
   alter rhold = 1e12
 
   * sign runs: settled oscillation with the gates held at the closed loop's mean, then 1 mV higher;
-  * the step moves repd by about 30 mV, inside its linear range, and source by about 1 mV
+  * the step moves repd by about 30 mV, inside its linear range, and source by about 1 mV. They
+  * record from 84 ns, because at ss_cold the source node still moved by 6% of its step from 60 ns
   alter rforce = 1m
   foreach level 0 1
     if $level = 0
@@ -103,7 +104,7 @@ foreach mode 1 0
       alter vforce dc = $gate_stepped
     end
     save outp outn source repd source_filt gate_rep gate_lp gate_ln
-    tran 2p 72n 60n 10p
+    tran 2p 96n 84n 10p
     let vout = v(outp) - v(outn)
     wrdata replica_{$mode}_sign_{$level}.txt vout v(source) v(repd) v(source_filt) v(gate_rep) v(gate_lp) v(gate_ln)
     destroy all
