@@ -526,8 +526,8 @@ the loop takes about 200 ns to settle. The leakage of the tail gates through the
 filter (3.9 nA, 2.09 mV at the DC point) is 1.1% of the error. Halving the `gate_lp` filter
 resistor, the first attempt at its cause, brought the 72 ns bench from 6.30% to 5.79%
 (a scratch copy, single run at that grid point) and was not kept, because the loop's floor
-sets most of the error. The current rows stay open, with the floor of the bias loop at the
-oscillating `source` node as the cause to mend with the core's headroom.
+sets most of the error. The entry on the bias loop at the lowest source node below mends it
+at its cause.
 
 Held phases off their operating point
 -------------------------------------
@@ -573,3 +573,132 @@ the faulty copy (a single-bench run of loopgain at every corner on a patched cop
 fault moved from the low-power overlap row, run by the tuning bench at four corners, to the
 typical carrier row, one 420 ns run, which reads 2244.2 MHz on the faulty copy (a
 single-bench run of osc at tt on a patched copy).
+
+Bias loop at the lowest source node
+-----------------------------------
+
+The 9.1% at ff, 85 C and 1.08 V came from the replica sink, not the OTA. A scratch copy of
+current_lp held to 150 ns there showed each 16/4 um sink device with 0.237 V across it
+against a saturation voltage of 0.290 V, carrying 46.4 uA for 50 uA, and the 0.5 um cascode
+with 33 mV across it. The same sink cost 2.9% at typical (48.5 uA a device), because the
+reference diode sat at 0.44 V of drain voltage and the sink at 0.31 V, which is most of the
+2 to 3.4% by which every corner read low. The OTA's tail had 9 mV of margin.
+
+The reference and the sink are now a cascoded pair with matched drain voltages. M1 and the
+four sink devices M2 to M2d are 48/4 um in moderate inversion, and their drains sit near
+0.12 V, set by one cascode gate for both: M1c over M1 and M3 over the sink, at one current
+density. Both lower devices may run below their saturation voltage, because they see the
+same gate and drain voltages. The cascode bias is a diode at that density over a 2.5 kohm
+rppd, and M3 is 200/2 um in weak inversion, so the sink holds its current down to a `repd`
+of about 0.2 V. A DC sweep of the pair (scratch deck, 50 uA reference, the cascode bias at
+12.5 uA over 10 kohm, which sets the same drain voltage) gives the sink current within
+-1.1 to +3.6% of four times the reference from 0.25 to 0.6 V of `repd` at
+every corner, against the 7% the old sink lost at 0.24 V. The old `nbias` diode now only
+feeds the buffer and the start-up sink, from a 50 uA copy (M17, M18), so their currents are
+as before. The OTA's inputs grew from 8/1 um to 64/2 um, which lowers their gate-source
+voltage by about 55 mV at 85 C and lengthens them against drain-induced gain loss.
+
+Single-bench runs of current_ln and current_lp over their grids at every corner give
+1.04% and 1.16% worst (ss, -20 C, 1.08 V and ff, 85 C, 1.08 V), against 3.92% and 6.30%,
+with the OTA's input floor at 72 mV or more. The current benches now print the loop's DC
+gain and the OTA's four saturation margins, at the DC point and at the settled end
+(bench/loop.ctl), and the start-up sink's current, under 0.02 uA at every grid point.
+
+Cascode gate resonance
+----------------------
+
+With the new sink the replica loop's margin fell to 18 to 35 degrees (single-bench runs of
+replica at every corner). The loop gain dropped 21 dB between 3 and 10 MHz with a fast
+phase turn, a pole pair near 5 MHz: M3's 2 pF of gate capacitance sat on the cascode bias
+node, then a 13 kohm node. Halving the OTA current to lower the crossover made it worse
+(17 degrees at ff_cold). A 5 pF bypass on `casc_bias` gave 69 degrees and a second one on
+`sink_gate` 73 degrees (scratch copies of the replica deck at ff_cold). With the OTA back at
+3 uA and the cascode bias at 50 uA the margins are 61.0 to 70.8 degrees at every corner
+in both modes.
+
+Start-up overshoot with the new sink
+------------------------------------
+
+The old sink was a triode resistor at low `repd`, so `repd` rose with the replica current
+and the skewed inverter released the start-up sink before the replica reached its current.
+The new sink holds `repd` near 0 V until the replica passes 200 uA, then `repd` takes about
+11 ns to reach the inverter's trip point, while the 180 uA start-up sink slews the 75 pF of
+replica and tail gates at 2.4 V/us. `gate_rep` ends 24 mV under its final value and `repd`
+rises to 0.9 V, above the OTA's input range, so the OTA returns it at its 3 uA over about
+400 ns. osc at typical read 2420.4 MHz at 420 ns against a running carrier of 2431.6 MHz
+(a scratch copy of osc to 1 us). A 12.5 uA cascode bias made it slower, because its 5 pF
+bypass recovered from the start's kick in about 90 ns. At 50 uA the carrier at 420 ns is
+2422.7 MHz and the running value is reached by 700 ns.
+
+Three other attempts were run on scratch copies of osc to 1 us at typical and not kept. A
+start-up sink ended by a copy of the replica current against 80% of its value (the review's
+fix) released it early, and the OTA then slewed the last 20% at 40 mV/us, so the amplitude
+stood at 82% of its final value at 420 ns. The same copy against 90% released at about 80%,
+28 mV of `gate_rep` short, with the same slow approach. Four times the OTA current while the
+window is open, and an nMOS diode from `repd` to `source`, left the recovery as slow, because
+the OTA's input pair stays out of range while `repd` sits high. The skewed inverter on
+`repd` stays, and signoff/pending keeps the start-up item open.
+
+OTA output floor at 1.08 V
+--------------------------
+
+At 1.08 V the replica gate sits about 0.75 V under vdd, 0.33 V at ss and 85 C, while the
+OTA's tail node follows the source node, 0.47 V, less the input pair's gate-source voltage.
+The output-side input device then has no drain-source voltage left: its margin reads -111
+and -88 mV at ss, 85 C, 1.08 V (low-noise and low-power mode) and is negative at most
+1.08 V grid points, where the settled loop gain falls to 26.4 dB (single-bench runs of
+current_ln and current_lp over their grids). The old design read -78 mV there (a single run
+of current_ln at that point on a copy of the last landing). The input floor at ff, 85 C in
+low-power mode needs the input pair's gate-source voltage under about 0.10 V, and this floor
+needs it over about 0.31 V at ss and 85 C, a spread of 0.21 V against about 0.1 V of
+threshold spread between the two corners, so no input pair of a five-transistor OTA meets
+both. A level shift between the OTA and `gate_rep`, or tail units that need less
+source-gate voltage, is left to the core redesign. The current rows hold at those points
+(1.04% worst), and signoff/pending lists the loop-gain and margin rows with these figures.
+
+Drawn devices named as in the schematic
+---------------------------------------
+
+The benches read the varactors' gate current by their extracted names, X0 and X7, which
+any change to the drawing renumbers. tcl/extracted.tcl now gives a merged transistor its
+schematic name where exactly one schematic transistor has the same model, gate, bulk and
+diffusion nets, so the benches name Mvarp, Mvarn and Mrep in the drawn core as in the
+schematic. The simulated netlist is otherwise unchanged (a diff of both netlists with the
+names taken out).
+
+Flicker excess over a device's own floor
+----------------------------------------
+
+The flicker excess was each device's density at the offset less its density at the
+carrier. For a series R-L branch seen at the held tank nodes that difference is white and
+about 140 times the carrier's density, so the coil read as flicker. Each device's white
+floor is now taken from its own densities at 1 and 10 MHz with the 1/f part that remains at
+10 MHz taken out, and a negative excess is clipped at zero and listed. The pair's flicker
+corner is about 4 MHz, so the floor cannot be taken ten times above it under 20 MHz. A
+white-only coil oscillator now shows no flicker term, where the old rule read one 7.5 dB
+under the white term. On one netlist the low-noise flicker term at typical fell from
+-121.0 to -123.5 dBc/Hz (single-bench runs of pn_ln at typical, before and after).
+
+Vtune values of the phase-noise benches
+---------------------------------------
+
+The tank record now injects at every Vtune and at the codes nearest 2402 and 2480 MHz. At
+typical its totals are worst at 0.35 V (-109.89 dBc/Hz) and 0.15 V (-110.04) in low-noise
+mode and at 0.35 V (-114.17) and 0.6 V (-115.04) in low-power mode (runs of tank_ln and of
+part of tank_lp at typical). CI's pn benches inject once at 0.35 V and scale to the other
+value, and take the core-current and varactor-gate terms at those two values only. Scaling
+the other way, from 0.15 V, read about 0.1 dB optimistic, and injecting at 0.6 V and scaling
+to 0.35 V read 0.87 dB optimistic in low-power mode.
+
+Every held operating point failed its first Newton attempt and converged by gmin stepping.
+`noopiter` skips that attempt with identical densities, and 32 held phases give the same
+figure as 64 within 0.02 dB at typical in both modes and at ff_cold in low-noise mode, with
+no fallback at ss_cold. The held decks of a pn bench took 43 and 16 s in place of 100 and
+41 s in low-noise mode at typical (single-bench runs before and after on one netlist).
+
+Test files in the project root
+------------------------------
+
+tcltest writes into the working directory unless told otherwise, so three test files were
+committed at the project root. tests/all.tcl now gives tcltest a fresh folder under /tmp
+and removes it at the end, and a test fails if that folder lies inside the tree.
