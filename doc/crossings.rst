@@ -28,10 +28,16 @@ the crossings.
      - ss, 1.08 V, 85 C
      - bcs
 
-The figures come from one run of the target on the shipped design (drawn core extracted,
-fixed capacitors of 9 um a side, the bias OTA as a cell of its own, benches started at the
-running state with the settling window shut) on the tree of 2026-12-23 that followed commit
-4c27f85. Every row is met at every crossing.
+The figures come from one run of the target on the design with the new bias loop
+(cascoded reference and sink, wide OTA inputs, bypassed cascode and reference gates), the
+tree of 2026-12-24 after commit 3ebbaea, with the rows of the bias loop added. In that run
+the replica bench at ss_cold_high stopped on its sign check, whose source node still moved
+by 6% of its step from 60 ns. The sign runs now record from 84 ns, and a single-bench run
+of replica at ss_cold_high with that change (commit be93ae3) gives the figures in its
+column. The current rows are met at every crossing. The loop-gain and margin rows of
+the bias loop miss at 85 C and 1.08 V on the slow crossings, from the OTA's output floor
+(design notes, OTA output floor at 1.08 V), and the margin row misses by 5 to 6 mV on the
+fast ones.
 
 .. list-table::
    :header-rows: 1
@@ -42,40 +48,48 @@ running state with the settling window shut) on the tree of 2026-12-23 that foll
      - ff_cold_cap_wcs
      - ss_hot_cap_bcs
    * - loop gain, low-noise
-     - 6.72
-     - 3.92
-     - 6.37
-     - 4.10
+     - 6.85
+     - 4.03
+     - 6.47
+     - 4.18
    * - loop gain, low-power
-     - 3.77
-     - 2.004
-     - 3.44
-     - 2.19
+     - 3.85
+     - 2.078
+     - 3.50
+     - 2.24
    * - bias loop margin, low-noise / low-power
-     - 69.7 / 70.7 degrees
-     - 83.0 / 88.1 degrees
-     - 68.6 / 78.1 degrees
-     - 73.6 / 79.7 degrees
+     - 64.1 / 65.1 degrees
+     - 69.3 / 68.9 degrees
+     - 60.8 / 62.3 degrees
+     - 64.7 / 67.8 degrees
    * - tail ratio of the sign condition, low-noise / low-power (at most 1)
-     - 0.029 / 0.025
-     - 0.063 / 0.054
-     - 0.034 / 0.028
-     - 0.042 / -0.003
+     - 0.039 / 0.018
+     - 0.044 / 0.029
+     - 0.039 / 0.017
+     - 0.043 / 0.002
    * - core current error, low-noise, worst of the grid
-     - 2.53%
-     - 3.92%
-     - 4.85%
-     - 2.50%
+     - 1.04%
+     - 0.81%
+     - 0.82%
+     - 1.63%
+   * - bias loop DC gain at the settled point, low-noise, least of the grid (40 dB or more)
+     - 26.4 dB
+     - 45.0 dB
+     - 46.9 dB
+     - 24.9 dB
+   * - OTA saturation margin, low-noise, least of the grid (50 mV or more)
+     - -111 mV
+     - -4.8 mV
+     - -5.7 mV
+     - -111 mV
    * - buffer output, low-power
-     - 948 mV
-     - 598 mV
-     - 873 mV
-     - 673 mV
+     - 829 mV
+     - 627 mV
+     - 862 mV
+     - 694 mV
 
-The low-power loop gain at ff_hot_low holds by 0.2%. The coil's resistance at 85 C sets
-this margin, so the locked ss_hot corner, at the same supply and temperature, is as thin.
-The low-noise current error rose by 1.4 to 2.5 points at ff_hot_low and ff_cold_cap_wcs
-against the run with the bench window open, because the tail gates now start at their
-leakage offset above `gate_rep`. The low-power current, whose worst grid point is the
-open item of the current rows, was not run at the crossings. No row was missed at a
-crossing, so no crossing became a row of its own.
+The low-power loop gain at ff_hot_low holds by 3.9%. The coil's resistance at 85 C sets
+this margin, so the locked ss_hot corner, at the same supply and temperature, is as thin
+(2.056). The low-power current, whose worst grid point is ff at 85 C and 1.08 V, was not
+run at the crossings; the records at that point are doc/records/settled_long.txt and
+doc/records/mismatch_worst_grid.txt.

@@ -5,11 +5,15 @@ The block is a 2.4 GHz LC voltage-controlled oscillator for a Bluetooth Low Ener
 transceiver on IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply over
 -20 to 85 C. A pMOS cross-coupled pair with a pMOS tail drives a 5.2 nH centre-tapped coil
 of Q 12 outside the core. Adaptive gate biasing sets the tail: a five-transistor OTA (its own
-cell, `vco_ota`) drives a replica tail unit until the replica drain sits at the tail's own drain voltage, and the tail
-gates take the replica gate through 0.81 Mohm filters, so the core current follows the
-50 uA reference over process and temperature without trim. A settling window shorts the
+cell, `vco_ota`) drives a replica tail unit until the replica drain sits at the tail's own
+drain voltage. The replica's current is taken by a cascoded sink whose lower devices sit at
+the same drain voltage as the reference's, so it holds four times the reference down to a
+replica drain of about 0.2 V. The tail gates take the replica gate through 0.81 Mohm
+filters, so the core current follows the 50 uA reference over process, supply and
+temperature without trim. A settling window shorts the
 filters and the varactor-gate resistors for 1.8 to 3.9 us after every enable and range edge.
-AC-coupled inversion-mode pMOS varactors and a 3-bit binary cap_cmim bank tune the tank, a
+AC-coupled pMOS varactors, whose diffusions and n-well are one node on vtune (a MOS capacitor
+that is not yet the inversion-mode device with its well on vdd), and a 3-bit binary cap_cmim bank tune the tank, a
 peak clamp holds the swing under the oxide rating, and an AC-coupled source follower drives
 the divider. The core (`vco_core`) is drawn, and every figure below is taken with it
 extracted. The bias block, the OTA and the buffer are simulated from their schematics.
@@ -85,15 +89,17 @@ Results
 .. include:: results.rst
 
 The phase-noise figures are estimates. ngspice has no periodic noise analysis, so the
-estimate combines .noise at 64 held phases of the cycle, weighted by an impulse sensitivity
-function from charge injection at 16 phases at Vtune 0.15 V, with the common source node
+estimate combines .noise at 32 held phases of the cycle, weighted by an impulse sensitivity
+function from charge injection at 16 phases at Vtune 0.35 V, with the common source node
 held at its running value through an inductor. White noise enters through the phase mean of
-the ISF squared, and each device's flicker excess at the offset through the square of the
-phase mean of its signed effective ISF. The tank term is taken at Vtune 0.15 and 0.35 V,
-and the worse stands in at 0.6, 0.8 and 1.05 V. The core-current and varactor-gate terms
-come from settled runs and .noise at each of the five Vtune values, and the figure is the
-total at the worst of them. The tail's noise near DC is counted in both the tank and the
-core-current term, 0.6 to 0.7 dB on the pessimistic side in low-noise mode. The model row compares
+the ISF squared, and each device's flicker excess over its own white floor near DC through
+the square of the phase mean of its signed effective ISF. The tank term is taken at Vtune
+0.35 V and at 0.15 V (low-noise mode) or 0.6 V (low-power mode), where the tank record
+(make tank-record) puts the worst totals at typical, the second from the first set of
+injections scaled by the swing's charge. The core-current and varactor-gate terms come from
+settled runs and .noise at the same two values, and the figure is the worse total. The
+tail's noise near DC is counted in both the tank and the core-current term, on the
+pessimistic side. The model row compares
 the Verilog-A model with the extracted transistors at Vtune 0.6 V, codes 0, 4 and 7, both
 modes, a point that its fit never sees.
 

@@ -11,7 +11,9 @@ its result so far. Results name the run that gave them; the single-bench runs na
 there are listed in the design notes. The landed design was then reviewed from its netlists,
 design notes and the sign-off run's waveforms, with a check of the estimator against
 closed-form stand-ins (R21 to R30), and the amended plan was worked by hand by one more
-reviewer who had no part in it (R31 to R35).
+reviewer who had no part in it (R31 to R35). The first landing of those figures was read
+again with its netlists, records and the estimator (R36 to R42, R48, R49), and the amended
+plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +281,73 @@ reviewer who had no part in it (R31 to R35).
      - unmeasurable as first written
      - whole loop at the DC point broken at the OTA output, the replica loop alone at the oscillating point, the sign condition from settled runs
      - as R27; the locked margin rows take the worse of the two, 65.7 degrees worst (ff_cold, low-noise mode)
+   * - R36
+     - Low-power mode at ff, 85 C, 1.08 V: the oscillating source node sits at 0.276 V, the OTA's tail at 0.136 V and the replica sink's cascode has 31 mV across it, so the loop loses its gain and the core current settles 9.1% low; 26 of 30 mismatch samples there exceed 6%.
+     - a locked row missed
+     - the loop keeps its gain over the whole grid: sink devices out of triode at the lowest `repd`, four OTA saturation margins of 50 mV each
+     - single-bench runs of current_ln and current_lp over their grids at every corner: 1.04% and 1.16% worst (rows met). The cause was the sink, 7% short at 0.24 V, now a cascoded reference and sink with matched drain voltages (design notes, bias loop at the lowest source node). make mismatch-record at ff, 85 C, 1.08 V: worst 0.67% and 1.90% in 30 samples. The loop gain is 40 dB or more and the OTA margins 50 mV or more except at 1.08 V on ss and typical, where the OTA's output floor reads down to -111 mV and the loop gain 26.4 dB (rows bias_loop_gain and bias_ota_margin, in signoff/pending; design notes, OTA output floor at 1.08 V)
+   * - R37
+     - The 72 ns current bench reads the current while the loop still settles, and the 1 mV drift check passes.
+     - a row's figure off by 2.8 points
+     - a record to 400 ns at the current rows' worst grid points agreeing with CI within 0.3%
+     - make settled-long: 0.21% (low-power) and 0.03% (low-noise) of nominal between the 72 ns bench and the 380 to 400 ns mean at ff, 85 C, 1.08 V (doc/records/settled_long.txt)
+   * - R38
+     - The ISF rms follows the pushing, largest at the peaks where the pair is in triode; amplitude turned into phase costs up to 5.5 dB of the tank term.
+     - sets the low-noise miss
+     - a tank capacitance that does not follow the amplitude, then the clamp, with targets per mode
+     - open: the core redesign (signoff/pending, low_noise_mode)
+   * - R39
+     - The tank record scaled one injection set by the swing's charge to every Vtune, flattening a 1.5 dB spread.
+     - the worst Vtune chosen from a flattened record
+     - the record injects at each Vtune
+     - tcl/pn.tcl in tank mode injects at every Vtune and at the codes nearest 2402 and 2480 MHz; make tank-record at typical (doc/records/tank_tt_l?.txt); the other corners are not recorded (signoff/pending, tank_record)
+   * - R40
+     - A white-only oscillator whose noise is its coil gets a flicker term 7.5 dB under its white term, because the excess was taken over the density at the carrier.
+     - estimate pessimistic where white series noise dominates
+     - the excess over each device's own white floor near DC
+     - unit case of a white-only coil oscillator (tests/isf.test): no flicker term; the low-noise flicker term at typical fell from -121.0 to -123.5 dBc/Hz on one netlist
+   * - R41
+     - tcltest wrote three test files into the project's root, and they were committed.
+     - untidy tree; a stale file could be read
+     - tests write into a fresh temporary folder; the stray files removed
+     - tests/all.tcl and tests/scratch.test; `git status` stays clean after the tests
+   * - R42
+     - CI took 27.3 to 28.9 minutes on 8 cores, over the 25-minute budget.
+     - CI time-out on a smaller machine
+     - the held phases' Newton limit and phase count weighed against their error
+     - 32 held phases and no failing first Newton attempt, within 0.02 dB; the README's CPU table from the clean-clone run
+   * - R43
+     - At the ss_cold DC point `source` sits near 0.8 V, where a pMOS input pair cannot bias; the low end was lost in the sink's cascode.
+     - both first fixes of R36 would give up the ss_cold end
+     - nMOS input pair kept, sink devices out of triode, four margins of 50 mV, start-up sink ended on the replica's own current
+     - input floor 71.9 mV at ff, 85 C, 1.08 V and input ceiling 89 mV or more at every grid point (current benches); the output floor is missed at 1.08 V (R36). A start-up sink ended by a copy of the replica current was tried and released too early for the OTA's 3 uA to finish the start; the inverter on `repd` stays (design notes, start-up overshoot with the new sink; signoff/pending, startup_sink_sense)
+   * - R44
+     - One pushing target for both modes has no end point, because the pair alone gives about -30 MHz/mA and the varactor step up to -53 MHz/mA of either sign.
+     - would drive the redesign without an end
+     - targets per mode: low-noise ISF rms 0.8 and pushing 54 MHz/mA or less; low-power held by its tank line
+     - open: the core redesign
+   * - R45
+     - A clamp set at twice the DC source node never acts at typical, because the running node sits 0.1 to 0.3 V lower.
+     - the clamp would leave the pair in triode
+     - clamp set by a 50 mV margin on the pair's least source-drain voltage, referred to `source`
+     - open: the core redesign
+   * - R46
+     - The tail gates' leakage drift has a 17 to 25 us time constant that a 400 ns record cannot see.
+     - the 6% row judged on an unsettled figure
+     - covered as built: each bench starts the tail gates at `gate_rep` plus the DC point's offset at its own grid point
+     - the current benches print settled_tail_lp_offset_mv: 1.79 mV at ff, 85 C, 1.08 V in low-power mode (make settled-point)
+   * - R47
+     - A second injection set at another Vtune would add 30 to 40 CPU minutes to CI.
+     - CI time-out
+     - CI injects once at the worse of two Vtune values, scales to the other, and takes every term at those two alone
+     - pn_ln and pn_lp inject at 0.35 V and scale to 0.15 V (low-noise) or 0.6 V (low-power), from the tank record at typical
+   * - R48
+     - The README and the datasheet called the varactors inversion-mode, while their diffusions and well are one node on vtune.
+     - a datasheet claim the design does not meet
+     - the documents name the device as built
+     - README and doc/datasheet.rst name a D=S=B MOS capacitor on vtune until the wells go to vdd
+   * - R49
+     - With ideal linear varactors the ISF stays at 1.02 to 1.09 and the pushing flat, so the varactors alone carry 1.6 to 2.6 dB of the miss; the clamp does not conduct at typical.
+     - the varactor redesign alone would leave most of the miss
+     - a clamp that conducts below the knee first, the varactor bias second
+     - open: the core redesign

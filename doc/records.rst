@@ -28,6 +28,9 @@ gnuplot scripts in doc/plots/.
    * - make step-error
      - step_error.txt
      - the settled bench at code 4, Vtune 0.6 V at a 10 ps and a 2 ps maximum step, every corner in both modes
+   * - make settled-long
+     - settled_long.txt
+     - current_ln and current_lp to 400 ns with the tail gates held to 300 ns at ff, 85 C and 1.08 V, against the 72 ns benches at the same point
    * - make settled-point
      - settled_point.txt
      - current_ln and current_lp at the running state: the current rows' worst grid point and each corner at its own supply and temperature
@@ -55,8 +58,8 @@ The start-up runs gave 220 ns in low-noise mode and 130 ns in low-power mode to 
 final amplitude at typical. In low-noise mode the amplitude peaks 1.5% above its final value at
 257 ns, falls 8% below it within 5 ns as the tail gates step, and settles within 1% by 300 ns.
 
-The tuning-curve and start-up records predate the bias OTA's own cell and the benches'
-start at the running state (their first lines name their commits) and were not run again.
+The tuning-curve, start-up, phase-noise-offset, long and step-error records predate the new
+bias loop (their first lines name their commits) and were not run again.
 The phase-noise records were run again with the present estimator: -109.7 dBc/Hz in
 low-noise mode at Vtune 0.15 V and -114.1 dBc/Hz in low-power mode at 1 MHz, the same as
 the clean-clone sign-off run of commit a9be1cc, and -82.9 dBc/Hz at 100 kHz in low-noise
@@ -72,13 +75,23 @@ that drift.
 The step-error record reads the 10 ps step 3.1 to 4.2 MHz low in low-noise mode and 5.0 to
 5.2 MHz low in low-power mode against 2 ps.
 
-The settled-point record puts current_lp at 6.30% at its worst grid point, over the
-specification's 6%, and the low-noise and low-power errors at 1.96 to 3.48% at the corners'
-own supply and temperature. The mismatch record at ff, 85 C and 1.08 V gives 3.22 to 4.67%
-in low-noise mode and 5.67 to 7.30% in low-power mode, 26 of 30 samples over 6%, from the
-same cause (design notes, core current at the running state). The tank record holds typical and ss_hot in low-noise mode
-(-111.9 to -112.9 dBc/Hz over Vtune). Its ss_cold run failed on a held operating point, and
-the runs at ff_cold and in low-power mode at typical were stopped unfinished.
+The settled-point, settled-long and mismatch records were run again on the new bias loop
+(commit 3ebbaea, whose netlists are those of this landing). The settled-point record puts
+the core current within 0.01 to 1.16% of nominal at the current rows' worst grid point and
+at each corner's own supply and temperature. The settled-long record agrees with the 72 ns
+benches within 0.21% of nominal in low-power mode and 0.03% in low-noise mode at ff, 85 C
+and 1.08 V, where the last landing's bench read 6.30% against 9.1% settled. The mismatch
+record there gives 0.004 to 0.67% in low-noise mode and 0.56 to 1.90% in low-power mode over
+30 samples, against 5.67 to 7.30% before.
+
+The tank record, now with injections of its own at every Vtune, was run at typical in both
+modes (commit 213a457, the same netlists). Its totals at 1 MHz are worst at Vtune 0.35 V
+(-110.05 dBc/Hz) and 0.15 V (-110.11) in low-noise mode and at 0.35 V (-114.17) and 0.6 V
+(-115.04) in low-power mode, the Vtune values that CI's pn benches use. Scaling the
+injections of one Vtune to the others reads up to 2.5 dB optimistic against their own. The
+injection linearity is 11.95% in low-noise mode and 3.70% in low-power mode. The records of
+the last landing at ss_hot, ss_cold and ff_cold were made with the old estimator and are
+removed; the other corners are not recorded (signoff/pending, tank_record).
 
 Records of earlier work are doc/mode_changes.rst (make mode-changes) and doc/crossings.rst
 (make crossings).

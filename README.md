@@ -11,7 +11,8 @@ reference whatever the threshold and mobility. The tail gates take the replica g
 so the reference chain's noise stays off the tank, and a settling window shorts the filters
 and the varactor-gate resistors for 1.8 to 3.9 us after every enable and range edge. The
 range pin selects 2.0 mA (low-noise mode, receive) or 0.8 mA (low-power mode, listen).
-Inversion-mode pMOS varactors, AC coupled and biased through megohm resistors, and a 3-bit
+pMOS varactors (MOS capacitors with diffusions and well on vtune, not yet inversion-mode),
+AC coupled and biased through megohm resistors, and a 3-bit
 binary cap_cmim bank tune it, a peak clamp holds the swing under the oxide rating, and an
 AC-coupled source follower drives the divider. The core is drawn (layout/vco_core.tcl) and
 every bench simulates it extracted.
@@ -141,21 +142,20 @@ must fail on it. Each patch's first lines say that it is a deliberate test bug.
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/ota_inputs_swapped.patch` | the inputs of the bias OTA (`vco_ota`) swapped, so the replica loop is positive feedback | the low-power loop gain row (signoff/vco.toml) |
+| `tests/faults/sink_device_missing.patch` | one of the four replica sink devices left out, so the bias loop sets the core current a quarter low | the low-power current row (signoff/vco.toml) |
 | `tests/faults/bank_bit2_doubled.patch` | bit 2 of the band bank drawn with eight capacitors a side in place of four, in the schematic and the layout alike | the typical carrier row (signoff/vco.toml); the model bench fits 399 fF for code 4 in place of 146 fF |
 | `tests/faults/pair_gate_to_own_drain.patch` | the gates of half the pair wired to their own drain in the layout | LVS (signoff/vco_core.toml) |
+| `tests/faults/ota_inputs_swapped.patch` | the inputs of the bias OTA (`vco_ota`) swapped | not caught cleanly, so it is not in sign-off and stands in `signoff/pending` |
 
-The OTA fault takes the low-power loop gain at ss_hot to 1.84 (a single-bench run of
-loopgain at every corner on a patched copy). It also reads 43.7% at -20 C and 1.32 V on the
-low-noise current row at typical, but at ff_cold, -20 C and 1.32 V its run stops on the
-unsettled tail gates, so that row ends in an error and not a miss (the clean-clone run of
-commit a9be1cc), which is why the fault is aimed at the loop gain. The bank fault puts code 4 at Vtune 0.6 V at
-2244.2 MHz at typical, under the band (a single-bench run of osc at tt on a patched copy).
-It was caught by the low-power overlap row until this landing, which moved it to the typical
-carrier row, a single 420 ns run in place of the tuning bench at four corners. On the same
-fault the low-power overlap row fails at every corner (-19.8% at tt, -30.8% at ss_cold,
--34.8% at ss_hot and -4.4% at ff_cold, against 20% or more), because codes 3 and 4 no longer
-meet (single-bench runs of tune_lp at each corner on a patched copy of commit d219512).
+The sink fault reads 20.4 to 22.2% on the low-power current row at ss_cold and ff_cold
+(single-bench runs of current_lp on a patched copy). The OTA fault was aimed at the
+low-power loop gain, which it now takes only from 2.056 to 1.973 at ss_hot, while its DC
+point at ss_cold fails Newton, gmin and source stepping and was still in ngspice's
+transient operating point after 16 minutes. With the OTA swapped the start-up sink and the
+inverter on `repd` hold the replica near its current on their own, so osc at typical reads
+2419.9 MHz and 1241 mV, as the clean design does (single-bench runs of loopgain and osc on a
+patched copy). The patch stays in tests/faults as a listed miss until the start-up sink no
+longer regulates the loop.
 
 ## Pins
 
