@@ -70,15 +70,17 @@ Operating modes
      - high
      - low-noise (receive)
      - 2.0 mA
-     - 3.45 mW
+     - 3.56 mW
    * - high
      - low
      - low-power (listen)
      - 0.8 mA
-     - 2.02 mW
+     - 2.09 mW
 
-After en rises, the amplitude reaches 90% of its final value within 280 ns at every corner
-(code 7, both Vtune ends). Range and en may change while the VCO runs. The current and the
+After en rises, the amplitude reaches 90% of its final value within 314 ns at every corner
+(code 7, both Vtune ends). The start-up sink overshoots the replica gate by about 24 mV, so
+the carrier reaches its running value about 700 ns after en at typical (design notes,
+start-up overshoot with the new sink). Range and en may change while the VCO runs. The current and the
 amplitude recover within 1 us of every edge, including en held low for 200 ns
 (doc/mode_changes.rst). The band code selects one of eight overlapping bands. The
 synthesizer picks the code, which is not part of this block.
@@ -165,9 +167,9 @@ each corner from 20 transistor runs of the extracted core: low-power mode at cod
 starts three Gauss-Newton steps on simulated runs of the model. The bench prints the
 parameters, the residual at each fit point and the error at each check point.
 
-The worst error at Vtune 0.6 V is 0.36% at typical, 0.42% at ss_cold, 0.47% at ss_hot and
-0.71% at ff_cold, against the specification's 1% (the clean-clone sign-off run of commit
-a9be1cc). It is largest in low-noise mode at code 0
+The worst error at Vtune 0.6 V is 0.34% at typical, 0.45% at ss_cold, 0.48% at ss_hot and
+0.72% at ff_cold, against the specification's 1% (the clean-clone sign-off run of commit
+8a1fd64). It is largest in low-noise mode at code 0
 or 7, because the model's low-noise capacitance and tank loss are one figure each, fitted at
 code 4.
 
@@ -185,12 +187,13 @@ Sign-off status
 ---------------
 
 `signoff run signoff/vco.toml` ends in SIGNOFF OPEN in the clean-clone run of commit
-a9be1cc, and `signoff run signoff/vco_core.toml` in SIGNOFF PASS. Two rows of the
-specification are missed and stand in signoff/pending. The low-noise phase noise reads
--109.7 dBc/Hz at typical against -110 (-110.15 to -110.38 at the other corners) once the
-flicker, the tank term at the worst Vtune and the running source node are counted. The
-low-power core current error reads 6.30% at ff, 85 C and 1.08 V and 6.01% at 1.32 V against
-6%, where the oscillating source node reaches the bias loop's input floor, and a run held to
-its settled state there reads 9.1%. The block is not signed off. The 100 kHz phase-noise
-figure, a stretch goal of the specification, is printed as unmet (-82.9 against
--85 dBc/Hz) and gates nothing.
+8a1fd64, and `signoff run signoff/vco_core.toml` in SIGNOFF PASS. Every row of the
+specification is met at every corner. The low-noise phase noise meets -110 dBc/Hz by
+0.05 dB at typical (-110.05, and -110.28 to -111.35 at the other corners), which leaves no
+margin for the estimate's own error. The core current holds within 1.16% of nominal over
+every corner, supply and temperature. The project's own rows on the bias loop's DC gain
+(40 dB) and the OTA's saturation margin (50 mV) miss at 1.08 V on the slow and typical
+corners, where the OTA's output cannot reach the replica gate with its inputs at the source
+node: 26.4 dB and -111 mV at ss, 85 C. They stand in signoff/pending, and the block is not
+signed off. The 100 kHz phase-noise figure, a stretch goal of the specification, is printed
+as unmet (-83.4 against -85 dBc/Hz) and gates nothing.

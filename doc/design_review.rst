@@ -207,7 +207,7 @@ plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
      - Low-noise mode at typical, code 4, Vtune 0.6 V swings 1.82 times the low-power swing for 2.5 times the current. The pair is in triode at the peaks, sets 78% of the tank term and raises the ISF, so low-noise mode is the noisier one at three corners of four.
      - the mode misses its purpose; thin margin on the main figure
      - the peak clamp limits at the peaks below the knee, low-noise mode 2 dB under low-power mode's worst corner, a recorded knee sweep
-     - open: the core redesign with the clamp rule, listed in signoff/pending (low_noise_mode)
+     - open: the core redesign with the clamp rule, listed in signoff/pending (low_noise_mode). The clean-clone sign-off run of commit 8a1fd64 meets the main figure by 0.05 dB at typical (-110.05 dBc/Hz) against -113.9 in low-power mode there, so the mode is still the noisier one
    * - R22
      - Low-power mode at Vtune 0.15 V: Kvco +5 to +13 MHz/V at every corner, because the varactors are D=S=B capacitors on vtune whose gates reach accumulation.
      - positive feedback for a PLL near the rail
@@ -257,10 +257,11 @@ plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
      - Class-C pair bias at ff_cold, low-noise, code 0 puts the off device's drain-source voltage over 1.5 V and cuts the low-power loop gain under 2.
      - would break two rows
      - struck from the levers
-     - stress and loop-gain rows (the clean-clone sign-off run of commit a9be1cc: the largest
-       drain-source voltage is 1.40 V in low-noise mode at ss_cold, 6.5% under the 1.5 V
-       rating and at the plan's 1.4 V target, which the clamp of R21 is to lower; the
-       low-power loop gain is 2.012 at ss_hot, as R30)
+     - stress and loop-gain rows (the clean-clone sign-off run of commit 8a1fd64: the largest
+       drain-source voltage is 1.43 V in low-noise mode at ss_cold, 4.6% under the 1.5 V
+       rating and over the plan's 1.4 V target, up from 1.40 V because the core current no
+       longer runs 2 to 3% low; the clamp of R21 is to lower it. The low-power loop gain is
+       2.056 at ss_hot, 2.8% over its limit, as R30)
    * - R32
      - One Q-12 coil serves 2.0 and 0.8 mA and a 2.4 times spread of tank resistance, so the targets for loop gain, mode noise and mode shift cannot all be met at once.
      - targets not reachable together
@@ -285,7 +286,7 @@ plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
      - Low-power mode at ff, 85 C, 1.08 V: the oscillating source node sits at 0.276 V, the OTA's tail at 0.136 V and the replica sink's cascode has 31 mV across it, so the loop loses its gain and the core current settles 9.1% low; 26 of 30 mismatch samples there exceed 6%.
      - a locked row missed
      - the loop keeps its gain over the whole grid: sink devices out of triode at the lowest `repd`, four OTA saturation margins of 50 mV each
-     - single-bench runs of current_ln and current_lp over their grids at every corner: 1.04% and 1.16% worst (rows met). The cause was the sink, 7% short at 0.24 V, now a cascoded reference and sink with matched drain voltages (design notes, bias loop at the lowest source node). make mismatch-record at ff, 85 C, 1.08 V: worst 0.67% and 1.90% in 30 samples. The loop gain is 40 dB or more and the OTA margins 50 mV or more except at 1.08 V on ss and typical, where the OTA's output floor reads down to -111 mV and the loop gain 26.4 dB (rows bias_loop_gain and bias_ota_margin, in signoff/pending; design notes, OTA output floor at 1.08 V)
+     - the clean-clone sign-off run of commit 8a1fd64: 1.04% and 1.16% worst over the grids at every corner (rows met). The cause was the sink, 7% short at 0.24 V, now a cascoded reference and sink with matched drain voltages (design notes, bias loop at the lowest source node). make mismatch-record at ff, 85 C, 1.08 V: worst 0.67% and 1.90% in 30 samples. The loop gain is 40 dB or more and the OTA margins 50 mV or more except at 1.08 V on ss and typical, where the OTA's output floor reads down to -111 mV and the loop gain 26.4 dB (rows bias_loop_gain and bias_ota_margin, in signoff/pending; design notes, OTA output floor at 1.08 V)
    * - R37
      - The 72 ns current bench reads the current while the loop still settles, and the 1 mV drift check passes.
      - a row's figure off by 2.8 points
@@ -315,7 +316,7 @@ plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
      - CI took 27.3 to 28.9 minutes on 8 cores, over the 25-minute budget.
      - CI time-out on a smaller machine
      - the held phases' Newton limit and phase count weighed against their error
-     - 32 held phases and no failing first Newton attempt, within 0.02 dB; the README's CPU table from the clean-clone run
+     - 32 held phases and no failing first Newton attempt, within 0.02 dB: the phase-noise benches took 2794 s against 4635 s. The clean-clone run of commit 8a1fd64 took 27.1 minutes and 196.8 CPU minutes, still over 25 (signoff/pending, ci_time); the README's CPU table
    * - R43
      - At the ss_cold DC point `source` sits near 0.8 V, where a pMOS input pair cannot bias; the low end was lost in the sink's cascode.
      - both first fixes of R36 would give up the ss_cold end

@@ -7,8 +7,10 @@ listen paths of a Bluetooth Low Energy radio on IHP SG13G2, built from sg13_lv d
 adaptive gate biasing: a replica tail unit carries a copy of the reference current, and a
 five-transistor OTA (`vco_ota`, a cell of its own) drives the replica's gate until the
 replica drain sits at the tail's own drain voltage, so the core current follows the
-reference whatever the threshold and mobility. The tail gates take the replica gate through 0.81 Mohm filters into 23 to 26 pF,
-so the reference chain's noise stays off the tank, and a settling window shorts the filters
+reference whatever the threshold and mobility. A cascoded sink, whose lower devices sit at
+the reference's own drain voltage, takes four times the reference from the replica down to
+a replica drain of about 0.2 V. The tail gates take the replica gate through 0.81 Mohm
+filters into 23 to 26 pF, so the reference chain's noise stays off the tank, and a settling window shorts the filters
 and the varactor-gate resistors for 1.8 to 3.9 us after every enable and range edge. The
 range pin selects 2.0 mA (low-noise mode, receive) or 0.8 mA (low-power mode, listen).
 pMOS varactors (MOS capacitors with diffusions and well on vtune, not yet inversion-mode),
@@ -33,39 +35,42 @@ every bench simulates it extracted.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit a9be1cc on 2026-12-23 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
+commit 8a1fd64 on 2026-12-24 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
 extracted (fingers merged, coupling of 0.1 fF and more, and the drawn tank wiring in series
 with each branch) and `vco_bias`, `vco_ota` and `vco_buffer` from their schematics with
 estimated wire loads. Benches from the DC point keep the settling window shut and start with
 the tail gates at `gate_rep` plus their leakage offset and the varactor gates at their
 running mean. "Worst" is the worst of tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Phase-noise figures are estimates: ngspice has
-no periodic noise analysis, so they combine .noise at 64 held phases of the cycle, weighted
+no periodic noise analysis, so they combine .noise at 32 held phases of the cycle, weighted
 by an impulse sensitivity function from charge injection at 16 phases, with the flicker
-excess of each device through its signed effective ISF, the core-current and varactor-gate
-terms from settled runs and .noise, and the tank term at Vtune 0.15 and 0.35 V. doc/datasheet.rst
-holds the full table at every corner.
+excess of each device over its own white floor through its signed effective ISF, and the
+core-current and varactor-gate terms from settled runs and .noise, at the two Vtune values
+where the tank record at typical puts the worst totals. doc/datasheet.rst holds the full
+table at every corner.
 
 | row | limit | typical | worst |
 |---|---|---|---|
-| carrier, low-noise, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2437.0 MHz | (typical only) |
-| buffer output from enable, low-noise | 300 mV pp or more | 1262 mV | 1063 mV (ss_hot) |
-| band coverage margin, low-noise / low-power | 0 MHz or more | 24.2 / 38.6 MHz | 19.4 MHz (ss_cold) / 23.0 MHz (ff_cold) |
-| least band overlap, low-noise / low-power | 20% or more | 79.4 / 80.9% | 75.6% (ss_cold) / 77.8% (ss_hot) |
-| phase noise at 1 MHz, low-noise (estimate) | -110 dBc/Hz or better | -109.7 dBc/Hz, unmet | -109.7 dBc/Hz (tt), unmet |
-| phase noise at 1 MHz, low-power (estimate) | -104 dBc/Hz or better | -114.1 dBc/Hz | -110.6 dBc/Hz (ff_cold) |
-| phase noise at 100 kHz, low-noise (estimate, stretch) | -85 dBc/Hz or better | -82.9 dBc/Hz, unmet | (typical only) |
-| core current error over supply and temperature, low-noise / low-power | 6% or less | 3.06 / 4.22% | 3.92% / 6.30% (ff_cold, 85 C, 1.08 V), unmet |
-| core current error over 30 mismatch samples at typical, low-noise / low-power | 6% or less | 3.24 / 4.51% | (typical only) |
-| small-signal loop gain, low-noise / low-power | 2 or more | 5.16 / 2.77 | 3.77 / 2.01 (ss_hot) |
-| enable to 90% amplitude, low-noise / low-power | 1000 ns or less | 220 / 130 ns | 280 / 170 ns (ss_hot) |
-| bias loop phase margin, low-noise / low-power | 50 degrees or more | 73.9 / 79.4 degrees | 65.7 / 73.5 degrees (ff_cold) |
-| bias loop sign, tail path over replica path, low-noise / low-power (the project's own row) | 1 or less | 0.035 / 0.024 | 0.039 (ss_hot) / 0.031 (ff_cold) |
-| buffer output, low-power, worse tuning extreme | 300 mV pp or more | 800 mV | 612 mV (ss_hot) |
-| supply power, low-noise / low-power | 9 / 6 mW or less | 3.45 / 2.02 mW | (typical only) |
-| model frequency error at Vtune 0.6 V, codes 0, 4, 7, both modes | 1% or less | 0.36% | 0.71% (ff_cold) |
-| largest oxide voltage, low-noise / low-power (the project's own row) | 1.65 V or less | 1.30 / 1.20 V | 1.40 V (ss_cold) / 1.32 V (ff_cold) |
-| largest drain-source voltage, low-noise / low-power (the project's own row) | 1.5 V or less | 1.20 / 0.94 V | 1.40 V (ss_cold) / 1.00 V (ff_cold) |
+| carrier, low-noise, code 4, Vtune 0.6 V | 2400 to 2483.5 MHz | 2422.7 MHz | (typical only) |
+| buffer output from enable, low-noise | 300 mV pp or more | 1236 mV | 872 mV (ss_cold) |
+| band coverage margin, low-noise / low-power | 0 MHz or more | 22.6 / 37.5 MHz | 18.0 MHz (ss_cold) / 24.5 MHz (ff_cold) |
+| least band overlap, low-noise / low-power | 20% or more | 79.0 / 81.0% | 75.1% (ss_cold) / 77.8% (ss_hot) |
+| phase noise at 1 MHz, low-noise (estimate) | -110 dBc/Hz or better | -110.05 dBc/Hz | -110.05 dBc/Hz (tt) |
+| phase noise at 1 MHz, low-power (estimate) | -104 dBc/Hz or better | -113.9 dBc/Hz | -110.0 dBc/Hz (ff_cold) |
+| phase noise at 100 kHz, low-noise (estimate, stretch) | -85 dBc/Hz or better | -83.4 dBc/Hz, unmet | (typical only) |
+| core current error over supply and temperature, low-noise / low-power | 6% or less | 0.92 / 0.53% | 1.04% (ss_cold, -20 C, 1.08 V) / 1.16% (ff_cold, 85 C, 1.08 V) |
+| core current error over 30 mismatch samples at typical, low-noise / low-power | 6% or less | 1.31 / 1.40% | (typical only) |
+| small-signal loop gain, low-noise / low-power | 2 or more | 5.27 / 2.83 | 3.83 / 2.056 (ss_hot) |
+| enable to 90% amplitude, low-noise / low-power | 1000 ns or less | 238 / 142 ns | 314 / 195 ns (ss_cold) |
+| bias loop phase margin, low-noise / low-power | 50 degrees or more | 67.9 / 68.7 degrees | 61.0 / 62.6 degrees (ff_cold) |
+| bias loop sign, tail path over replica path, low-noise / low-power (the project's own row) | 1 or less | 0.042 / 0.018 | 0.053 / 0.021 (ff_cold) |
+| bias loop DC gain, settled, low-noise / low-power (the project's own row) | 40 dB or more | 36.6 / 45.6 dB (85 C, 1.08 V) | 26.4 / 39.8 dB (ss_cold, 85 C, 1.08 V), unmet |
+| OTA saturation margin, low-noise / low-power (the project's own row) | 50 mV or more | -73.9 / -28.0 mV (85 C, 1.08 V) | -111 / -88 mV (ss_cold, 85 C, 1.08 V), unmet |
+| buffer output, low-power, worse tuning extreme | 300 mV pp or more | 807 mV | 629 mV (ss_hot) |
+| supply power, low-noise / low-power | 9 / 6 mW or less | 3.56 / 2.09 mW | (typical only) |
+| model frequency error at Vtune 0.6 V, codes 0, 4, 7, both modes | 1% or less | 0.34% | 0.72% (ff_cold) |
+| largest oxide voltage, low-noise / low-power (the project's own row) | 1.65 V or less | 1.31 / 1.20 V | 1.43 V (ss_cold) / 1.32 V (ff_cold) |
+| largest drain-source voltage, low-noise / low-power (the project's own row) | 1.5 V or less | 1.23 / 0.92 V | 1.43 V (ss_cold) / 1.00 V (ff_cold) |
 | coil Q at 2.44 GHz, 27 C (the project's own row) | 11.9 to 12.1 | 12.00 | |
 
 The stress rows are taken from the tuning runs, over every code at both Vtune ends, and
@@ -76,25 +81,26 @@ the biased pair to the loss of the tank with the VCO disabled, both from .ac at 
 at the frequency where the active tank's susceptance is zero. The bias loop margin is the
 worse of the whole loop at the DC point, broken at the OTA output with the replica and the
 tail paths live, and the replica loop alone at the oscillating point with `source` held.
+The bias loop's DC gain and the OTA's saturation margins come from the devices' operating
+points at the DC point and at the settled end of every current run.
 
-In low-noise mode the phase-noise estimate is set by the tank term at Vtune 0.15 V (-110.4
-to -111.1 dBc/Hz over the corners, ISF rms 1.00 to 1.34) and the core-current term (-118.3
-to -119.3 dBc/Hz). The flicker excess adds -120.0 to -126.0 dBc/Hz inside the tank term, and
-the tail's noise near DC is counted in both terms, 0.57 to 0.70 dB on the pessimistic side.
-In low-power mode the varactor-gate term (-119.1 to -124.0 dBc/Hz at Vtune 0.6 V) is the
-second largest. The 100 kHz stretch row stays unmet because the noise of the bias resistors
-above their RC corner falls only as 1/f, so both slow terms rise by 40 dB a decade below
-1 MHz.
+The core current now holds within 1.16% of nominal over every corner, supply and
+temperature, where the last landing read 6.30% (9.1% settled) at ff, 85 C and 1.08 V. The
+cause was the replica sink, which left saturation at the low source node of that point;
+its lower devices now sit at the reference's own drain voltage (design notes, bias loop at
+the lowest source node). The low-noise phase noise meets -110 dBc/Hz at every corner, by
+0.05 dB at typical. That is a hair: low-noise mode is still the noisier mode at typical,
+and the core redesign that makes it the quieter one stands in signoff/pending. The 100 kHz
+stretch row stays unmet, because the noise of the bias resistors above their RC corner falls
+only as 1/f, so both slow terms rise by 40 dB a decade below 1 MHz.
 
-`signoff run signoff/vco.toml` ends in SIGNOFF OPEN: every row but two is met at every
-corner, both planted circuit faults are caught, and the two rows that are missed stand in
-`signoff/pending` with their figures and causes. The low-noise phase noise misses -110 dBc/Hz
-at typical by 0.26 dB and meets it by 0.15 to 0.38 dB elsewhere, once the flicker, the tank
-term at the worst Vtune and the running source node are counted. The low-power current
-misses 6% at ff, 85 C and 1.08 V, where the oscillating source node reaches the bias loop's
-input floor (design notes, core current at the running state). Neither is signed off. The
-100 kHz stretch row is printed as unmet and gates nothing. `signoff run
-signoff/vco_core.toml` ends in SIGNOFF PASS (DRC clean in the kit's KLayout deck, LVS
+`signoff run signoff/vco.toml` ends in SIGNOFF OPEN: every row of the specification is met
+at every corner and both planted circuit faults are caught, and the project's own rows on
+the bias loop's DC gain and the OTA's saturation margin miss at 1.08 V on the slow and
+typical corners, where a five-transistor OTA cannot drive the replica gate 0.75 V under vdd
+while its inputs sit at the source node (design notes, OTA output floor at 1.08 V). They
+stand in `signoff/pending` with their figures, and the block is not signed off. `signoff
+run signoff/vco_core.toml` ends in SIGNOFF PASS (DRC clean in the kit's KLayout deck, LVS
 matched, the core's tank capacitance row met and the planted layout fault caught).
 
 ## Use
@@ -185,37 +191,33 @@ longer regulates the loop.
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone of commit a9be1cc took 28.9 minutes of wall time on
-8 cores (2026-12-23), with 209.5 CPU minutes: 26.6 minutes for the VCO's rows, 2.2 minutes
-for its two planted faults, and under a minute for the build, the unit tests and the drawn
-core's configuration. That is over the 25-minute budget, and it stands in signoff/pending.
-The table gives each bench's wall seconds per run from the same run, summed over its runs,
-with more simulations than cores running at most times, so these are upper figures of its
-CPU time. One ngspice thread a run, trapezoidal integration with a 10 ps maximum step,
+The whole `.ci/run` on a clean clone of commit 8a1fd64 took 27.1 minutes of wall time on
+8 cores (2026-12-24, with an empty HOME), with 196.8 CPU minutes: 24.8 minutes for the VCO's
+rows, 1.7 minutes for its two planted faults, and under a minute for the build, the unit
+tests and the drawn core's configuration. That is over the 25-minute budget, and it stands
+in signoff/pending. A 2-core machine would need about 100 minutes, under CI's 120-minute
+stop. The table gives each bench's wall seconds per run from the same run, summed over its
+runs, with more simulations than cores running at most times, so these are upper figures of
+its CPU time. One ngspice thread a run, trapezoidal integration with a 10 ps maximum step,
 reltol 1e-4.
 
-| bench | runs | simulated per run | wall s, all runs | change against commit d219512 |
+| bench | runs | simulated per run | wall s, all runs | change against commit a9be1cc |
 |---|---|---|---|---|
-| pn_ln, pn_lp | 8 | the code search, 3 injection runs and 2 steady runs per Vtune value (72 ns each), then .noise at 64 held phases with a Newton limit of 1000 | 4635 | +1280: held phases with the device list and a Newton limit of 1000, fewer injection runs |
-| tune_ln, tune_lp | 8 | 16 runs of 72 ns | 2177 | +378: the start's holds and the record from 0 ns |
-| current_ln, current_lp | 92 | 72 ns | 1412 | +183 |
-| startup_ln, startup_lp | 8 | 2 runs of 420 ns and a settled run a Vtune end | 1495 | +408: the settled final amplitude |
-| model | 4 | 20 runs of 72 ns in two ngspice runs side by side, then the model | 991 | +275 |
-| replica | 4 | .ac at the DC point and at the oscillating point in both modes, and 4 settled sign runs | 503 | +233: the whole loop and the sign runs |
-| osc | 4 | 420 ns | 463 | +141 |
-| buffer | 4 | 2 runs of 72 ns | 113 | +22 |
-| power | 1 | 2 runs of 72 ns | 41 | +11 |
-| loopgain, coil | 5 | .ac only | 27 | +3 |
-| planted faults (vco.toml) | 2 | current_ln at every corner (now loopgain); osc at typical after a layout build | 129 of wall time | -57: the bank fault moved from tune_lp at four corners to osc at typical |
+| pn_ln, pn_lp | 8 | the code search, one injection set at Vtune 0.35 V and 2 steady runs per Vtune value at two values (72 ns each), then .noise at 32 held phases without the failing first Newton attempt | 2794 | -1841: two Vtune values, 32 phases, noopiter |
+| tune_ln, tune_lp | 8 | 16 runs of 72 ns | 2299 | +122 |
+| startup_ln, startup_lp | 8 | 2 runs of 420 ns and a settled run a Vtune end | 1810 | +315 |
+| current_ln, current_lp | 92 | 72 ns, with the bias loop's operating points | 1597 | +185 |
+| model | 4 | 20 runs of 72 ns in two ngspice runs side by side, then the model | 1178 | +187 |
+| replica | 4 | .ac at the DC point and at the oscillating point in both modes, and 4 settled sign runs of 96 ns | 794 | +291: sign runs recorded from 84 ns |
+| osc | 4 | 420 ns | 407 | -56 |
+| buffer | 4 | 2 runs of 72 ns | 122 | +9 |
+| power | 1 | 2 runs of 72 ns | 38 | -3 |
+| loopgain, coil | 5 | .ac only | 34 | +7 |
+| planted faults (vco.toml) | 2 | current_lp over its grid at every corner (sink fault); osc at typical after a layout build (bank fault) | 102 of wall time | -27: the sink fault in place of the OTA fault |
 
-The benches sum to about 198 minutes of wall time, about 209 CPU minutes with the model
-bench's second process and the faults, over the 200 planned. A 2-core machine would need
-about 105 minutes, close to CI's 120-minute stop. The clean-clone run of commit 3f072b5, which aims the OTA
-fault at the low-power loop gain (a .ac bench of about 30 s) in place of current_ln over its
-grid, ended with exit 0, 141 tests passed and 0 failed, SIGNOFF OPEN on signoff/vco.toml with
-both faults caught in 94 s, and SIGNOFF PASS on signoff/vco_core.toml. It took 32.0 minutes
-and 213.7 CPU minutes, because two phase-noise record runs (make pn-offsets) shared the
-machine for its first 20 minutes, so its time is not the table's.
+The benches sum to about 185 minutes of wall time. The benches whose decks did not change
+(startup, tune, model) rose by 5 to 21% against commit a9be1cc. The bias block now has more
+devices, and run-to-run spread of the machine adds to it; the two were not separated.
 
 ## Design notes and review
 
