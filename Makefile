@@ -205,16 +205,22 @@ SETTLED_POINTS := ff_cold:85:1.08:current_lp tt:27:1.2:current_ln tt:27:1.2:curr
 	ss_cold:-20:1.08:current_ln ss_cold:-20:1.08:current_lp ss_hot:85:1.08:current_ln \
 	ss_hot:85:1.08:current_lp ff_cold:-20:1.32:current_ln ff_cold:-20:1.32:current_lp
 
-settled-point: netlists layout model
+# single-bench runs at grid points given as corner:temp:vdd:bench, and their record; a failed run
+# is recorded: $(call point_record,POINTS,KIND,RECORD)
+define point_record
 	@mkdir -p build/records doc/records
-	for point in $(SETTLED_POINTS); do echo $$point | tr : ' '; done | \
+	for point in $(1); do echo $$point | tr : ' '; done | \
 	xargs -P $(STEP_JOBS) -L 1 sh -c 'run=build/records/settled_$$0_$$1_$$2_$$3; \
 		signoff sim signoff/vco.toml $$3 --corner $$0 --at temp=$$1 --at vdd=$$2 --samples 0 -j 1 --out $$run \
 			> $$run.log 2>&1 || echo "$$3 at $$0, $$1 C, $$2 V failed" >> $$run.log'
-	tclsh tcl/bench_record.tcl settled-point doc/records/settled_point.txt \
-		$$(for point in $(SETTLED_POINTS); do echo $$point | tr : ' '; done | \
+	tclsh tcl/bench_record.tcl $(2) $(3) \
+		$$(for point in $(1); do echo $$point | tr : ' '; done | \
 			while read corner temp vdd bench; do echo build/records/settled_$${corner}_$${temp}_$${vdd}_$$bench/spec/$$bench/*; done)
-	cat doc/records/settled_point.txt
+	cat $(3)
+endef
+
+settled-point: netlists layout model
+	$(call point_record,$(SETTLED_POINTS),settled-point,doc/records/settled_point.txt)
 
 # the core current to 400 ns with the tail gates held to 300 ns, against the 72 ns bench at the same
 # point, at each current row's worst grid point (ff, 85 C, 1.08 V in both modes); a failed run is recorded
@@ -224,12 +230,4 @@ SETTLED_LONG_RUNS := ff_cold:85:1.08:settled_long_lp ff_cold:85:1.08:current_lp 
 .PHONY: settled-long
 
 settled-long: netlists layout model
-	@mkdir -p build/records doc/records
-	for run in $(SETTLED_LONG_RUNS); do echo $$run | tr : ' '; done | \
-	xargs -P $(STEP_JOBS) -L 1 sh -c 'run=build/records/settled_$$0_$$1_$$2_$$3; \
-		signoff sim signoff/vco.toml $$3 --corner $$0 --at temp=$$1 --at vdd=$$2 --samples 0 -j 1 --out $$run \
-			> $$run.log 2>&1 || echo "$$3 at $$0, $$1 C, $$2 V failed" >> $$run.log'
-	tclsh tcl/bench_record.tcl settled-long doc/records/settled_long.txt \
-		$$(for run in $(SETTLED_LONG_RUNS); do echo $$run | tr : ' '; done | \
-			while read corner temp vdd bench; do echo build/records/settled_$${corner}_$${temp}_$${vdd}_$$bench/spec/$$bench/*; done); \
-	cat doc/records/settled_long.txt
+	$(call point_record,$(SETTLED_LONG_RUNS),settled-long,doc/records/settled_long.txt)
