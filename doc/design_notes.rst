@@ -626,9 +626,10 @@ The new sink holds `repd` near 0 V until the replica passes 200 uA, then `repd` 
 replica and tail gates at 2.4 V/us. `gate_rep` ends 24 mV under its final value and `repd`
 rises to 0.9 V, above the OTA's input range, so the OTA returns it at its 3 uA over about
 400 ns. osc at typical read 2420.4 MHz at 420 ns against a running carrier of 2431.6 MHz
-(a scratch copy of osc to 1 us). A 12.5 uA cascode bias made it slower, because its 5 pF
-bypass recovered from the start's kick in about 90 ns. At 50 uA the carrier at 420 ns is
-2422.7 MHz and the running value is reached by 700 ns.
+(a scratch copy of osc to 1 us). With the cascode bias at 12.5 uA the carrier at 420 ns was 2420.4 MHz
+and the buffer swing 1158 mV, because its 5 pF bypass on about 13 kohm (a time constant of
+about 90 ns, by hand) also recovers from the start's kick. At 50 uA they are 2422.7 MHz and
+1236 mV, and the running carrier is reached by about 700 ns.
 
 Three other attempts were run on scratch copies of osc to 1 us at typical and not kept. A
 start-up sink ended by a copy of the replica current against 80% of its value (the review's
