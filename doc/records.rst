@@ -58,8 +58,8 @@ The start-up runs gave 220 ns in low-noise mode and 130 ns in low-power mode to 
 final amplitude at typical. In low-noise mode the amplitude peaks 1.5% above its final value at
 257 ns, falls 8% below it within 5 ns as the tail gates step, and settles within 1% by 300 ns.
 
-The tuning-curve, start-up, phase-noise-offset, long and step-error records predate the new
-bias loop (their first lines name their commits) and were not run again.
+The tuning-curve, start-up, phase-noise-offset and long records predate the new bias loop
+(their first lines name their commits) and were not run again.
 The phase-noise records were run again with the present estimator: -109.7 dBc/Hz in
 low-noise mode at Vtune 0.15 V and -114.1 dBc/Hz in low-power mode at 1 MHz, the same as
 the clean-clone sign-off run of commit a9be1cc, and -82.9 dBc/Hz at 100 kHz in low-noise
@@ -72,8 +72,9 @@ still rising at 12 us. The varactor gates drift below `varbias` at the simulator
 1e-4 (design notes, varactor gates off their running mean), so the records' carriers carry
 that drift.
 
-The step-error record reads the 10 ps step 3.1 to 4.2 MHz low in low-noise mode and 5.0 to
-5.2 MHz low in low-power mode against 2 ps.
+The step-error record, run again on the new bias loop (commit 428a1c4), reads the
+10 ps step 3.1 to 4.1 MHz low in low-noise mode and 5.0 to 5.1 MHz low in low-power mode
+against 2 ps, under the coverage margins of 18.0 MHz or more.
 
 The settled-point, settled-long and mismatch records were run again on the new bias loop
 (commit 3ebbaea, whose netlists are those of this landing). The settled-point record puts
