@@ -301,7 +301,7 @@ plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
      - The tank record scaled one injection set by the swing's charge to every Vtune, flattening a 1.5 dB spread.
      - the worst Vtune chosen from a flattened record
      - the record injects at each Vtune
-     - tcl/pn.tcl in tank mode injects at every Vtune and at the codes nearest 2402 and 2480 MHz; make tank-record at typical (doc/records/tank_tt_l?.txt); the other corners are not recorded (signoff/pending, tank_record)
+     - tcl/pn.tcl in tank mode injects at every Vtune and at the codes nearest 2402 and 2480 MHz; make tank-record at every corner in both modes: the ss_cold low-noise run failed on a held operating point at 1.05 V, and at ff_cold in low-noise mode CI's scaled figure is 0.86 dB optimistic against the record's -110.49 dBc/Hz (doc/records.rst; signoff/pending, tank_record)
    * - R40
      - A white-only oscillator whose noise is its coil gets a flicker term 7.5 dB under its white term, because the excess was taken over the density at the carrier.
      - estimate pessimistic where white series noise dominates

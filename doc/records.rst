@@ -85,14 +85,37 @@ and 1.08 V, where the last landing's bench read 6.30% against 9.1% settled. The 
 record there gives 0.004 to 0.67% in low-noise mode and 0.56 to 1.90% in low-power mode over
 30 samples, against 5.67 to 7.30% before.
 
-The tank record, now with injections of its own at every Vtune, was run at typical in both
-modes (commit 213a457, the same netlists). Its totals at 1 MHz are worst at Vtune 0.35 V
-(-110.05 dBc/Hz) and 0.15 V (-110.11) in low-noise mode and at 0.35 V (-114.17) and 0.6 V
-(-115.04) in low-power mode, the Vtune values that CI's pn benches use. Scaling the
-injections of one Vtune to the others reads up to 2.5 dB optimistic against their own. The
-injection linearity is 11.95% in low-noise mode and 3.70% in low-power mode. The records of
-the last landing at ss_hot, ss_cold and ff_cold were made with the old estimator and are
-removed; the other corners are not recorded (signoff/pending, tank_record).
+The tank record, now with injections of its own at every Vtune, was run at every corner in
+both modes on the new bias loop (commits 213a457 and 428a1c4, the same netlists). Its worst
+totals at 1 MHz are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low-noise mode, worst Vtune first
+     - low-power mode, worst Vtune first
+   * - tt
+     - -110.05 (0.35 V), -110.11 (0.15 V)
+     - -114.17 (0.35 V), -114.48 (2480 MHz code at 0.6 V)
+   * - ss_cold
+     - failed: a held operating point at Vtune 1.05 V fell back to a transient one
+     - -115.43 (0.35 V), -116.22 (2480 MHz code at 0.6 V)
+   * - ss_hot
+     - -110.29 (0.35 V), -110.42 (0.15 V)
+     - -113.66 (2402 MHz code at 0.6 V), -113.72 (0.6 V)
+   * - ff_cold
+     - -110.49 (0.15 V), -111.48 (0.35 V)
+     - -110.04 (0.35 V), -111.06 (0.15 V)
+
+CI's pn benches inject at 0.35 V and scale to 0.15 V (low-noise) or 0.6 V (low-power). That
+choice reads the worst total within 0.1 dB or on the pessimistic side everywhere except
+ff_cold in low-noise mode, where the record's own injections at 0.15 V give -110.49 dBc/Hz
+against CI's -111.35: 0.86 dB optimistic, and still 0.49 dB inside -110. The injections
+there are the least linear of the record (29% against 3.4 to 12% elsewhere), so that
+figure carries the most doubt. Scaling one Vtune's injections to the others reads up to
+2.5 dB optimistic against their own. The low-power channel-end codes sit within 0.1 dB of
+the worst Vtune at ss_hot and within 0.8 dB at ss_cold, and CI does not run them.
 
 Records of earlier work are doc/mode_changes.rst (make mode-changes) and doc/crossings.rst
 (make crossings).
