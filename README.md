@@ -89,7 +89,9 @@ temperature, where the last landing read 6.30% (9.1% settled) at ff, 85 C and 1.
 cause was the replica sink, which left saturation at the low source node of that point;
 its lower devices now sit at the reference's own drain voltage (design notes, bias loop at
 the lowest source node). The low-noise phase noise meets -110 dBc/Hz at every corner, by
-0.05 dB at typical. That is a hair: low-noise mode is still the noisier mode at typical,
+0.05 dB at typical. At ff_cold the tank record's own injections at Vtune 0.15 V read
+-110.49 dBc/Hz, 0.86 dB worse than CI's scaled figure and still inside the limit
+(doc/records.rst). That is a hair: low-noise mode is still the noisier mode at typical,
 and the core redesign that makes it the quieter one stands in signoff/pending. The 100 kHz
 stretch row stays unmet, because the noise of the bias resistors above their RC corner falls
 only as 1/f, so both slow terms rise by 40 dB a decade below 1 MHz.
