@@ -602,7 +602,10 @@ Single-bench runs of current_ln and current_lp over their grids at every corner 
 1.04% and 1.16% worst (ss, -20 C, 1.08 V and ff, 85 C, 1.08 V), against 3.92% and 6.30%,
 with the OTA's input floor at 72 mV or more. The current benches now print the loop's DC
 gain and the OTA's four saturation margins, at the DC point and at the settled end
-(bench/loop.ctl), and the start-up sink's current, under 0.02 uA at every grid point.
+(bench/loop.ctl), and the start-up sink's current, under 0.02 uA at every grid point. The
+drawn replica has its drain and source named the other way round, and the loop gain reads
+the same within 0.01 dB from the schematic and from the drawn core (current_ln at typical,
+27 C, 1.2 V: 50.14 and 50.13 dB, single-bench runs).
 
 Cascode gate resonance
 ----------------------
