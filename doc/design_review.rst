@@ -43,7 +43,7 @@ plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
      - The first band grid put code 4 at Vtune 0.6 V near 2.36 GHz, off the channels.
      - blocks function_typical
      - band plan anchored on code 4 at 0.6 V at 2.44 GHz
-     - osc at tt (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 2435.1 MHz at typical)
+     - osc at tt (the clean-clone sign-off run of 2026-12-23 (commit 8f97bfe, drawn core extracted): 2435.1 MHz at typical). The clean-clone run of commit 8a1fd64 reads 2422.7 MHz, 22.7 MHz inside the bottom of the channels, because osc reads the carrier 420 ns after enable while the new sink's start-up overshoot is still recovering; the running carrier there is 2431.6 MHz, 8.4 MHz short of the 2.44 GHz anchor (design notes, start-up overshoot with the new sink; signoff/pending, startup_sink_sense)
    * - R4
      - In low-noise oscillation the source node can fall toward the OTA's input floor.
      - erodes current accuracy
