@@ -3,7 +3,7 @@ CELLS := vco_core vco_bias vco_ota vco_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists osc test unit clean iref-step crossings mode-changes layout layout-plot model records tuning-curves pn-offsets startup-record plots gnuplot results-table long-record mismatch-record
+.PHONY: all netlists osc test unit clean iref-step crossings tune-crossings mode-changes layout layout-plot model records tuning-curves pn-offsets startup-record plots gnuplot results-table long-record mismatch-record
 
 all: osc
 
@@ -19,11 +19,17 @@ osc: netlists layout model
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# the crossings' tuning runs share the cores with the other configurations, and their log
+# follows theirs
+SIDE_CONFIG := signoff/vco_crossings.toml
+
 test: netlists layout model
 	tclsh tests/all.tcl
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	signoff run $(SIDE_CONFIG) -j 4 > build/side_config.log 2>&1 & side=$$!; status=0; \
+	for config in $(filter-out $(SIDE_CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$side || status=1; cat build/side_config.log; exit $$status
 
 unit: netlists
 	tclsh tests/all.tcl
@@ -62,6 +68,19 @@ crossings: netlists layout model
 			>> build/crossings/$$corner.$$bench.log; \
 	done ) & done; wait
 	cat build/crossings/*.log | grep -E '^row |failed'
+
+# band coverage at the passives-against-transistors crossings, both ends of the supply and the
+# temperature range, both modes; misses are recorded, not fatal
+TUNE_CROSSINGS := ss_hot_cap_bcs ff_cold_cap_wcs
+
+tune-crossings: netlists layout model
+	@mkdir -p build/crossings
+	for corner in $(TUNE_CROSSINGS); do \
+		signoff sim bench/crossings.toml tune_ln tune_lp --corner $$corner --at vdd=1.08,1.32 --at temp=-20,85 \
+			--samples 0 --out build/crossings/$$corner.tune > build/crossings/$$corner.tune.log 2>&1 \
+			|| echo "tune at $$corner: a row missed or a run failed" >> build/crossings/$$corner.tune.log; \
+	done
+	grep -h -E '^row (cover|overlap)_|failed' build/crossings/*.tune.log
 
 # drawn core: Magic draws it and writes the tank wiring beside the GDS, and EXTBlock is added over
 # the resistors; the netlist that the models configuration simulates has Magic's fingers merged and

@@ -6,8 +6,8 @@ cold. `make crossings` runs each block's shortest benches, outside CI, at the cr
 the specification's ranges also allow, from bench/crossings.toml: slow and cold at the high
 supply, fast and hot at the low supply, and the passives against the transistors. The
 benches are loopgain (the core), replica and current_ln over its supply and temperature
-grid (the bias) and buffer (the buffer). osc, tune, start-up and phase noise were not run at
-the crossings.
+grid (the bias) and buffer (the buffer). osc, start-up and phase noise were not run at the
+crossings, and tune runs at the passives-against-transistors crossings alone (below).
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +93,39 @@ this margin, so the locked ss_hot corner, at the same supply and temperature, is
 (2.056). The low-power current, whose worst grid point is ff at 85 C and 1.08 V, was not
 run at the crossings; the records at that point are doc/records/settled_long.txt and
 doc/records/mismatch_worst_grid.txt.
+
+Band coverage at the crossings
+------------------------------
+
+`make tune-crossings` runs tune_ln and tune_lp at the two passives-against-transistors
+crossings over both ends of the supply and the temperature range. The figures come from one
+run of the target on the tree of 2026-12-24 after commit 0c794ee, which has the committed
+band plan. Each cell gives the coverage margin of the best code, low-noise / low-power mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process, passives
+     - 1.08 V, -20 C
+     - 1.32 V, -20 C
+     - 1.08 V, 85 C
+     - 1.32 V, 85 C
+   * - ss, bcs
+     - 16.7 / -11.1 MHz
+     - 16.9 / -13.3 MHz
+     - 24.4 / -14.0 MHz
+     - 22.9 / -16.1 MHz
+   * - ff, wcs
+     - 23.8 / 46.0 MHz
+     - 28.9 / 44.2 MHz
+     - 24.4 / 38.7 MHz
+     - 29.3 / 36.8 MHz
+
+Low-power mode misses the band with slow transistors and bcs passives at every supply and
+temperature, because its lowest band, code 7, stops 11 to 16 MHz above 2400 MHz at Vtune
+1.05 V (design notes, band plan with slow transistors and the least cap_cmim). The case is
+kept at 1.08 V as rows of signoff/vco_crossings.toml, which CI runs, and signoff/pending lists
+it. Every other coverage holds with 16.7 MHz or more, and every overlap is 75% or more. The
+same runs give the pair's drain-source peak in low-noise mode at 1.485 V (1.08 V) and
+1.498 V (1.32 V) with slow transistors and bcs passives at -20 C, under the 1.5 V rating by
+15 and 2 mV, where the locked ss_cold corner reads 1.43 V.

@@ -65,7 +65,7 @@ Operating modes
      - either
      - off
      - none
-     - leakage only
+     - the bias block's reference mirrors stay biased and still draw supply current
    * - high
      - high
      - low-noise (receive)
@@ -115,8 +115,20 @@ tuning-curves, doc/records/tuning_*.txt holds every corner). The grey band is 24
 2483.5 MHz. Low-power mode runs 3 to 5% above low-noise mode at the same code and Vtune,
 because the pair's capacitance grows with the core current, so each mode uses its own code.
 The varactor's C-V step lies near Vtune 0.6 V, where the gain is largest. Between Vtune 0.35
-and 0.85 V it averages about 210 MHz/V at code 4 in low-noise mode at typical. Every code overlaps its neighbours by 75% or more, and the best
-code covers the whole band with at least 18 MHz to spare at every corner.
+and 0.85 V it averages about 210 MHz/V at code 4 in low-noise mode at typical.
+
+At the four sign-off corners (typical, ss at 1.08 V and -20 or 85 C with wcs passives, and
+ff at 1.32 V and -20 C with bcs passives) every code overlaps its neighbours by 75% or more,
+and the best code covers the whole band with at least 18 MHz to spare in both modes (the
+results table). With fast transistors and wcs passives the best code keeps at least 23.8 MHz
+in both modes over the supply and temperature range (make tune-crossings, doc/crossings.rst).
+
+Low-power mode does not reach 2400 MHz with slow transistors and low MIM capacitance. With
+ss transistors and bcs passives its lowest band, code 7, stops 11 to 16 MHz above 2400 MHz at
+Vtune 1.05 V over the supply and temperature range, so carriers from 2400 MHz up to 2411 to
+2416 MHz, the 2402 MHz advertising channel among them, cannot be reached in that mode there.
+Low-noise mode
+covers the band there with at least 16.7 MHz to spare (the same runs).
 
 Phase noise
 -----------

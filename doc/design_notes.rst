@@ -706,3 +706,76 @@ Test files in the project root
 tcltest writes into the working directory unless told otherwise, so three test files were
 committed at the project root. tests/all.tcl now gives tcltest a fresh folder under /tmp
 and removes it at the end, and a test fails if that folder lies inside the tree.
+
+Band plan with slow transistors and the least cap_cmim
+------------------------------------------------------
+
+The locked corners pair slow transistors with wcs passives and fast transistors with bcs
+passives. With slow transistors and bcs passives at 1.08 V (cap_cmim at 0.9 times
+nominal), code 7 in low-power mode runs at 2411.2 MHz at -20 C and 2414.0 MHz at 85 C at
+Vtune 1.05 V, so no code reaches 2400 MHz: the coverage margin is -11.1 and -14.0 MHz, while
+low-noise mode keeps 16.7 and 24.4 MHz (single-bench runs of tune_lp and tune_ln at those
+points, signoff/vco_crossings.toml, which keeps the case as rows).
+
+cap_cmim is about 43% of the tank capacitance at code 7, so the same code runs 4.6% lower
+with wcs capacitors (2308.2 MHz at ss_hot, a single-bench run of tune_lp). There the coil
+sets the low-power loop gain: it carries 94% of the tank's loss (655 ohm in all, 695 ohm for
+the coil alone at 2290.7 MHz, a single-bench run of loopgain at ss_hot), and its parallel
+resistance grows with the square of the frequency. Any change that moves code 7 down with
+bcs capacitors moves it nearly as far down with wcs capacitors, so each 1% of frequency
+gained at the crossing costs about 2% of loop gain, against a margin of 2.8%. The typical
+carrier of code 4 at Vtune 0.6 V sits only 9 MHz above code 7 at the crossing, so a level
+shift trades the one row against the other.
+
+Each size was changed alone in the extracted and the schematic netlist of the core, with the
+layout not redrawn (single-bench runs of osc at tt, tune_lp at ss with bcs passives, 85 C
+and 1.08 V, and loopgain at ss_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - typical carrier
+     - coverage at the crossing
+     - low-power loop gain at ss_hot
+   * - none
+     - 2422.7 MHz
+     - -14.0 MHz
+     - 2.056
+   * - band switches at half width
+     - 2437.7 MHz
+     - -14.3 MHz
+     - 1.994
+   * - fixed capacitors 7 um
+     - 2458.2 MHz
+     - -46.7 MHz
+     - 2.111
+   * - pair 280 um
+     - 2348.9 MHz
+     - 34.2 MHz
+     - 2.082
+   * - varactor coupling capacitors 50 um
+     - 2409.2 MHz
+     - 13.2 MHz
+     - 2.020
+   * - varactor coupling capacitors 70 um
+     - 2396.1 MHz
+     - 40.0 MHz
+     - 1.985
+
+Only the coupling capacitors and a smaller fixed capacitor lower the share of cap_cmim in
+the tank's sensitivity, and only the pair adds loop gain, at the price of a capacitance that
+grows more in low-noise mode's swing than in low-power mode's. Three band plans built from
+these were recorded (doc/records/band_plan_attempt_1.txt to _3.txt, the same kind of runs).
+A 280 um pair with smaller switches, bank units and fixed capacitors met the crossing
+(8.0 MHz) with a loop gain of 2.092, but put the typical carrier at 2399.2 MHz. Bank units of
+8 um with 7 um fixed capacitors gave 37.6 MHz at the crossing, a loop gain of 1.940 and a
+typical carrier of 2395.9 MHz. Coupling capacitors of 70 um with 7.33 um fixed capacitors
+met the crossing (13.9 MHz at 85 C, 16.4 MHz at -20 C), the typical carrier (2425.2 MHz) and
+the loop gain (2.029), but the varactors then see more of the swing, the impulse
+sensitivity's rms rose from 1.153 to 1.176 and the low-noise phase noise at typical read
+-109.89 dBc/Hz, over the limit, and at ff with wcs passives the varactor gates sat 2.55 mV off
+their running mean, over the tuning bench's 1 mV check. The band plan is left as it was, and
+signoff/pending lists the low-power coverage at the crossing with its figures. Closing it
+needs loop gain at the lowest band from outside the band plan, such as a clamp that holds
+the low-noise swing so that the coil can grow (design review R30 and R45).

@@ -352,3 +352,8 @@ plan was worked by hand by one more reviewer who had no part in it (R43 to R47).
      - the varactor redesign alone would leave most of the miss
      - a clamp that conducts below the knee first, the varactor bias second
      - open: the core redesign
+   * - R50
+     - Slow transistors with bcs passives, low-power mode: code 7 stops at 2411 to 2414 MHz.
+     - listen channels under 2410 MHz lost
+     - none within the band plan without losing loop gain
+     - crossing rows of signoff/vco_crossings.toml; open, out of reach

@@ -105,6 +105,18 @@ stand in `signoff/pending` with their figures, and the block is not signed off. 
 run signoff/vco_core.toml` ends in SIGNOFF PASS (DRC clean in the kit's KLayout deck, LVS
 matched, the core's tank capacitance row met and the planted layout fault caught).
 
+The locked corners pair slow transistors with wcs passives, so a third configuration,
+`signoff/vco_crossings.toml`, runs tune_ln and tune_lp with ss transistors and bcs passives
+at 1.08 V, -20 and 85 C. There low-power mode does not reach 2400 MHz: code 7 stops at
+2411.2 and 2414.0 MHz at Vtune 1.05 V, a coverage margin of -11.1 and -14.0 MHz, while
+low-noise mode keeps 16.7 and 24.4 MHz (single-bench runs of both benches in that
+configuration; `make tune-crossings` gives the whole supply and temperature range, and
+doc/crossings.rst its figures). Three band plans that reached the band there each broke
+another row, the typical carrier, the low-power loop gain or the low-noise phase noise
+(design notes, band plan with slow transistors and the least cap_cmim). The row stands in
+`signoff/pending` as out of reach with those three records, and that configuration ends in
+SIGNOFF OPEN.
+
 ## Use
 
 Two commands do everything on a fresh machine, from the repository's root:
@@ -133,6 +145,7 @@ Records outside CI are make targets, and their results are committed in doc/:
 | `make results-table VALUES=... RUN=...` | doc/results.rst, the datasheet's results table, from a sign-off run's values.csv |
 | `make mode-changes` | en and range toggled while the VCO runs (doc/mode_changes.rst) |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make tune-crossings` | tune_ln and tune_lp with ss transistors and bcs passives and with ff transistors and wcs passives, at both ends of the supply and temperature range (doc/crossings.rst) |
 | `make iref-step`, `make layout-plot` | the core current after a reference step; doc/vco_core.png |
 | `make long-record` | the whole VCO from enable to 12 us at code 4, Vtune 0.6 V, every corner in both modes (doc/records/long_*.txt) |
 | `make step-error` | the carrier at a 10 ps and a 2 ps maximum step, every corner in both modes (doc/records/step_error.txt) |
@@ -185,9 +198,9 @@ longer regulates the loop.
 | `spice/` | the hand-written top level `vco` and the coil model |
 | `model/` | the Verilog-A model `vco.va` and `vco.spice`, which puts it in place of the transistor-level `vco` |
 | `layout/` | the Magic script that draws `vco_core`, the EXTBlock step and the layout plot |
-| `bench/` | ngspice testbenches, one a file, the shared harness and run bodies they include, and the crossings configuration |
+| `bench/` | ngspice testbenches, one a file, the shared harness and run bodies they include, the circuit and its benches as the sign-off configurations share them (`circuit.toml`), and the crossings configuration |
 | `tcl/` | measurements: waveforms, tuning, stress, drift, loop gain and stability (`measure.tcl`), the phase-noise estimator (`isf.tcl`, `pn.tcl`), the model's fit and bench (`fit.tcl`, `model.tcl`), the command benches' decks (`runs.tcl`), the benches' post-processing (`post.tcl`), the drawn core's simulated netlist (`extracted.tcl`) and the records (`curves.tcl`, `records.tcl`, `datasheet.tcl`) |
-| `signoff/` | the sign-off configurations (`vco.toml` of kind models, `vco_core.toml` of kind analog), the locked limits and the open items |
+| `signoff/` | the sign-off configurations (`vco.toml` and `vco_crossings.toml` of kind models, `vco_core.toml` of kind analog), the locked limits and the open items |
 | `tests/` | tcltest cases of the measurement code, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review, design notes, the drawn core, records (`doc/records/`), plots and their gnuplot scripts (`doc/plots/`) |
 
