@@ -181,7 +181,7 @@ parameters, the residual at each fit point and the error at each check point.
 
 The worst error at Vtune 0.6 V is 0.34% at typical, 0.45% at ss_cold, 0.48% at ss_hot and
 0.72% at ff_cold, against the specification's 1% (the clean-clone sign-off run of commit
-8a1fd64). It is largest in low-noise mode at code 0
+2a07fa2). It is largest in low-noise mode at code 0
 or 7, because the model's low-noise capacitance and tank loss are one figure each, fitted at
 code 4.
 
@@ -199,8 +199,10 @@ Sign-off status
 ---------------
 
 `signoff run signoff/vco.toml` ends in SIGNOFF OPEN in the clean-clone run of commit
-8a1fd64, and `signoff run signoff/vco_core.toml` in SIGNOFF PASS. Every row of the
-specification is met at every corner. The low-noise phase noise meets -110 dBc/Hz by
+2a07fa2, and `signoff run signoff/vco_core.toml` in SIGNOFF PASS. Every row of the
+specification is met at the four sign-off corners. With slow transistors and bcs passives
+the low-power coverage misses by 11.1 to 14.0 MHz at 1.08 V (Tuning), so `signoff run
+signoff/vco_crossings.toml` ends in SIGNOFF OPEN with that row listed as out of reach. The low-noise phase noise meets -110 dBc/Hz by
 0.05 dB at typical (-110.05, and -110.28 to -111.35 at the other corners), which leaves no
 margin for the estimate's own error. The core current holds within 1.16% of nominal over
 every corner, supply and temperature. The project's own rows on the bias loop's DC gain

@@ -35,7 +35,7 @@ every bench simulates it extracted.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of
-commit 8a1fd64 on 2026-12-24 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
+commit 2a07fa2 on 2026-12-24 (`signoff run signoff/vco.toml`), with `vco_core` drawn and
 extracted (fingers merged, coupling of 0.1 fF and more, and the drawn tank wiring in series
 with each branch) and `vco_bias`, `vco_ota` and `vco_buffer` from their schematics with
 estimated wire loads. Benches from the DC point keep the settling window shut and start with
@@ -206,33 +206,36 @@ longer regulates the loop.
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone of commit 8a1fd64 took 27.1 minutes of wall time on
-8 cores (2026-12-24, with an empty HOME), with 196.8 CPU minutes: 24.8 minutes for the VCO's
-rows, 1.7 minutes for its two planted faults, and under a minute for the build, the unit
-tests and the drawn core's configuration. That is over the 25-minute budget, and it stands
-in signoff/pending. A 2-core machine would need about 100 minutes, under CI's 120-minute
-stop. The table gives each bench's wall seconds per run from the same run, summed over its
-runs, with more simulations than cores running at most times, so these are upper figures of
-its CPU time. One ngspice thread a run, trapezoidal integration with a 10 ps maximum step,
-reltol 1e-4.
+The whole `.ci/run` on a clean clone of commit 2a07fa2 took 30.6 minutes of wall time on
+8 cores (2026-12-24, with an empty HOME), with 224.1 CPU minutes: 28.7 minutes for the VCO's
+rows, 1.5 minutes for its two planted faults, 9.7 minutes for the crossing configuration's
+rows beside them, and under a minute for the build, the unit tests and the drawn core's
+configuration. That is over the 25-minute budget, and it stands in signoff/pending. A 2-core
+machine would need about 115 minutes, just under CI's 120-minute stop. The table gives each
+bench's wall seconds per run from the same run, from the start of its deck to its last
+file, summed over its runs. Up to twelve simulations shared the eight cores, so these are
+upper figures of its CPU time. One ngspice thread a run, trapezoidal integration with a
+10 ps maximum step, reltol 1e-4.
 
-| bench | runs | simulated per run | wall s, all runs | change against commit a9be1cc |
+| bench | runs | simulated per run | wall s, all runs | change against commit 8a1fd64 |
 |---|---|---|---|---|
-| pn_ln, pn_lp | 8 | the code search, one injection set at Vtune 0.35 V and 2 steady runs per Vtune value at two values (72 ns each), then .noise at 32 held phases without the failing first Newton attempt | 2794 | -1841: two Vtune values, 32 phases, noopiter |
-| tune_ln, tune_lp | 8 | 16 runs of 72 ns | 2299 | +122 |
-| startup_ln, startup_lp | 8 | 2 runs of 420 ns and a settled run a Vtune end | 1810 | +315 |
-| current_ln, current_lp | 92 | 72 ns, with the bias loop's operating points | 1597 | +185 |
-| model | 4 | 20 runs of 72 ns in two ngspice runs side by side, then the model | 1178 | +187 |
-| replica | 4 | .ac at the DC point and at the oscillating point in both modes, and 4 settled sign runs of 96 ns | 794 | +291: sign runs recorded from 84 ns |
-| osc | 4 | 420 ns | 407 | -56 |
-| buffer | 4 | 2 runs of 72 ns | 122 | +9 |
-| power | 1 | 2 runs of 72 ns | 38 | -3 |
-| loopgain, coil | 5 | .ac only | 34 | +7 |
-| planted faults (vco.toml) | 2 | current_lp over its grid at every corner (sink fault); osc at typical after a layout build (bank fault) | 102 of wall time | -27: the sink fault in place of the OTA fault |
+| pn_ln, pn_lp | 8 | the code search, one injection set at Vtune 0.35 V and 2 steady runs per Vtune value at two values (72 ns each), then .noise at 32 held phases without the failing first Newton attempt | 2699 | -95 |
+| tune_ln, tune_lp | 8 | 16 runs of 72 ns | 3567 | +1268 |
+| tune_ln, tune_lp (vco_crossings.toml) | 4 | 16 runs of 72 ns | 1922 | new |
+| startup_ln, startup_lp | 8 | 2 runs of 420 ns and a settled run a Vtune end | 2070 | +260 |
+| current_ln, current_lp | 92 | 72 ns, with the bias loop's operating points | 1819 | +222 |
+| model | 4 | 20 runs of 72 ns in two ngspice runs side by side, then the model | 1071 | -107 |
+| replica | 4 | .ac at the DC point and at the oscillating point in both modes, and 4 settled sign runs of 96 ns | 749 | -45 |
+| osc | 4 | 420 ns | 701 | +294 |
+| buffer | 4 | 2 runs of 72 ns | 133 | +11 |
+| power | 1 | 2 runs of 72 ns | 47 | +9 |
+| loopgain, coil | 5 | .ac only | 39 | +5 |
+| planted faults (vco.toml) | 2 | current_lp over its grid at every corner (sink fault); osc at typical after a layout build (bank fault) | 90 of wall time | -12 |
 
-The benches sum to about 185 minutes of wall time. The benches whose decks did not change
-(startup, tune, model) rose by 5 to 21% against commit a9be1cc. The bias block now has more
-devices, and run-to-run spread of the machine adds to it; the two were not separated.
+The benches sum to about 245 minutes of wall time, against 185 for commit 8a1fd64, whose
+decks and circuit were the same. The CPU time rose by 27.3 minutes, most of it the crossing
+configuration's four tuning runs. The rest of the rise in wall time is the slower progress of
+every run while twelve simulations shared the cores.
 
 ## Design notes and review
 
