@@ -717,10 +717,11 @@ Vtune 1.05 V, so no code reaches 2400 MHz: the coverage margin is -11.1 and -14.
 low-noise mode keeps 16.7 and 24.4 MHz (single-bench runs of tune_lp and tune_ln at those
 points, signoff/vco_crossings.toml, which keeps the case as rows).
 
-cap_cmim is about 43% of the tank capacitance at code 7, so the same code runs 4.6% lower
-with wcs capacitors (2308.2 MHz at ss_hot, a single-bench run of tune_lp). There the coil
-sets the low-power loop gain: it carries 94% of the tank's loss (655 ohm in all, 695 ohm for
-the coil alone at 2290.7 MHz, a single-bench run of loopgain at ss_hot), and its parallel
+The same code runs 4.6% lower with wcs capacitors (2308.2 MHz at ss_hot, a single-bench run
+of tune_lp), so cap_cmim is about 43% of the tank capacitance there, as the two frequencies
+give it. There the coil sets the low-power loop gain. The tank reads 655 ohm at 2290.7 MHz
+(a single-bench run of loopgain at ss_hot), and the coil's model alone gives 695 ohm there
+(5.2 nH with 8.14 ohm at 85 C), so the coil carries 94% of the loss, and its parallel
 resistance grows with the square of the frequency. Any change that moves code 7 down with
 bcs capacitors moves it nearly as far down with wcs capacitors, so each 1% of frequency
 gained at the crossing costs about 2% of loop gain, against a margin of 2.8%. The typical
